@@ -1,0 +1,62 @@
+CORNER ?= tt
+FCW ?= 24
+N ?= 4
+BENCH ?= dac_ring counter sampler phasegen outbuf lsup ldo bias
+BEHAVIOURAL ?=
+
+CORNERS := tt ss_hot ff_cold
+CONFIG := signoff/kapwake.toml
+BUILD := build
+RTL := $(sort $(wildcard rtl/*.sv))
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: all rtl loop bench test ci check-corner check-loop
+
+all: rtl
+
+# logic for the d_cosim benches
+rtl: $(BUILD)/rtl/kapwake_logic.vvp
+
+$(BUILD)/rtl/kapwake_logic.vvp: $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -s kapwake_logic -o $@ $(RTL)
+
+$(BUILD)/rtl/kapwake_logic_tb.vvp: $(RTL) tb/kapwake_logic_tb.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s kapwake_logic_tb -o $@ $(RTL) tb/kapwake_logic_tb.sv
+
+# argument checks: a wrong value stops here and runs nothing
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	*) echo "CORNER=$(CORNER) is not a corner of $(CONFIG); use one of: $(CORNERS)"; exit 2 ;; esac
+
+check-loop: check-corner
+	@case "$(FCW)" in 15|16|17|18|19|20|21|22|23|24) ;; \
+	*) echo "FCW=$(FCW) is outside 15 to 24; use a whole number from 15 to 24"; exit 2 ;; esac
+	@case "$(N)" in 2|3|4|5|6|7|8|9|10|11|12|13|14|15|16) ;; \
+	*) echo "N=$(N) is outside 2 to 16; use a whole number from 2 to 16"; exit 2 ;; esac
+
+# closed loop on transistors at one corner; BEHAVIOURAL names blocks that
+# run as their stand-ins in benches/behavioural
+loop: check-loop rtl
+	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
+	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)
+
+# block benches at one corner, one output folder each
+bench: check-corner
+	for bench in $(BENCH); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
+	done
+
+test: $(BUILD)/rtl/kapwake_logic_tb.vvp
+	tclsh tests/burst_test.tcl
+	tclsh tests/make_test.tcl
+	vvp -n $(BUILD)/rtl/kapwake_logic_tb.vvp
+
+# what CI runs: build, tests, then the whole sign-off of every configuration
+ci: rtl test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

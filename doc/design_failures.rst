@@ -1,0 +1,234 @@
+Design failures
+===============
+
+Each note gives what went wrong while the blocks were designed, why, and what
+fixed it. Figures are from schematic runs at tt unless a note says otherwise.
+
+LDO and bias
+------------
+
+MIM ``mult`` does not scale capacitance
+    The kit's MIM model uses ``mult`` only in its mismatch term, so an output
+    capacitor of 330 units simulated as 1.8 pF and hid the real loop. Every
+    array now carries ``m=N`` beside ``mult=N``.
+
+Bias core miswired
+    One core device had its drain on a dangling net, so the core never ran and
+    the start-up branch alone held 0.26 uA. It now drives the mirror diode.
+
+Start-up never released
+    A pull-up of W 0.42 and L 8 outran its sink and kept injecting current. A
+    single L 50 device instead has no model bin ("could not find a valid
+    modelname"). Two L 20 devices in series with a sink four times the core
+    diode release cleanly at every corner.
+
+Single-stage LDO collapsed
+    With the pass at L 0.15 and 0.2 to 0.3 V across it, the pass carried far
+    less than its replica at 0.85 V, the loop transconductance was 3.5 mS and
+    vreg sat at 1.36 V at vdd = 1.68 V. The error amplifier became three
+    stages.
+
+Rail-referenced gate drive gave 1 to 8 dB of rejection
+    The first stage's output follows vdd, but an NMOS second stage sensed it
+    against ground, so vdd ripple became gate drive. The second stage is now a
+    PMOS, and the compensation network returns to vdd.
+
+Second-stage mirror in triode at full load
+    At W 2 and L 1 it could not sink the 14 uA needed. It is now W 8, L 0.5.
+
+Bias ripple cost 10 to 14 dB of LDO rejection
+    The bias mirror gate had 30 fF to ground against 200 fF to vdd, so the
+    currents moved by 10 % with 10 MHz ripple and the LDO tail followed.
+    1.8 pF from the mirror gate to vdd brings that to 1 %.
+
+Pass at L 0.15
+    Its output conductance of 1 to 1.8 mS capped rejection at 28 dB at
+    ff_cold and 1.68 V, and at W 200 the saturation margin at ss_hot was 6 mV.
+    The pass is now W 500, L 0.18.
+
+Bias current over budget at fast and hot
+    With 10 uA outputs the bias drew 33.9 uA at ff, 105 C and 1.71 V. The
+    outputs were scaled to 8.4 uA at tt, so the DAC and LDO tails see 6 to
+    11.6 uA over the corners and crossings.
+
+Reference line regulation
+    With an L 0.5 mirror, vreg fell 15 to 24 mV from the corner supply to
+    1.68 V. An L 1 mirror holds that to 9 to 15 mV.
+
+Loop logic
+----------
+
+Count model in the first loop
+    The first behavioural oscillator counted floor(f T) edges, which put lock
+    at the bottom of the dead band, so every dip moved the coarse code. The
+    counter's enable is retimed on falling edges, which makes C = round(f T)
+    with half a period of margin, and the stand-in now counts that way.
+
+Fine-end handover overflowed
+    The first version applied the bang-bang step as well as the move back by
+    the ratio, which still overflowed when g = 64 exceeded the ratio of 32.
+    The handover now drops the step, so it carries only the coarse step's
+    error.
+
+Period error from the bridge
+    An output gate made from XSPICE bridges moved each output edge by up to
+    one time step and showed 0.73 % of period error. The stand-in gate is now
+    analog, and the error fell to about 0.1 %.
+
+Phase generator, output buffer and level shifter
+------------------------------------------------
+
+Slow and skewed first phase generator
+    REF to run took 590 ps, with 146 ps between the rise and fall of run and
+    58 ps of skew on win. The flop's inverted clock was taken from its true
+    clock and lagged it by 50 ps, which delayed the slave's edge. The
+    inverted clock now comes from ref in one stage and no net drives more
+    than three gates. The skews are now below 9 ps.
+
+run and runb overlapped
+    The transmission-gate path that makes runb was slower than the
+    pre-driver of run, so the rising phase led by 27 to 39 ps. Final drivers
+    with strong NMOS, fed from a pre-driver of the same skew, make the falling
+    phase lead at every corner.
+
+Overlap at slow and cold
+    Every corner passed, but ss at -40 C gave a gap of -9 ps, because the gap
+    shrinks in the cold. A weaker final PMOS and a retrimmed NAND give at
+    least 9.4 ps.
+
+The ring's own switches as the load
+    With the ring's real start switches as the bench load, the run skew rose
+    to 14 ps at ff_cold. The NAND PMOS is now 5 um and the final PMOS 3.5 um,
+    for 8.7 ps at worst.
+
+Clear delay of 3.8 ns
+    The delay line of L 1 devices behind a four-high PMOS stack was far
+    longer than the 300 ps that the capture needs. A line of L 0.3 devices
+    gives 0.79 to 1.45 ns.
+
+Output duty-cycle distortion
+    The level shifter's slow rise gave +4.1 % of duty error at 600 MHz. The
+    first inverter and the pre-driver are now skewed the other way, for at
+    most 0.7 % (1.55 % at 1.2 GHz).
+
+run faster than clk_out
+    The run channel was 80 ps faster than the clock channel. It now shares
+    the clock channel's pre-driver with a third-size shifter, and the two
+    paths differ by 23 to 30 ps.
+
+Counter and early/late flop
+---------------------------
+
+Half-period decode missed at ss_hot
+    From the rising edge of out to the fifth bit settling took 0.80 to
+    0.84 ns, and the decode of count = last added 0.21 ns, so the decode
+    settled only 18 ps ahead of the falling edge that retimes it. The decode
+    is now pipelined: count = last - 1 (from a static borrow chain on l0 to
+    l5) is sampled on the rising edge that brings the count to last, and
+    armq is retimed on the falling edge after it. That leaves a whole ring
+    period, 1.77 ns of margin at FCW = 17 and ss_hot.
+
+Slow retiming flops
+    Minimum buffers on out drove three flops' clocks, for about 450 ps from
+    clock to output at ss_hot. The buffers are now 0.84/1.68 and the slave
+    switches of those flops smaller.
+
+Clear lost at ff_cold
+    The 0.42 um reset PMOS of the first slave lost to its keeper, so stage 0
+    could leave the clear at 1, for a count of 25 and 23 output cycles. The
+    reset PMOS is now 1.26 um.
+
+Replica path out of step with the ring
+    The replica was first copied from an older ring netlist and ran about
+    1 ns slow. Once the sizes matched, the lock point was still 259 ps late
+    at tt, from a complementing pass gate (43 ps), the flop's own setup time
+    (about 100 ps) and extra load on the replica. win now drives the replica
+    switch directly, a stronger inverter makes its complement, four
+    inverters in the flop's clock path give back the setup time, and the
+    replica's dummy load is one inverter input.
+
+DAC and ring
+------------
+
+Ring too slow
+    With minimum inverters each phase was swamped by its load, for 143 MHz
+    at 20 uA and about 460 MHz at most. The stage inverters are now 2/4 um at
+    minimum length and the current sources 8/32 um at L 0.3.
+
+Ring latched
+    Cross-coupling as strong as the main inverters held the stages static. It
+    is now one fifth of the main pair.
+
+PMOS too weak at long length
+    pfet_01v8 has a threshold near 1 V at L 0.3 and above, so the opamp loads
+    and M1 at L 1 to 2 could not conduct and the DAC settled in a false state.
+    The DAC's PMOS are now L 0.18, and the ring's PMOS sources 32 um wide.
+
+DAC not monotonic at mid-scale
+    The step from code 63 to 64 was -2.3 MHz. Driver on-resistance times the
+    leg current was comparable to an LSB, and one dummy carried two legs. The
+    unit resistor was doubled, the upper drivers scaled with bit weight, and
+    each dummy separated.
+
+Slow DC solutions
+    Dummy start switches with floating far ends slowed convergence. Each is
+    now tied back onto its own phase node.
+
+Start-up kickback
+    With 0.8 pF hold capacitors vp was kicked 9 mV at the start, period 1 was
+    4.5 % short and period 4 still 1.3 %. Cp is now 3.2 pF (returned to vreg)
+    and Cn 1.6 pF.
+
+Low end moved with M1's width
+    Widening M1 and its output copy for matching moved coarse code 0 from 226
+    to 312 MHz, because their current ratio depends on drain voltage in weak
+    inversion. Node A's reference moved from 10/18 to 13/24 of vreg.
+
+Integration
+-----------
+
+Phases loaded unequally in the top
+    The first dac_ring bench loaded every phase with two small inverters,
+    while in the top only out carried a load, the counter's input (2.8 um of
+    NMOS and 4.2 um of PMOS gate). In the first closed loop at tt the ring
+    ran 17 % faster than the bench had found for the same codes, and the
+    count read 27 where the search expected 24. Every stage output now drives
+    one equal buffer inside the ring, out is the buffered tap, and the benches
+    load out with the counter's input. Bench and top now agree.
+
+Behavioural ring with a transistor counter
+    With the ring and DAC still behavioural and the counter and early/late
+    flop as transistors, the loop bench did not finish in 30 minutes. The
+    stand-in ring's output chatters near its threshold when it stops, and the
+    transistor counter followed every glitch with tiny time steps. The stand-in
+    is only a swap aid, so the ring and DAC went in together with the counter
+    and flop.
+
+Fine ladder too slow for the loop
+    The first closed loop on transistors at tt never locked. After a fine
+    code change the ring frequency moved only a quarter of the way in the
+    next burst and needed four bursts to settle, so the bang-bang loop kept
+    stepping at g = 32 long after it had crossed the lock point, and it
+    overshot by 20 MHz. A burst-by-burst step test traced the delay to the
+    fine ladder: its 8R units were 1.41 um wide and 1255 um long, about
+    190 fF of poly to substrate each on 289 kohm, for a time constant of
+    about 240 ns. The fine units are now 0.35 um wide and 290 um long, with
+    the same resistance, and the step is complete in the next burst. The
+    coarse ladder keeps its wide units for matching.
+
+Uncompensated start delay
+    run rises 89 to 134 ps after win in the phase generator, so the ring
+    starts that much after the window opens, while the replica path in front
+    of the early/late flop began at win. That locks the ring fast by the same
+    delay, 0.22 to 0.34 % at 600 MHz. The replica path now starts with a copy
+    of the phase generator's two run drivers.
+
+Loop run time
+    A maximum time step of 20 ps over the whole run cost 11 ms a step with
+    half the blocks as transistors, and the whole transistor loop then took
+    about 46 ms a step. The bench now lets the truncation-error control
+    choose the step under a 1 ns ceiling, which gives about 45 points a
+    nanosecond while the ring runs and few while it sleeps, and it uses the
+    KLU solver, which was about a third faster than the default here. On a
+    200 ns check at tt the two changes together ran 2.2 times faster and
+    moved the span of 24 cycles by 3 ps.

@@ -1,0 +1,46 @@
+* kapwake LDO: 1.5 V from vdd through a PMOS pass, with a three-stage error amplifier
+
+.subckt ldo vdd vss vref ibias vreg
+
+* bias
+xm0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1        ; diode for the 10 uA from bias
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=1.16 as=1.74 pd=0.58 ps=5.16 nf=2         ; 2x, about 17 uA tail
+
+* first stage
+xm1 a fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 ps=11.74 nf=4           ; weak inversion for gm at 8.5 uA
+xm2 o1 vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 ps=11.74 nf=4        ; matches xm1
+xma a a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              ; mirror load, L 0.5 for gain
+xmb o1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; matches xma
+
+* lag-lead from o1 to vdd
+* o1 is referenced to vdd here because xm3 senses it against vdd. A network to vss
+* would put the full rail ripple on the gate drive at 10 MHz.
+xrz o1 z vss sky130_fd_pr__res_high_po_0p35 l=220                                                    ; 200 kOhm sets the mid-band gain of the first stage
+xcz z vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                            ; 5.5 pF puts the zero near 150 kHz
+
+* second stage
+xm3 d3 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; same L as xmb, so o1 idles near node a
+xmn d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1           ; low-impedance hand-off to ground
+
+* gate drive
+xmm c d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            ; 1:1 with xmn, about 10 uA at full load
+xmc g vref c vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1        ; cascode keeps vdd ripple on g out of the sink current
+xmd g g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1            ; 1:100 replica of the pass, holds g to vdd at 10 MHz
+
+* pass
+xmp vreg g vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 ad=72.5 as=75.4 pd=14.5 ps=35.1 nf=50         ; L 0.18 cuts DIBL at the 160 mV drop, W keeps vdsat below it at ss_hot
+
+* feedback divider
+xrt vreg fb vss sky130_fd_pr__res_high_po_0p35 l=60.5                                                ; vreg = 2.01 vref, 1.50 V at tt
+xrb fb vss vss sky130_fd_pr__res_high_po_0p35 l=60                                                   ; 55 kOhm, 14 uA divider
+xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1                                         ; 0.2 pF lead at the loop crossover
+
+* output capacitor
+xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=330 m=330                                     ; 600 pF for 33 dB at 10 MHz and the run step
+
+* wire
+cw1 g vss 5f
+cw2 fb vss 2f
+cw3 o1 vss 2f
+
+.ends ldo

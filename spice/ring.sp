@@ -1,0 +1,123 @@
+* kapwake ring: four pseudo-differential current-starved stages with preset bias
+.subckt ring vreg vss iin pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7
+
+* bias diodes
+xnd iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 1/8 of a stage sink, so each stage runs at 8 x iin
+xnm pd iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; copies iin into the PMOS diode; gate on iin so it turns off with the DAC
+xpd pd pd vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 1/8 of a stage source, matching the NMOS side
+
+* preset switches and hold capacitors
+xprn1 iin pre vn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; a few hundred ohms against the diode's kilohms
+xprp1 iin preb vn vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; PMOS half of the vn gate
+xprn2 pd pre vp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; vp sits near 0.3 to 0.7 V, so the NMOS half carries it
+xprp2 pd preb vp vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; PMOS half of the vp gate
+xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Cn 1.6 pF: start-up kick on vn about 1.5 mV
+xcp vp vreg sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; Cp 3.2 pF: the wide sources kick vp about 3 mV
+* Cp returns to vreg so that vp follows the rail and the source current stays put.
+
+* start switches: run closes the loop, runb low holds stage 1 so that out is low
+xstn1 ina1 run yb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; transmission gate, about 1 kohm, small next to a stage delay
+xstp1 ina1 runb yb4 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; PMOS half
+xstn2 inb1 run ya4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; as stn1
+xstp2 inb1 runb ya4 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; as stp1
+xhdp ina1 run vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; holds ina1 high while stopped
+xhdn inb1 runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; holds inb1 low while stopped
+
+* stage 1
+xsp1 top1 vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; twice minimum length for flicker; wide because |Vt| is near 1 V at this length
+xsn1 bot1 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; twice minimum length for flicker; up to 300 uA at ff_cold
+xpa1 ya1 ina1 top1 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1 ; minimum length: 700 MHz at ss_hot needs the speed
+xna1 ya1 ina1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1 ; sized against the two-inverter load on each phase
+xpb1 yb1 inb1 top1 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xnb1 yb1 inb1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpla1 ya1 yb1 top1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1 ; cross-coupling at 1/5 of the main pair keeps the halves complementary
+xnla1 ya1 yb1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xplb1 yb1 ya1 top1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnlb1 yb1 ya1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xdn1a ya1 vss ya1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 ; dummy start switch, so every phase sees the same load
+xdp1a ya1 vreg ya1 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdn1b yb1 vss yb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdp1b yb1 vreg yb1 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* stage 2
+xsp2 top2 vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+xsn2 bot2 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xpa2 ya2 ya1 top2 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xna2 ya2 ya1 bot2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpb2 yb2 yb1 top2 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xnb2 yb2 yb1 bot2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpla2 ya2 yb2 top2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnla2 ya2 yb2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xplb2 yb2 ya2 top2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnlb2 yb2 ya2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xdn2a ya2 vss ya2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdp2a ya2 vreg ya2 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdn2b yb2 vss yb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdp2b yb2 vreg yb2 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* stage 3
+xsp3 top3 vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+xsn3 bot3 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xpa3 ya3 ya2 top3 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xna3 ya3 ya2 bot3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpb3 yb3 yb2 top3 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xnb3 yb3 yb2 bot3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpla3 ya3 yb3 top3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnla3 ya3 yb3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xplb3 yb3 ya3 top3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnlb3 yb3 ya3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xdn3a ya3 vss ya3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdp3a ya3 vreg ya3 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdn3b yb3 vss yb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+xdp3b yb3 vreg yb3 vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+
+* stage 4
+xsp4 top4 vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+xsn4 bot4 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xpa4 ya4 ya3 top4 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xna4 ya4 ya3 bot4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpb4 yb4 yb3 top4 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
+xnb4 yb4 yb3 bot4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
+xpla4 ya4 yb4 top4 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnla4 ya4 yb4 bot4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+xplb4 yb4 ya4 top4 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1
+xnlb4 yb4 ya4 bot4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1
+
+* phase taps
+* Every stage output drives one equal buffer, so the counter's input load on out stays off
+* the ring. out and outb are the same nets as p0 and p4; metal-1 links join them because a
+* subcircuit cannot give one net two port names.
+xb0 yb1 p0 vreg vss ring_buffer
+xb1 ya2 p1 vreg vss ring_buffer
+xb2 yb3 p2 vreg vss ring_buffer
+xb3 ya4 p3 vreg vss ring_buffer
+xb4 ya1 p4 vreg vss ring_buffer
+xb5 yb2 p5 vreg vss ring_buffer
+xb6 ya3 p6 vreg vss ring_buffer
+xb7 yb4 p7 vreg vss ring_buffer
+rout p0 out sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
+routb p4 outb sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
+
+* wire
+cw_ya1 ya1 vss 2f
+cw_yb2 yb2 vss 2f
+cw_ya3 ya3 vss 2f
+cw_yb4 yb4 vss 2f
+cw_yb1 yb1 vss 2f
+cw_ya2 ya2 vss 2f
+cw_yb3 yb3 vss 2f
+cw_ya4 ya4 vss 2f
+cw_ina1 ina1 vss 2f
+cw_inb1 inb1 vss 2f
+cw_vn vn vss 3f
+cw_vp vp vss 3f
+cw_iin iin vss 3f
+cw_pd pd vss 3f
+.ends ring
+
+* phase buffer: drives the counter's input (about 14 fF) on out
+.subckt ring_buffer a y vreg vss
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; lvt for a sharp edge into the counter
+xp y a vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; twice the NMOS
+cw y vss 2f
+.ends ring_buffer
