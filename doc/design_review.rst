@@ -54,8 +54,10 @@ stands in signoff/pending.
      - The stop edge reaches the flop's D pin through replicas of the start
        switch, one ring stage on the same bias and the arm gate.
      - The loop bench prints loop.lock_offset_ps beside
-       loop.freq_error_pct at every corner, and the sampler bench
-       (benches/sampler.sp) prints the offset of the flop alone.
+       loop.freq_error_pct at every corner (-21, -38 and +16 ps at tt,
+       ss_hot and ff_cold). The replica path also copies the phase
+       generator's two run drivers, which start the ring 89 to 134 ps after
+       win.
    * - R5
      - serious
      - A fine code at 511 recentred at mid-scale sent the next burst 4.5 %
@@ -104,7 +106,10 @@ stands in signoff/pending.
        over its CPU budget.
      - The DAC is swept with operating points and mapped to frequency
        through nine ring transients.
-     - The dac_ring bench's CPU time in the signoff logs.
+     - The dac_ring bench's CPU time in the signoff logs: 63 to 105 s a
+       run, still over the 60 s that the budget gives, because every
+       operating point of the sweep needs gmin stepping with the LDO and
+       bias in the deck.
    * - S1
      - serious
      - At FCW = 17 and ss_hot a ring left at 435 MHz gives half a period of

@@ -27,7 +27,7 @@ xhdn inb1 runb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xsp1 top1 vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; twice minimum length for flicker; wide because |Vt| is near 1 V at this length
 xsn1 bot1 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; twice minimum length for flicker; up to 300 uA at ff_cold
 xpa1 ya1 ina1 top1 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1 ; minimum length: 700 MHz at ss_hot needs the speed
-xna1 ya1 ina1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1 ; sized against the two-inverter load on each phase
+xna1 ya1 ina1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1 ; sized against the next stage and one phase buffer
 xpb1 yb1 inb1 top1 vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1
 xnb1 yb1 inb1 bot1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1
 xpla1 ya1 yb1 top1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1 ; cross-coupling at 1/5 of the main pair keeps the halves complementary

@@ -61,6 +61,8 @@ At ss_hot the loop does not lock within the bench's 18 bursts. The preset search
 
 The runs took these CPU-minutes each (ngspice's own analysis time, from the logs of one `signoff run` on this machine): loop 18 to 22 a corner against the architecture's budget of 10, dac_ring 1.1 to 1.7 a run against 1 over 23 runs (3 corners and 20 mismatch samples), and the counter bench, whose log gives no analysis time, about 3 minutes of wall time a corner. The whole `signoff run` took 26 minutes on 8 cores and 99 CPU-minutes.
 
+Some block budgets of the architecture are still missed on the schematic, though no row of the specification rests on them yet. The DAC's output is 1.1 % low 12 ns after preset rises (budget: a quarter of a fine step), the output buffer takes 81 uW (budget 75), the bias gives 8.4 uA to the DAC and LDO rather than 10, and the LDO needs 600 pF of MIM (about 0.3 mm2) for its droop and rejection. The block benches of the early/late flop, phase generator, output buffer, level shifter, LDO and bias (make bench) were run while those blocks were designed. Since the phase buffers and the phase generator's run drivers joined the flop's replica path, its bench has run at tt only, and it reads a lock-point offset of +105 ps. That bench starts its ring on win with no phase generator in front, so it no longer stands for the lock point. The loop bench's loop.lock_offset_ps does.
+
 The ripple, power, model, compare, quadrature, logic and flow rows have no bench yet. They, and every other part of the specification that is not built, stand in signoff/pending, which CI prints.
 
 ## Using it
