@@ -77,4 +77,4 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 
     make ci
 
-`make test` runs the unit tests alone, and `make bench CORNER=ss_hot` the DAC and ring bench at one corner.
+`make test` runs the unit tests alone, and `make bench CORNER=ss_hot` runs the block benches at one corner (`BENCH=dac_ring` picks one). `make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural.
