@@ -1,73 +1,65 @@
 `timescale 1ns / 1ps
 
-// Burst sequencer on the REF falling edge. Edges are numbered from the start edge
-// (edge 0, preset and arm rise), arm falls on edge 1, and edge 2 captures the count.
-// FCW and N enter their working registers on the capture edge or on the first edge
-// after reset, and the new N places the next start, so at N = 2 the capture edge
-// is also edge 0 of the next burst.
+// Burst sequencer on the REF falling edge. A phase counter runs from 0 to N - 1,
+// where phase 0 follows the edge that raises ARM, phase 1 the edge that lowers it,
+// and the edge that leaves phase 1 captures the count. PRESET is high in phases
+// N - 1, 0 and 1, so it leads the start edge by a cycle and a half and never falls
+// at N = 2 or 3. A new N is taken on the capture edge and spaces the next burst.
 module kapwake_sequencer (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic [4:0] fcw,
+  input  logic       enable,
   input  logic [4:0] n,
   output logic       preset,
   output logic       arm,
-  output logic       load,
   output logic       capture,
-  output logic [4:0] fcw_work
+  output logic       begin_run
 );
 
-  logic [4:0] phase;
-  logic [4:0] n_work;
-  logic [4:0] fcw_q;
-  logic       loaded;
-  logic       start;
-  logic [4:0] phase_next;
+  logic [3:0] phase_q, phase_d;
+  logic [4:0] n_work_q, n_work_d;
+  logic       running_q, running_d;
+  logic       armed_q, armed_d;
+  logic       preset_d;
+  logic       arm_d;
 
-  assign load     = !loaded;
-  assign capture  = (phase == 5'd2);
-  assign start    = (phase == 5'd0) || (capture && n == 5'd2);
-  assign fcw_work = loaded ? fcw_q : fcw;
+  // armed_q keeps the first pass through phase 1 at N = 2 from capturing
+  // before any burst has run
+  assign capture   = running_q && armed_q && phase_q == 4'd1;
+  assign begin_run = enable && !running_q;
 
-  // next edge number
   always_comb begin
-    if (start)
-      phase_next = 5'd1;
-    else if (capture)
-      phase_next = (n == 5'd3) ? 5'd0 : 5'd3;
-    else if (phase >= 5'd3 && phase + 5'd1 >= n_work)
-      phase_next = 5'd0;
-    else
-      phase_next = phase + 5'd1;
+    n_work_d  = (capture || !running_q) ? n : n_work_q;
+    running_d = enable;
+    armed_d   = 1'b0;
+    phase_d   = 4'd0;
+
+    if (enable && !running_q) begin
+      phase_d = 4'(n_work_d - 5'd1);
+    end else if (enable) begin
+      phase_d = ({1'b0, phase_q} + 5'd1 >= n_work_d) ? 4'd0 : phase_q + 4'd1;
+      armed_d = armed_q || phase_d == 4'd0;
+    end
+
+    arm_d    = running_d && phase_d == 4'd0;
+    preset_d = running_d && (phase_d <= 4'd1 || {1'b0, phase_d} == n_work_d - 5'd1);
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase  <= 5'd0;
-      preset <= 1'b0;
-      arm    <= 1'b0;
-      loaded <= 1'b0;
-      fcw_q  <= 5'd24;
-      n_work <= 5'd4;
+      phase_q   <= 4'd0;
+      n_work_q  <= 5'd4;
+      running_q <= 1'b0;
+      armed_q   <= 1'b0;
+      preset    <= 1'b0;
+      arm       <= 1'b0;
     end else begin
-      loaded <= 1'b1;
-      phase  <= phase_next;
-
-      // working registers
-      if (load || capture) begin
-        fcw_q  <= fcw;
-        n_work <= n;
-      end
-
-      // preset and arm
-      if (start) begin
-        preset <= 1'b1;
-        arm    <= 1'b1;
-      end else if (phase == 5'd1) begin
-        arm <= 1'b0;
-      end else if (capture) begin
-        preset <= 1'b0;
-      end
+      phase_q   <= phase_d;
+      n_work_q  <= n_work_d;
+      running_q <= running_d;
+      armed_q   <= armed_d;
+      preset    <= preset_d;
+      arm       <= arm_d;
     end
   end
 
