@@ -9,8 +9,10 @@ CONFIG := signoff/kapwake.toml
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 IVERILOG := iverilog -g2012 -Wall
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl loop bench test ci check-corner check-loop
+.PHONY: all rtl venv loop bench test ci check-corner check-loop
 
 all: rtl
 
@@ -24,6 +26,14 @@ $(BUILD)/rtl/kapwake_logic.vvp: $(RTL)
 $(BUILD)/rtl/kapwake_logic_tb.vvp: $(RTL) tb/kapwake_logic_tb.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -s kapwake_logic_tb -o $@ $(RTL) tb/kapwake_logic_tb.sv
+
+# Python of the model and the logic bench, pinned in requirements.txt
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
 
 # argument checks: a wrong value stops here and runs nothing
 check-corner:
@@ -48,13 +58,16 @@ bench: check-corner
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
 	done
 
-test: $(BUILD)/rtl/kapwake_logic_tb.vvp
+test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/burst_test.tcl
 	tclsh tests/make_test.tcl
 	vvp -n $(BUILD)/rtl/kapwake_logic_tb.vvp
+	tclsh tests/reset_test_test.tcl
+	tclsh tests/logic_bench_test.tcl
+	tclsh tests/area_test.tcl
 
 # what CI runs: build, tests, then the whole sign-off of every configuration
-ci: rtl test
+ci: rtl venv test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

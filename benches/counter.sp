@@ -49,6 +49,7 @@ cq5 q5 0 2f
 
 .control
 set num_threads=1
+option klu
 let vh = @vvdd[dc]
 set vh_v = "$&vh"
 set runt_v = 0
@@ -66,7 +67,8 @@ alter vl2 dc = 0
 alter vl3 dc = 0
 alter vl4 dc = $vh_v
 alter vl5 dc = 0
-tran 5p 50n 0 10p
+* A 25 ps step ceiling halves the run time against 10 ps and moves the margins by about 5 ps.
+tran 5p 50n 0 25p
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
@@ -116,7 +118,7 @@ alter vl2 dc = $vh_v
 alter vl3 dc = 0
 alter vl4 dc = $vh_v
 alter vl5 dc = 0
-tran 5p 50n 0 10p
+tran 5p 50n 0 25p
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
@@ -151,6 +153,7 @@ if edges ne 1
   set fclk_v = "$&edges"
 end
 let ok = (count eq 24) * (cycles eq 24) * (edges eq 1)
+set margin_24_v = "$&margin"
 set count_24_v = "$&count"
 set cycles_24_v = "$&cycles"
 set ok_24_v = "$&ok"
@@ -165,7 +168,7 @@ alter vl2 dc = $vh_v
 alter vl3 dc = 0
 alter vl4 dc = $vh_v
 alter vl5 dc = 0
-tran 5p 50n 0 10p
+tran 5p 50n 0 25p
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
@@ -200,6 +203,7 @@ if edges ne 1
   set fclk_v = "$&edges"
 end
 let ok = (count eq 47) * (cycles eq 24) * (edges eq 1)
+set margin_1200_v = "$&margin"
 set count_1200_v = "$&count"
 set cycles_1200_v = "$&cycles"
 set ok_1200_v = "$&ok"
@@ -214,7 +218,7 @@ alter vl2 dc = $vh_v
 alter vl3 dc = 0
 alter vl4 dc = $vh_v
 alter vl5 dc = 0
-tran 5p 50n 0 10p
+tran 5p 50n 0 25p
 let count = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
@@ -256,6 +260,10 @@ echo "runt = $runt_v"
 echo "fclk_edges = $fclk_v"
 echo "decode_margin_ps = $margin_v"
 echo "decode_margin_17_ps = $margin_17_v"
+echo "decode_margin_24_ps = $margin_24_v"
+echo "decode_margin_1200_ps = $margin_1200_v"
+echo "ok_17 = $ok_17_v"
+echo "ok_24 = $ok_24_v"
 echo "max_count_ok = $ok_1200_v"
 echo "count_ok_1500 = $ok_1500_v"
 echo "clkg_cycles_1500 = $cycles_1500_v"

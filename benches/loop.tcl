@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] top.tcl]
 
 set fcw [top::setting KAPWAKE_FCW 24]
 set n [top::setting KAPWAKE_N 4]
-set bursts [top::setting KAPWAKE_BURSTS 11]
-set fine_error [top::setting KAPWAKE_FINE_ERROR 12]
+set bursts [top::setting KAPWAKE_BURSTS 9]
+set fine_error [top::setting KAPWAKE_FINE_ERROR 8]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set vdd $::env(SIGNOFF_VDD)

@@ -171,7 +171,7 @@ rusage everything
 }
 
 # Preset codes for target (Hz): false position on the coarse code at fine
-# mid-scale, then the fine code at the DAC's designed 32 fine steps a coarse
+# mid-scale, then the fine code at the DAC's designed 20 fine steps a coarse
 # step. Returns coarse, fine, vn and vp of the chosen coarse code.
 proc top::preset_codes {folder header netlist vdd target} {
     set low 0
@@ -225,7 +225,7 @@ proc top::preset_codes {folder header netlist vdd target} {
         set coarse $high
     }
     lassign [dict get $points $coarse] f_coarse vn vp
-    set fine_step [expr {($f_high - $f_low) / 32.0}]
+    set fine_step [expr {($f_high - $f_low) / 20.0}]
     set fine [expr {round(256 + ($target - $f_coarse) / $fine_step)}]
     return [list $coarse [expr {max(0, min(511, $fine))}] $vn $vp]
 }

@@ -83,7 +83,7 @@ module kapwake_registers (
       n             <= 5'd4;
       gain_acquire  <= 4'd9;
       gain_restart  <= 4'd5;
-      ratio         <= 8'd32;
+      ratio         <= 8'd20;
       cpc           <= 8'd4;
       manual_coarse <= 7'd0;
       manual_fine   <= 9'd256;

@@ -299,7 +299,7 @@ module kapwake_logic_tb;
           "outputs after reset");
     begin
       logic [7:0] expected[16];
-      expected = '{8'h00, 8'd24, 8'd4, 8'h59, 8'd32, 8'd4, 8'd0, 8'd0, 8'd1, 8'd0, 8'd0, 8'd1,
+      expected = '{8'h00, 8'd24, 8'd4, 8'h59, 8'd20, 8'd4, 8'd0, 8'd0, 8'd1, 8'd0, 8'd0, 8'd1,
                     8'd0, 8'd0, 8'd0, 8'd0};
       for (int a = 0; a < 16; a++) begin
         read(4'(a), data);
@@ -584,9 +584,10 @@ module kapwake_logic_tb;
     wait_lock(40, taken);
     check(locked && taken < 20, $sformatf("warm start locked in %0d bursts", taken));
 
-    // fine code driven to the top end, on a ring that stays slow
+    // fine code driven to the top end with RATIO = 32, on a ring that stays slow
     restart();
     f0_mhz = 600.0 - 4.7 * 40 - 4.7 / 32.0 * 511 - 1.0;
+    write(RATIO, 8'd32);
     write(MCOARSE, 8'd40);
     write(MFINE_LO, 8'd244);
     write(MFINE_HI, 8'd1);

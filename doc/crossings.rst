@@ -1,0 +1,277 @@
+Block benches at the crossings
+==============================
+
+The three signoff corners pair each process end with the supply, temperature
+and passives that usually go with it: tt (1.8 V, 27 C), ss_hot (1.71 V,
+105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The
+specification's ranges (1.8 V +-5 %, -40 to 105 C) also allow the pairs in
+between, which we call the crossings. They matter here because the bias and
+DAC currents are V/R of res_high_po, and because a slow process at low
+supply is slower cold than hot. A block that is safe at both corners can
+still fail at a crossing, so each block's shortest bench runs once at every
+crossing before the corners count as closed. These runs are made by hand
+and are not part of CI.
+
+Crossings
+---------
+
+==============  =======  ======  ===========  ========  ================================================
+crossing        process  VDD     temp         passives  reached by
+==============  =======  ======  ===========  ========  ================================================
+ss_cold         ss       1.71 V  -40 C        high      ``--corner ss_hot --at temp=-40``
+ff_hot_low      ff       1.71 V  105 C        low       ``--corner ff_cold --at vdd=1.71 --at temp=105``
+ss_lowrc_hot    ss       1.71 V  105 C        low       a corner of its own
+ss_lowrc_cold   ss       1.71 V  -40 C        low       a corner of its own
+ff_highrc_cold  ff       1.89 V  -40 C        high      a corner of its own
+ff_highrc_hot   ff       1.71 V  105 C        high      a corner of its own
+==============  =======  ======  ===========  ========  ================================================
+
+The first two are reached from the configured corners with ``signoff sim``
+and ``--at``, which sets supply and temperature but not the passives (give
+``--at`` once for each name, because a comma makes a sweep). The passives
+against the transistors need a corner with its own ``res`` and ``cap``, so
+they run from a temporary configuration under build/ that holds the cells
+and block benches of signoff/kapwake.toml and one ``[[corner]]`` entry for
+each crossing above. It must never be placed in signoff/, because CI runs
+every configuration there. A run looks like this::
+
+    signoff sim build/crossings/crossings.toml counter --corner ss_lowrc_hot -j 1 --out build/signoff/crossings-counter
+
+The runs below all came from that configuration, ss_cold and ff_hot_low
+included. Its ss_cold corner gives the same figures as ``--corner ss_hot
+--at vdd=1.71 --at temp=-40`` (checked on the level shifter). For the
+passives against the transistors we take both temperature ends at 1.71 V,
+and ff with high passives also at 1.89 V and -40 C, where the bias
+currents are lowest. Only the benches of the LDO and bias, the output
+buffer (its 100 fF load is MIM) and the early/late flop (through its DAC
+and bias) contain kit resistors or capacitors. The counter, phase
+generator and level shifter carry wire estimates only, so their
+passives-against-transistors runs repeat the process, supply and
+temperature of another run and give the same figures.
+
+Results
+-------
+
+Every figure below is from the schematic (junction areas and estimated
+wire loads) through ``signoff sim``, one run for each corner and crossing.
+The three corners come from signoff/kapwake.toml and are listed first for
+comparison. The budgets are those of the architecture, in its "Blocks" and
+"Budgets" sections.
+
+Counter (benches/counter.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is a correct count up to the ring's top frequency and a decode
+margin of at least 0 ps at FCW = 17 (the project row ``decode_margin``),
+which is the time by which ripple and decode settle ahead of the edge that
+samples them. The bench checks the count, the output gate (exactly FCW
+cycles, no runt) and the arm (one fclk edge) at 437.5 MHz, 600 MHz and
+1.2 GHz, and the count at 1.5 GHz.
+
+==============  =======  ======  =====  ========  ==================  ============  ==============  ========================  =======================
+run             process  VDD     temp   passives  decode margin (ps)  counts right  arm at 1.2 GHz  gate at 1.5 GHz (cycles)  result
+==============  =======  ======  =====  ========  ==================  ============  ==============  ========================  =======================
+tt              tt       1.8 V   27 C   typical   1858                1             1               24                        pass
+ss_hot          ss       1.71 V  105 C  high      1761                1             1               67                        pass
+ff_cold         ff       1.89 V  -40 C  low       1931                1             1               24                        pass
+ss_cold         ss       1.71 V  -40 C  high      1716                1             0               67                        pass, no arm at 1.2 GHz
+ff_hot_low      ff       1.71 V  105 C  low       1949                1             1               24                        pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       1761                1             1               67                        pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1716                1             0               67                        pass, no arm at 1.2 GHz
+ff_highrc_cold  ff       1.89 V  -40 C  high      1931                1             1               24                        pass
+ff_highrc_hot   ff       1.71 V  105 C  high      1949                1             1               24                        pass
+==============  =======  ======  =====  ========  ==================  ============  ==============  ========================  =======================
+
+At ss and -40 C the arm gives no fclk edge in the 1.2 GHz case, and at ss
+neither the arm nor the gate work at 1.5 GHz (the gate never closes and
+passes all 67 edges of the run). These are over-speed cases. At the slow
+crossings the ring never comes near 1.2 GHz (code 127 gave 727 MHz in the
+dac_ring run at ss_hot with --at temp=-40 on the first cut of the DAC and
+ring). A copy of the bench with that case moved to 900 MHz, run at ss_cold,
+gives one fclk edge, 24 gated cycles and a decode margin of 219 ps, so the
+arm holds there up to at least 900 MHz. Edge FCW and the gate are needed
+only near lock, below 625 MHz in any case, and there the 437.5 and 600 MHz
+cases pass in full at every run. The count, which must hold up to the top
+frequency, is right everywhere. The decode margin at ss_cold (1716 ps) is
+the smallest of all runs, so it is worth holding as a row at that crossing.
+
+The bench's step ceiling is 25 ps. Against the former 10 ps that takes a
+run from 1.8 to 0.8 CPU-minutes at tt and moves the margins by about 5 ps
+(ss_hot: 1765 ps before, 1761 ps after). Every pass or fail stays as it was
+at tt, ss_hot and ff_cold.
+
+Early/late flop (benches/sampler.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flop is fed as in the top. REF comes through 100 ohm with 100 ps
+edges into the phase generator, which makes win and clr. ARM and PRESET
+come as the logic drives them at N = 2, at the supply level through 300 ohm,
+100 ps after each REF falling edge. The LDO, bias and DAC (coarse 64, fine
+256) feed the ring, which is held stopped so that only its bias (vn, vp)
+reaches the replica stage. The counter and output buffer are present as
+their gates on win and clr, and early goes up to the logic through a level
+shifter into one standard-cell input. The flop's clock is one edge through
+a NAND and an lvt inverter sized as the counter's arm gate.
+
+Two bursts at N = 2 and 60 % REF duty cycle, which leaves 16 ns from the
+capture to the next start, check the sequence. An edge 1 ns before the close
+must read early at the capture, the clear that the same capture edge starts
+must reach the logic input at least 300 ps after that edge, the flop must be
+cleared before the next start edge, and a burst with no edge FCW must read
+late (sequence = 1). The resolve time then comes from 18 runs that bisect
+the clock edge on the window's close, to within about 35 fs, and is the
+longer of the clock-to-settled times (10 % of the rail) on the two sides.
+The budget is a resolve time within 10 ns. The resolve time depends on how
+close the last step lands, so it moves by about 100 ps between nearly equal
+runs.
+
+The earlier bench started its ring on win with no phase generator in front
+and read a lock-point offset of +105 ps. The replica path copies the phase
+generator's run drivers, so that figure stood for nothing, and the bench no
+longer prints an offset. The lock-point offset stays the loop bench's figure
+(loop.lock_offset_ps). The switch point below is the clock time, at the
+pins, at which the flop changes its answer, taken after the REF edge that
+closes the window. It contains the phase generator's window delay and the
+replica path and is printed for reference only.
+
+==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
+run             process  VDD     temp   passives  resolve (ps)  capture hold (ps)  clear (ps)  cleared before start (ns)  sequence  switch point (ps)  result
+==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
+tt              tt       1.8 V   27 C   typical   536           1668               240         14.7                       1         816                pass
+ss_hot          ss       1.71 V  105 C  high      721           1941               292         14.6                       1         915                pass
+ff_cold         ff       1.89 V  -40 C  low       662           1445               199         14.8                       1         749                pass
+ss_cold         ss       1.71 V  -40 C  high      1050          2131               296         14.4                       1         1038               pass
+ff_hot_low      ff       1.71 V  105 C  low       484           1343               196         15.0                       1         691                pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       600           1861               285         14.6                       1         842                pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       657           2039               285         14.5                       1         936                pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      711           1509               208         14.8                       1         792                pass
+ff_highrc_hot   ff       1.71 V  105 C  high      544           1407               203         14.9                       1         756                pass
+==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
+
+Phase generator (benches/phasegen.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is start and stop paths matched within 20 ps. The bench also
+needs a clear that starts at least 300 ps after the capture edge, a gap
+between run and runb, and the N = 2 sequence (n2_check) at 40 % and 60 %
+REF duty cycle.
+
+==============  =======  ======  =====  ========  ====================  ========================  =================  =====  ======
+run             process  VDD     temp   passives  start/stop skew (ps)  clear after capture (ps)  run/runb gap (ps)  N = 2  result
+==============  =======  ======  =====  ========  ====================  ========================  =================  =====  ======
+tt              tt       1.8 V   27 C   typical   2.1                   1035                      15.4               1      pass
+ss_hot          ss       1.71 V  105 C  high      7.0                   1177                      23.3               1      pass
+ff_cold         ff       1.89 V  -40 C  low       3.5                   936                       13.0               1      pass
+ss_cold         ss       1.71 V  -40 C  high      8.7                   1451                      9.4                1      pass
+ff_hot_low      ff       1.71 V  105 C  low       8.2                   785                       20.4               1      pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       7.0                   1177                      23.3               1      pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       8.7                   1451                      9.4                1      pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      3.5                   936                       13.0               1      pass
+ff_highrc_hot   ff       1.71 V  105 C  high      8.2                   785                       20.4               1      pass
+==============  =======  ======  =====  ========  ====================  ========================  =================  =====  ======
+
+Output buffer (benches/outbuf.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is an edge of at most 150 ps from 20 to 80 % into the 100 fF
+pad-driver input. Power is budgeted at tt alone and is listed for
+reference.
+
+==============  =======  ======  =====  ========  =================  ==========  =========================  =================  ======
+run             process  VDD     temp   passives  edge 20-80 % (ps)  delay (ps)  duty error at 1.2 GHz (%)  power, N = 4 (uW)  result
+==============  =======  ======  =====  ========  =================  ==========  =========================  =================  ======
+tt              tt       1.8 V   27 C   typical   91.1               259         0.16                       81                 pass
+ss_hot          ss       1.71 V  105 C  high      119.8              333         0.88                       81                 pass
+ff_cold         ff       1.89 V  -40 C  low       68.1               203         -0.59                      81                 pass
+ss_cold         ss       1.71 V  -40 C  high      133.7              338         -1.26                      78                 pass
+ff_hot_low      ff       1.71 V  105 C  low       79.4               233         -0.03                      68                 pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       96.0               316         0.89                       68                 pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       105.3              320         -0.47                      66                 pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      86.4               214         -0.90                      96                 pass
+ff_highrc_hot   ff       1.71 V  105 C  high      99.4               247         -0.08                      81                 pass
+==============  =======  ======  =====  ========  =================  ==========  =========================  =================  ======
+
+Level shifter (benches/lsup.sp)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture gives the shifter no budget of its own. The count and the
+early/late bit must reach the logic well before the capture edge, 16 ns
+after the window closes at 40 % REF duty cycle, so we judge its settling
+against 2 ns.
+
+==============  =======  ======  =====  ========  ===============  ===============  ===========  ===========  ======
+run             process  VDD     temp   passives  delay rise (ps)  delay fall (ps)  settle (ns)  static (nA)  result
+==============  =======  ======  =====  ========  ===============  ===============  ===========  ===========  ======
+tt              tt       1.8 V   27 C   typical   137              401              0.46         0.2          pass
+ss_hot          ss       1.71 V  105 C  high      178              537              0.63         2.0          pass
+ff_cold         ff       1.89 V  -40 C  low       112              301              0.34         0.0          pass
+ss_cold         ss       1.71 V  -40 C  high      185              551              0.62         0.0          pass
+ff_hot_low      ff       1.71 V  105 C  low       109              346              0.41         47.3         pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       178              537              0.63         2.0          pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       185              551              0.62         0.0          pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      112              301              0.34         0.0          pass
+ff_highrc_hot   ff       1.71 V  105 C  high      109              346              0.41         47.3         pass
+==============  =======  ======  =====  ========  ===============  ===============  ===========  ===========  ======
+
+LDO (benches/ldo.sp)
+~~~~~~~~~~~~~~~~~~~~
+
+The budget is regulation at VDD = 1.68 V and full load, at least 33 dB of
+rejection at 10 MHz for VDD from 1.68 to 1.74 V, a droop of at most 15 mV
+from the fourth cycle and a quiescent current of at most 60 uA. The bench
+includes the bias, so vreg follows its reference.
+
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+run             process  VDD     temp   passives  vreg (V)  vreg at 1.68 V (V)  rejection, 1.68 to 1.74 V (dB)  droop (mV)  quiescent (uA)  result
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+tt              tt       1.8 V   27 C   typical   1.501     1.491               46.7                            10.5        31.6            pass
+ss_hot          ss       1.71 V  105 C  high      1.520     1.515               45.2                            11.8        31.4            pass
+ff_cold         ff       1.89 V  -40 C  low       1.496     1.482               37.3                            9.5         32.0            pass
+ss_cold         ss       1.71 V  -40 C  high      1.534     1.529               43.6                            9.8         29.2            pass
+ff_hot_low      ff       1.71 V  105 C  low       1.481     1.476               42.5                            12.8        36.8            pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       1.561     1.556               33.7                            12.7        41.0            pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1.564     1.560               35.9                            10.2        37.3            pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      1.466     1.452               42.2                            9.2         24.5            pass
+ff_highrc_hot   ff       1.71 V  105 C  high      1.441     1.436               47.6                            12.0        28.1            pass
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+
+Every budget holds. The rejection at ss with low passives and 105 C
+(33.7 dB) is the closest, because vreg sits at 1.56 V there and leaves
+only 124 mV across the pass device at 1.68 V. Note that vreg spans 1.44 to
+1.56 V over the crossings against 1.50 to 1.52 V over the corners, because
+vref moves with the resistors' spread. The DAC's currents are V/R of vreg,
+so the band runs at the crossings see that spread as well.
+
+Bias (benches/bias.sp)
+~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is a start at every corner and at most 30 uA from VDD.
+
+==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
+run             process  VDD     temp   passives  supply current (uA)  each output (uA)  vref (V)  started  result
+==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
+tt              tt       1.8 V   27 C   typical   21.0                 8.37              0.746     1        pass
+ss_hot          ss       1.71 V  105 C  high      22.8                 9.12              0.755     1        pass
+ff_cold         ff       1.89 V  -40 C  low       19.7                 7.75              0.744     1        pass
+ss_cold         ss       1.71 V  -40 C  high      15.3                 6.08              0.763     1        pass
+ff_hot_low      ff       1.71 V  105 C  low       28.4                 11.34             0.735     1        pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       30.8                 12.35             0.775     1        fail
+ss_lowrc_cold   ss       1.71 V  -40 C  low       20.8                 8.29              0.778     1        pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      14.6                 5.70              0.730     1        pass
+ff_highrc_hot   ff       1.71 V  105 C  high      21.0                 8.38              0.716     1        pass
+==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
+
+At ss, 1.71 V and 105 C with low passives the bias draws 30.8 uA, 0.8 uA
+over its budget, because every branch current scales with 1/R. It starts
+and its references are sound there, so nothing downstream breaks. Halving
+the reference branch (xp5 at half width, xr2 twice as long) brings the
+current to 30.0 uA, but with xn3 at half width vref rose by 48 mV (the
+narrower device has another threshold), and with xn3 twice as long and xr2
+retrimmed, vref still moved by up to 17 mV at the hot and cold ends.
+vref sets vreg and with it the band, so the bias is left unchanged and this
+miss stands until the change can be made together with the band.
+
+DAC and ring
+------------
+
+The dac_ring and next-burst runs at the crossings follow.

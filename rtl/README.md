@@ -49,7 +49,7 @@ A write lands on the falling edge with reg_write high. A refused write keeps the
 | 0x1 | FCW | rw | 24 | 15 to 24, other values refused |
 | 0x2 | N | rw | 4 | 2 to 16, other values refused |
 | 0x3 | GAIN | rw | 0x59 | bits 3:0 acquisition gain, bits 7:4 restart gain, each the exponent of a step in eighths of a code (9 is 64 codes, 0 is 1/8 code), and a field above 9 is refused |
-| 0x4 | RATIO | rw | 32 | fine codes that one coarse step replaces at a fine end |
+| 0x4 | RATIO | rw | 20 | fine codes that one coarse step replaces at a fine end |
 | 0x5 | CPC | rw | 4 | coarse codes a count, for one-count FCW changes |
 | 0x6 | MCOARSE | rw | 0 | manual coarse code, bits 6:0 |
 | 0x7 | MFINE_LO | rw | 0 | manual fine code, bits 7:0 |

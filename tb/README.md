@@ -1,0 +1,64 @@
+# Logic bench
+
+The logic bench runs `kapwake_logic` in Icarus under cocotb and closes both of its loops around the phase-domain model (`model/analog.py`), with each corner's fitted parameters from `tests/cases/model_CORNER.json`. The bench plays three parts. It drives REF on `clk`, it writes and reads the registers as a host would, and it stands in for the analog part of the loop: at every start edge it reads the codes that the logic drives, runs one burst of the model on them and presents the count and the early/late bit before the capture edge.
+
+`tclsh tb/logic.tcl` builds the RTL, runs every case in one simulation, prints `failures = K` (the figure logic.failures) and a closing line such as `47 passed, 0 failed`, and then runs the reset test, which prints `unknown_outputs = K`. To run some cases only, give a regular expression, for example `KAPWAKE_LOGIC_CASE='^manual$' tclsh tb/logic.tcl`. The script exits non-zero only when a simulation can't be built or run, or stops before its summary. `tclsh tests/logic_bench_test.tcl` tests the script itself.
+
+## Analog timing
+
+REF runs at 40 % duty, the worst case for the early/late bit. Times are from the start edge, the REF rising edge after ARM rises.
+
+| time | bench |
+|---|---|
+| -24 ns | ARM rises on a falling edge. count and early are cleared, as the phase generator clears the counter and the flop |
+| 0 ns | The codes and `last` are read and the model runs one burst. The run window opens |
+| 40 ns | The window closes |
+| 41 ns | count takes its final value |
+| 52 ns | early takes its final value |
+| 56 ns | The logic captures on the falling edge |
+
+At N = 2 ARM rises again on the capture edge, and the clear follows 1 ns later, so a capture on the wrong edge reads a cleared count. The burst's N passed to the model is the measured spacing of start edges, which sets the model's share of a code step and its droop over the sleep.
+
+## Checks on every burst
+
+These run in every case, so each case is also a test of the sequencer and the register read-back.
+
+| check | rule |
+|---|---|
+| sequencer | PRESET rises one REF period before ARM, ARM is high for one period, PRESET falls on the capture edge unless N is 2 or 3, and start edges are N periods apart with the N taken at the previous capture |
+| codes | coarse, fine and last change only on a capture edge while PRESET is high, and coarse and fine hold with enable 0. last is FCW - 1 at every start edge |
+| read-back | CODE_COARSE, CODE_FINE and COUNT equal the outputs and the captured count, and STATUS shows locked, searching, error and calibration failed as expected. COUNT keeps its value while the next burst runs |
+| band search | seven bursts at fine 256, starting at coarse 64 and moving by 32, 16 and so on in the direction of the count, ending on the last trial or one below |
+| coarse loop | a count below FCW steps coarse up one code, a count above FCW + 1 steps it down, and inside the dead band coarse moves only at a fine end, by one code with fine moving back by exactly RATIO |
+| fine loop | the step follows early (down when early or the count is FCW + 1). The gain is tracked exactly from each restart (acquisition after a search, restart gain after a handover, an FCW step or manual mode), halves on each reversal, and every step of a code or more must match it |
+| lock | locked rises only on a capture, after three counts in the dead band at the 1/8-code gain, and is 0 after any count outside the dead band |
+
+## Cases
+
+| case | corners | what it does |
+|---|---|---|
+| registers | tt | reset values, read-back of every register, refused FCW, N and GAIN values, writes to read-only and unmapped addresses, and the sticky error bit with its write-one-to-clear |
+| cold_start | all | FCW 15, 20 and 24 at N 2, 4 and 16: lock within 60 bursts, then 12 locked bursts whose average is within 0.25 % of FCW x REF |
+| same_value | tt | same-value writes to every setting and a refused FCW write while locked leave the loop alone |
+| one_count | all | FCW up one count during a run and down one count in the sleep: coarse moves by CPC at the capture, the fine loop restarts at the restart gain (4 and then 8 codes), no search, lock again |
+| large_change | tt | FCW from 20 to 24 and to 15 reruns the band search |
+| n_change | tt | N to 16, 2, 3 and 7, written in a run or in the sleep, while locked: the spacing changes at the next capture and the loop stays locked and tracking |
+| manual | tt | manual codes reach the codes at a capture only, including a change written during a burst, and leaving manual mode warm-starts the loop without a search |
+| lock_loss | all | the model's frequency jumps by -6 and then +10 coarse steps while locked: lock is lost within two bursts and regained within 100, with no search |
+| fine_end | all | from a warm start near a fine end at N = 2, the model drifts at 60 % of the tracking slew (1/8 code a burst) until the fine code reaches 0 or 511 and hands over. Lock is lost for at most 30 bursts, and the locked bursts before and after the handover each average within 0.25 % |
+| calibration | all | the model's band is scaled so that FCW x REF is out of reach (FCW 24 at 0.8 of code 127, FCW 15 at 1.3 of code 0): calibration failed is set and locked stays 0, the band is restored and nothing changes until an accepted write or a new enable, then the loop locks |
+
+Each burst of the model carries a frozen random frequency error (0.1 % rms at tt, an estimate), so single bursts can stray past 0.25 % while the loop is on target, and only averages are held to the tolerance, as in the specification's figure. Recovery after a lock loss gets 100 bursts where cold start gets 60. After a fast jump the coarse loop stops as soon as the count is FCW + 1, which leaves up to 1.5 counts (37 MHz at 600 MHz) for the fine loop to pull in at the restart gain of 4 codes a burst.
+
+## Results
+
+From `signoff sim signoff/kapwake.toml logic` on the model's parameters that `benches/model.tcl` fitted at each corner on the schematic. Bursts are counted from the first burst of the band search or from the disturbance.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cold start, bursts to locked (9 cases) | 24 to 29 | 24 to 29 | 24 to 29 |
+| relock after -6 coarse steps | 24 | 27 | 24 |
+| relock after +10 coarse steps | 51 | 63 | 46 |
+| bursts unlocked after a fine-end handover | 0 | 0 | 0 |
+
+All 47 cases pass (failures = 0, about 240 000 checks), and the reset test reads unknown_outputs = 0. The run takes about 15 CPU-seconds.
