@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv loop bench test ci check-corner check-loop
+.PHONY: all rtl venv loop bench ripple model logic crossings test ci check-corner check-loop
 
 all: rtl
 
@@ -56,6 +56,29 @@ loop: check-loop rtl
 bench: check-corner
 	for bench in $(BENCH); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
+	done
+
+# ripple and model benches at one corner
+ripple: check-corner
+	signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)
+
+model: check-corner rtl venv
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model-$(CORNER)
+	signoff sim $(CONFIG) compare --corner $(CORNER) --out $(BUILD)/signoff/compare-$(CORNER)
+
+# logic bench and reset test, Icarus around the model
+logic: rtl venv
+	signoff sim $(CONFIG) logic --out $(BUILD)/signoff/logic
+
+# Shortest bench of every block at the crossings of benches/crossings.toml,
+# outside CI. A run takes about an hour of CPU.
+CROSSINGS := ss_cold ff_hot_low ss_lowrc_hot ss_lowrc_cold ff_highrc_cold ff_highrc_hot
+crossings:
+	for bench in $(BENCH) nextburst; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out $(BUILD)/signoff/crossings-$$bench-$$corner || exit 1; \
+	  done; \
 	done
 
 test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp

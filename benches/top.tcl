@@ -188,16 +188,17 @@ proc top::preset_codes {folder header netlist vdd target} {
             break
         }
     }
-    # an end code is measured over ten periods of its own expected frequency
+    # An end code's window follows its expected frequency. Below code 40 the
+    # curve falls steeply (about 100 MHz at code 0, slow and cold), so the
+    # window allows a fifth of code 40's frequency.
     foreach end [list $low $high] {
         if {![dict exists $points $end]} {
             set f40 [lindex [dict get $points 40] 0]
             set f100 [lindex [dict get $points 100] 0]
-            set line [expr {$f40 + ($end - 40) * ($f100 - $f40) / 60.0}]
             if {$end < 40} {
-                set guess [expr {max(0.35 * $f40, 0.8 * $line)}]
+                set guess [expr {0.2 * $f40}]
             } else {
-                set guess [expr {min($f100, $line)}]
+                set guess [expr {min($f100, $f40 + ($end - 40) * ($f100 - $f40) / 60.0)}]
             }
             dict set points $end [top::ring_frequency $folder $header $netlist $vdd $end 256 $guess]
         }

@@ -19,6 +19,8 @@ proc try {arguments expect} {
 cd [file join [file dirname [info script]] ..]
 try {loop CORNER=slow_warm} "use one of: tt ss_hot ff_cold"
 try {bench CORNER=TT} "use one of: tt ss_hot ff_cold"
+try {ripple CORNER=slow} "use one of: tt ss_hot ff_cold"
+try {model CORNER=hot} "use one of: tt ss_hot ff_cold"
 try {loop FCW=14} "15 to 24"
 try {loop FCW=25} "15 to 24"
 try {loop FCW=2x} "15 to 24"
