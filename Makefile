@@ -88,6 +88,9 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/reset_test_test.tcl
 	tclsh tests/logic_bench_test.tcl
 	tclsh tests/area_test.tcl
+	tclsh tests/jitter_test.tcl
+	tclsh tests/model_test.tcl
+	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration
 ci: rtl venv test

@@ -1,0 +1,97 @@
+"""Command line of the model bench: python -m model codes|run|step PARAMS ..."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import analog, loop
+
+
+def codes(args):
+    params = analog.load_params(args.params)
+    ring = analog.Analog(params)
+    coarse, fine = loop.lock_codes(ring, args.fcw * params["ref_hz"])
+    print(coarse, fine)
+
+
+def frequency(args):
+    params = analog.load_params(args.params)
+    print(f"{analog.Analog(params).frequency(args.coarse, args.fine):.6f}")
+
+
+def run(args):
+    params = analog.load_params(args.params)
+    ref = params["ref_hz"]
+
+    bursts, where = loop.cold_start(params, seeds=range(1, args.seeds + 1))
+    print(f"note: cold start worst at FCW = {where[0]}, N = {where[1]}, seed {where[2]}")
+    print(f"cold_start_bursts = {bursts}")
+
+    ratio, where = loop.bandwidth_ratio(params)
+    print(f"note: tracking bandwidth over REF/N worst at FCW = {where[0]}, N = {where[1]}")
+    print(f"bandwidth_ratio = {ratio:.4f}")
+
+    # N = 2, cold start at both ends of the FCW range
+    for fcw in (15, 24):
+        result = loop.run(params, fcw, 2, 60)
+        settled = loop.settled_after(result["frequency"], fcw * ref) or "never"
+        error = np.abs(loop.window_means(result["frequency"][-13:]) / (fcw * ref) - 1).max() * 100
+        print(f"note: N = 2, FCW = {fcw}: within 0.25 % from burst {settled}, locked {int(result['locked'][-1])}, "
+              f"four-burst means of the last 13 bursts within {error:.3f} %")
+
+    # fine code driven to each end by a slow drift
+    for direction, end in ((1, "0"), (-1, "511")):
+        result, handover, outside = loop.drift(params, direction=direction)
+        if handover is None:
+            print(f"note: drift toward fine {end}: no handover in {len(result['fine'])} bursts")
+            continue
+        span = slice(max(0, handover - 4), handover + 12)
+        worst = np.abs(loop.window_means(result["frequency"][span]) / (24 * ref) - 1).max() * 100
+        print(f"note: drift toward fine {end}: handover at burst {handover}, coarse "
+              f"{result['coarse'][handover - 1]} to {result['coarse'][handover]}, fine "
+              f"{result['fine'][handover - 1]} to {result['fine'][handover]}, worst four-burst mean {worst:.3f} % "
+              f"around it, {outside} such means outside 0.25 %, locked at the end {int(result['locked'][-1])}")
+
+
+def step(args):
+    params = analog.load_params(args.params)
+    frequencies = loop.step_run(params, args.coarse, args.fine, before=args.before, after=args.after)
+    for value in frequencies:
+        print(f"{value:.6f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("codes", help="lock-point codes at an FCW")
+    command.add_argument("params")
+    command.add_argument("fcw", type=int)
+    command.set_defaults(handler=codes)
+    command = commands.add_parser("frequency", help="settled frequency at fixed codes")
+    command.add_argument("params")
+    command.add_argument("coarse", type=int)
+    command.add_argument("fine", type=int)
+    command.set_defaults(handler=frequency)
+    command = commands.add_parser("run", help="cold start, bandwidth, N = 2 and drift runs")
+    command.add_argument("params")
+    command.add_argument("--seeds", type=int, default=3)
+    command.set_defaults(handler=run)
+    command = commands.add_parser("step", help="burst frequencies around the FCW step from 23 to 24")
+    command.add_argument("params")
+    command.add_argument("coarse", type=int)
+    command.add_argument("fine", type=int)
+    command.add_argument("--before", type=int, default=2)
+    command.add_argument("--after", type=int, default=8)
+    command.set_defaults(handler=step)
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (analog.ParameterError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,409 @@
+"""Known-answer tests of the phase-domain model."""
+
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model import analog, loop
+from model import logic as registers
+from model.logic import Logic
+
+REF = 25e6
+T = 1 / REF
+
+
+def made_up(**changes):
+    """A linear DAC and ring: 30 MHz a microamp, 0.2 uA a coarse code, 1/32 of that a fine code."""
+    params = {
+        "corner": "made_up",
+        "generated_by": "tests/model_test.py",
+        "ref_hz": REF,
+        "coarse_codes": [0, 127],
+        "coarse_current_a": [10e-6, 10e-6 + 127 * 0.2e-6],
+        "fine_codes": [0, 511],
+        "fine_current_a": [-256 * 6.25e-9, 255 * 6.25e-9],
+        "fine_coarse": 64,
+        "ring_current_a": [5e-6, 20e-6, 40e-6],
+        "ring_hz": [150e6, 600e6, 1200e6],
+        "burst_scale": 1.0,
+        "share_n2": 1.0,
+        "share_n3": 1.0,
+        "droop_per_s": 0.0,
+        "edge0_delay_s": 0.0,
+        "count_close_s": 0.0,
+        "startup_deviation": [],
+        "lock_offset_s": 0.0,
+        "jitter": {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0},
+    }
+    params.update(changes)
+    return params
+
+
+def ring_at(frequency, **changes):
+    """An Analog whose offset puts coarse 50, fine 256 exactly at frequency."""
+    ring = analog.Analog(made_up(**changes))
+    ring.offset = frequency / ring.frequency(50, 256) - 1
+    return ring
+
+
+# tuning curve
+
+def test_tuning_interpolation():
+    ring = analog.Analog(made_up())
+    # 10 uA + 50 x 0.2 uA = 20 uA, 600 MHz
+    assert ring.frequency(50, 256) == pytest.approx(600e6)
+    assert ring.frequency(51, 256) - ring.frequency(50, 256) == pytest.approx(6e6)
+    # 32 fine codes make one coarse step, in both directions
+    assert ring.frequency(50, 288) == pytest.approx(ring.frequency(51, 256))
+    assert ring.frequency(50, 224) == pytest.approx(ring.frequency(49, 256))
+    # between transient points the curve stays on the line
+    assert ring.frequency(0, 256) == pytest.approx(300e6)
+
+
+def test_burst_scale():
+    ring = analog.Analog(made_up(burst_scale=0.98))
+    assert ring.frequency(50, 256) == pytest.approx(0.98 * 600e6)
+
+
+def test_tuning_between_sampled_codes():
+    params = made_up(coarse_codes=[0, 64, 127], coarse_current_a=[10e-6, 20e-6, 22e-6])
+    ring = analog.Analog(params)
+    assert ring.current(32, 256) == pytest.approx(15e-6)
+    assert ring.current(64 + 63 // 2 + 1, 256) > 20e-6
+
+
+# counter and early/late flop
+
+def test_count_at_known_frequency():
+    # 24 periods fill one REF period exactly at 600 MHz
+    ring = ring_at(600e6)
+    assert ring.burst(50, 256, 23, 4) == (24, 0)
+    ring = ring_at(600e6 * 1.001)
+    assert ring.burst(50, 256, 23, 4) == (24, 1)
+    # at FCW = 15 the same ring is far fast: 24 edges, and edge 15 early
+    assert ring.burst(50, 256, 14, 4) == (24, 1)
+
+
+def test_count_boundary_at_half_a_period():
+    # edge 24 half a period past the stop edge: 24 edges at 23.5 periods, 23 edges just below
+    inside = ring_at(23.51 * REF)
+    outside = ring_at(23.49 * REF)
+    assert inside.burst(50, 256, 23, 4)[0] == 24
+    assert outside.burst(50, 256, 23, 4)[0] == 23
+    assert ring_at(24.49 * REF).burst(50, 256, 23, 4)[0] == 24
+    assert ring_at(24.51 * REF).burst(50, 256, 23, 4)[0] == 25
+
+
+def test_edge_fcw_never_comes_reads_late():
+    ring = ring_at(23.51 * REF)
+    count, early = ring.burst(50, 256, 23, 4)
+    assert count == 24 and early == 0
+    ring = ring_at(20 * REF)
+    assert ring.burst(50, 256, 23, 4) == (20, 0)
+
+
+def test_lock_offset_sign():
+    # with a -21 ps offset, edge 24 at T - 15 ps is late and at T - 25 ps is early
+    late = ring_at(24 / (T - 15e-12), lock_offset_s=-21e-12)
+    early = ring_at(24 / (T - 25e-12), lock_offset_s=-21e-12)
+    assert late.burst(50, 256, 23, 4) == (24, 0)
+    assert early.burst(50, 256, 23, 4) == (24, 1)
+
+
+def test_edge0_delay_cancels():
+    ring = ring_at(24 / (T - 5e-12), edge0_delay_s=300e-12)
+    assert ring.burst(50, 256, 23, 4) == (24, 1)
+    ring = ring_at(23.51 * REF, edge0_delay_s=300e-12)
+    assert ring.burst(50, 256, 23, 4)[0] == 24
+
+
+def test_count_close_moves_the_count_boundary():
+    # edge 24 0.4 period past the close: counted, unless the close comes 0.2 period earlier
+    frequency = 24 / (T + 0.4 / 600e6)
+    assert ring_at(frequency).burst(50, 256, 23, 4)[0] == 24
+    assert ring_at(frequency, count_close_s=-0.2 / 600e6).burst(50, 256, 23, 4)[0] == 23
+    assert ring_at(24 / (T + 0.6 / 600e6), count_close_s=0.2 / 600e6).burst(50, 256, 23, 4)[0] == 24
+
+
+def test_count_saturates():
+    ring = ring_at(1.9e9)
+    assert ring.burst(50, 256, 23, 4)[0] == 63
+
+
+def test_startup_deviation_moves_edges():
+    ring = ring_at(600e6, startup_deviation=[0.5])
+    ring.burst(50, 256, 23, 4)
+    period = 1 / 600e6
+    assert ring.edges[1] - ring.edges[0] == pytest.approx(1.5 * period)
+    assert ring.edges[3] - ring.edges[2] == pytest.approx(period)
+
+
+def test_next_burst_share_and_droop():
+    ring = analog.Analog(made_up(share_n2=0.6, share_n3=0.9, droop_per_s=-1e3))
+    ring.burst(50, 256, 23, 2)
+    before = ring.frequency(50, 256)
+    after = ring.frequency(52, 256)
+    ring.burst(52, 256, 23, 2)
+    assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(before + 0.6 * (after - before))
+    ring.burst(52, 256, 23, 2)
+    assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(after)
+    ring.burst(50, 256, 23, 3)
+    assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(after + 0.9 * (before - after))
+    # 13 REF periods of sleep at N = 16 lower it by 1e3 x 520 ns = 0.052 %
+    ring.burst(50, 256, 23, 16)
+    assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(before * (1 - 520e-9 * 1e3))
+
+
+def test_noise_is_seeded():
+    params = made_up(jitter={"period_s": 2e-12, "burst_frequency": 1e-4, "edge0_s": 1e-12})
+    first = analog.Analog(params, seed=3)
+    second = analog.Analog(params, seed=3)
+    first.burst(50, 256, 23, 4)
+    second.burst(50, 256, 23, 4)
+    assert np.array_equal(first.edges, second.edges)
+    third = analog.Analog(params, seed=4)
+    third.burst(50, 256, 23, 4)
+    assert not np.array_equal(first.edges, third.edges)
+
+
+def test_period_jitter_accumulates():
+    params = made_up(jitter={"period_s": 2e-12, "burst_frequency": 0.0, "edge0_s": 0.0})
+    ring = analog.Analog(params, seed=1)
+    coarse = np.full(4000, 50)
+    ring.burst(coarse, np.full(4000, 256), 23, 4)
+    spread = np.std(ring.edges[:, 16] - ring.edges[:, 0])
+    assert spread == pytest.approx(2e-12 * 4, rel=0.05)
+
+
+# parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(made_up()))
+    assert analog.load_params(path)["corner"] == "made_up"
+
+
+@pytest.mark.parametrize("key", ["lock_offset_s", "count_close_s", "jitter", "ring_hz", "fine_codes", "share_n2"])
+def test_parameter_file_missing_key(tmp_path, key):
+    params = made_up()
+    del params[key]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(analog.ParameterError):
+        analog.load_params(path)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("lock_offset_s", "-21e-12"),
+    ("ring_hz", [150e6, "nan", 1200e6]),
+    ("ring_current_a", [5e-6, 40e-6, 20e-6]),
+    ("coarse_codes", [0, 126]),
+    ("fine_current_a", [1e-6]),
+    ("share_n3", 0.0),
+    ("burst_scale", 0.2),
+    ("jitter", {"period_s": 1e-12, "burst_frequency": 0.0}),
+])
+def test_parameter_file_garbled_value(tmp_path, key, value):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(made_up(**{key: value})))
+    with pytest.raises(analog.ParameterError):
+        analog.load_params(path)
+
+
+def test_parameter_file_not_json(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt", "ref_hz": 25e6,')
+    with pytest.raises(analog.ParameterError):
+        analog.load_params(path)
+    with pytest.raises(OSError):
+        analog.load_params(tmp_path / "missing.json")
+
+
+def test_committed_cases_load():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        try:
+            params = analog.load_params(f"tests/cases/model_{corner}.json")
+        except FileNotFoundError:
+            pytest.fail(f"tests/cases/model_{corner}.json is missing")
+        assert params["corner"] == corner
+        assert "generated_by" in params
+
+
+# logic copy
+
+def tracking(fcw=24):
+    chip = Logic()
+    chip.write(registers.FCW, fcw)
+    chip.write(registers.MCOARSE, 50)
+    chip.write(registers.CTRL, 3)
+    chip.write(registers.CTRL, 1)
+    return chip
+
+
+def test_dead_band_edges():
+    # FCW - C = -1 is inside the band: no coarse move, the fine loop steps down
+    chip = tracking()
+    chip.capture(25, 0)
+    assert chip.coarse == 50 and chip.fine < 256
+    # FCW - C = +1 is outside: one coarse step up
+    chip = tracking()
+    chip.capture(23, 0)
+    assert chip.coarse == 51 and chip.fine == 256
+    # FCW - C = -2 is outside: one coarse step down
+    chip = tracking()
+    chip.capture(26, 1)
+    assert chip.coarse == 49 and chip.fine == 256
+    # FCW - C = 0 is inside
+    chip = tracking()
+    chip.capture(24, 1)
+    assert chip.coarse == 50
+
+
+def test_gain_halves_on_reversal_down_to_an_eighth():
+    chip = tracking()
+    chip.write(registers.GAIN, 0x59)
+    chip.restart_fine(9)
+    steps = []
+    early = 0
+    for _ in range(14):
+        before = chip.acc
+        chip.capture(24, early)
+        steps.append((chip.acc - before) / 8)
+        early ^= 1
+    # late, then early: 64 up, then 32 down, 16 up ... down to 1/8 and held there
+    assert steps[:4] == [64, -32, 16, -8]
+    assert steps[9:] == [-0.125, 0.125, -0.125, 0.125, -0.125]
+    assert chip.gain == 0
+
+
+def test_gain_holds_without_reversal():
+    chip = tracking()
+    chip.restart_fine(9)
+    chip.acc = 100 << 3
+    chip.capture(24, 0)
+    chip.capture(24, 0)
+    assert chip.gain == 9 and chip.fine == 100 + 128
+
+
+def test_band_search_finds_code_in_seven_bursts():
+    # target 600 MHz at coarse 77 and fine mid-scale plus 16 codes: the search keeps 77
+    params = made_up(coarse_current_a=[20e-6 - 77.5 * 0.2e-6, 20e-6 + 49.5 * 0.2e-6])
+    ring = analog.Analog(params)
+    assert ring.frequency(77, 256) < 600e6 < ring.frequency(78, 256)
+    chip = Logic()
+    chip.write(registers.CTRL, 1)
+    trials = []
+    for _ in range(7):
+        assert chip.searching
+        trials.append(chip.coarse)
+        chip.capture(*ring.burst(chip.coarse, chip.fine, chip.last, 4))
+    assert not chip.searching and not chip.cal_failed
+    assert chip.coarse == 77 and chip.fine == 256
+    assert trials == [64, 96, 80, 72, 76, 78, 77]
+
+
+def test_band_search_that_cannot_succeed():
+    params = made_up(ring_hz=[1500e6, 1600e6, 1700e6])
+    ring = analog.Analog(params)
+    chip = Logic()
+    chip.write(registers.CTRL, 1)
+    for _ in range(12):
+        chip.capture(*ring.burst(chip.coarse, chip.fine, chip.last, 4))
+    assert chip.cal_failed and chip.coarse == 0 and not chip.locked
+
+
+def test_fine_end_handover():
+    # RATIO 32: one coarse step up replaces 32 fine codes, and the gain restarts at 4 codes
+    chip = tracking()
+    chip.write(registers.RATIO, 32)
+    chip.restart_fine(5)
+    chip.acc = (511 << 3) + 7 - 2
+    chip.capture(24, 0)
+    assert chip.coarse == 51
+    assert chip.fine == 511 - 32
+    assert chip.gain == 5
+    chip = tracking()
+    chip.write(registers.RATIO, 32)
+    chip.restart_fine(5)
+    chip.acc = 2
+    chip.capture(24, 1)
+    assert chip.coarse == 49 and chip.fine == 32 and chip.gain == 5
+    # the reset value follows the RTL's
+    chip = tracking()
+    chip.acc = 2
+    chip.capture(24, 1)
+    assert chip.fine == Logic().read(registers.RATIO)
+
+
+def test_refused_writes_set_error_and_keep_values():
+    chip = Logic()
+    for address, value in ((registers.FCW, 25), (registers.N, 1), (registers.GAIN, 0xA9), (0x9, 1)):
+        chip.error = False
+        chip.write(address, value)
+        assert chip.error
+    assert chip.fcw == 24 and chip.n == 4 and chip.read(registers.GAIN) == 0x59
+
+
+def test_one_count_fcw_change_moves_coarse_by_cpc():
+    chip = tracking(23)
+    chip.write(registers.FCW, 24)
+    assert chip.last == 22
+    chip.capture(23, 0)
+    assert chip.coarse == 54 and chip.last == 23 and chip.gain == 5
+
+
+# closed loop
+
+def test_cold_start_locks():
+    params = made_up()
+    result = loop.run(params, 24, 4, 40)
+    assert loop.settled_after(result["frequency"], 600e6) < 30
+    assert result["locked"][-1]
+
+
+def test_settled_after():
+    target = 600e6
+    assert loop.settled_after(target * np.ones(8), target) == 4
+    # the first window, bursts 1 to 4, averages 2.5 % high; the one ending at burst 5 is on target
+    assert loop.settled_after(target * np.array([1.1, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]), target) == 5
+    assert loop.settled_after(target * np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.02]), target) is None
+    # one burst 0.5 % off inside a held lock does not break it
+    assert loop.settled_after(target * np.array([1.0, 1.0, 1.0, 1.005, 1.0, 1.0, 1.0, 1.0]), target) == 4
+    # single bursts, the window of one
+    assert loop.settled_after(target * np.array([1.1, 1.01, 1.0, 1.001, 1.0]), target, window=1) == 3
+    assert loop.settled_after(target * np.array([1.0, 1.0, 1.1]), target, window=1) is None
+
+
+def test_first_order_bandwidth():
+    # a loop gain of 0.59 a burst gives 0.15 of the update rate
+    assert loop.first_order_bandwidth(0.59) == pytest.approx(0.152, abs=0.001)
+    assert loop.first_order_bandwidth(0.05) == pytest.approx(0.05 / (2 * np.pi), rel=0.05)
+    assert loop.first_order_bandwidth(1.0) == 0.5
+
+
+def test_fit_pole_recovers_beta():
+    k = np.arange(1, 60)
+    for beta in (0.03, 0.2):
+        assert loop.fit_pole(1 - (1 - beta) ** k) == pytest.approx(beta, rel=1e-3)
+
+
+def test_bandwidth_falls_with_more_jitter():
+    quiet = made_up(jitter={"period_s": 1e-12, "burst_frequency": 0.0, "edge0_s": 0.0})
+    noisy = made_up(jitter={"period_s": 4e-12, "burst_frequency": 0.0, "edge0_s": 0.0})
+    options = dict(fcws=(24,), ns=(4,), copies=300)
+    high, _ = loop.bandwidth_ratio(quiet, **options)
+    low, _ = loop.bandwidth_ratio(noisy, **options)
+    assert 0 < low < high < 0.5
+
+
+def test_step_run_follows_fcw():
+    params = made_up()
+    ring = analog.Analog(params)
+    coarse, fine = loop.lock_codes(ring, 575e6)
+    frequencies = loop.step_run(params, coarse, fine, before=3, after=25)
+    assert abs(frequencies[2] / 575e6 - 1) < 0.0025
+    assert abs(frequencies[-1] / 600e6 - 1) < 0.0025
+    # the write lands on the capture after the fourth burst, with CPC = 4 coarse codes up
+    assert frequencies[4] - frequencies[3] == pytest.approx(4 * 6e6, rel=0.2)
