@@ -58,9 +58,9 @@ bench: check-corner
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
 	done
 
-# ripple and model benches at one corner
+# ripple bench with each path's share, and the model benches, at one corner
 ripple: check-corner
-	signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)
+	KAPWAKE_RIPPLE_SHARE_PHASES=4 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)
 
 model: check-corner rtl venv
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model-$(CORNER)
@@ -90,6 +90,7 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/area_test.tcl
 	tclsh tests/jitter_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/ripple_test.tcl
 	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration

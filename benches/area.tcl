@@ -4,6 +4,8 @@
 # a MOS device is W x (L + 0.58 um) for its gate and the two contacted
 # diffusion ends, a poly resistor its body width x length, a MIM capacitor
 # w x l, all times m. Subcircuits count with the devices they instance.
+# MIM lies between metal 3 and 4 and can sit over a block's own devices, so
+# a block's footprint is the larger of its MIM and its other devices.
 
 namespace eval area {
     variable resistor_width
@@ -115,7 +117,7 @@ proc area::of {device given} {
     error "no area rule for $device"
 }
 
-# area of one subcircuit in um2, children included; only MIM if kind is mim
+# area of one subcircuit in um2, children included; kind is all, mim or silicon
 proc area::total {subckts name {scope {}} {kind all}} {
     if {![dict exists $subckts $name]} {
         error "no subcircuit $name"
@@ -134,7 +136,8 @@ proc area::total {subckts name {scope {}} {kind all}} {
         }
         set m [expr {[dict exists $values m] ? [dict get $values m] : 1}]
         if {$type eq "device"} {
-            if {$kind eq "all" || [string match cap_mim* $what]} {
+            set mim [string match cap_mim* $what]
+            if {$kind eq "all" || ($kind eq "mim" && $mim) || ($kind eq "silicon" && !$mim)} {
                 set sum [expr {$sum + [area::of $what $values]}]
             }
         } elseif {[dict exists $subckts $what]} {
@@ -157,12 +160,13 @@ if {[info script] eq $::argv0} {
     set subckts [area::read $text]
     set blocks {ldo 1 bias 1 dac 1 ring 1 phasegen 1 counter 1 sampler 1 outbuf 1 lsup 7}
     set sum 0.0
-    puts [format "%-10s %6s %12s %12s" block count "area um2" "MIM um2"]
+    puts [format "%-10s %6s %12s %12s %12s" block count "silicon um2" "MIM um2" "footprint"]
     foreach {block count} $blocks {
-        set each [area::total $subckts $block]
-        set sum [expr {$sum + $count * $each}]
-        puts [format "%-10s %6d %12.0f %12.0f" $block $count [expr {$count * $each}] \
-            [expr {$count * [area::total $subckts $block {} mim]}]]
+        set silicon [expr {$count * [area::total $subckts $block {} silicon]}]
+        set mim [expr {$count * [area::total $subckts $block {} mim]}]
+        set footprint [expr {max($silicon, $mim)}]
+        set sum [expr {$sum + $footprint}]
+        puts [format "%-10s %6d %12.0f %12.0f %12.0f" $block $count $silicon $mim $footprint]
     }
-    puts [format "%-10s %6s %12.0f" total "" $sum]
+    puts [format "%-10s %6s %12s %12s %12.0f" total "" "" "" $sum]
 }

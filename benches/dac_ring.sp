@@ -79,7 +79,7 @@ set sweep = $curplot
 * ring transients at chosen coarse codes with the DAC driving it
 set marks = ( 0 16 32 48 64 80 96 112 127 )
 set rates = ( )
-set stop = 50n
+set stop = 250n
 set step = 80p
 foreach code $marks
   alter vcode dc = $code

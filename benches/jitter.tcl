@@ -42,7 +42,7 @@ namespace eval jitter {
 
     # Ring devices that bias the stages rather than switch them. Their noise
     # reaches the ring through vn and vp and is counted with the bias.
-    variable bias_devices {xnd xnm xpd xprn1 xprp1 xprn2 xprp2}
+    variable bias_devices {xnd xnm xnd1 xnd2 xnd3 xnd4 xnm1 xnm2 xnm3 xnm4 xpd xprn1 xprp1 xprn2 xprp2}
 }
 
 # Running ngspice

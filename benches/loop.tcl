@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] top.tcl]
 
 set fcw [top::setting KAPWAKE_FCW 24]
 set n [top::setting KAPWAKE_N 4]
-set bursts [top::setting KAPWAKE_BURSTS 9]
+set bursts [top::setting KAPWAKE_BURSTS 11]
 set fine_error [top::setting KAPWAKE_FINE_ERROR 8]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)

@@ -84,15 +84,20 @@ let fine_end = i(vidac)
 print fine_end
 alter vfine dc = 256
 "
-    # Each run keeps eight edges down to 183 MHz, and the run at code 0 down
-    # to 100 MHz, so that a slow or misordered code still gives its span.
+    # Each run stops after eight edges at 10 MHz per uA of DAC current, below
+    # the ring's gain at every code and corner (14 to 31 MHz per uA), and at
+    # 80 ns at the latest. A slow or misordered code still gives its span,
+    # because the stop follows the current measured at that code.
     foreach code $marks {
-        set stop [expr {$code == 0 ? 80e-9 : 44e-9}]
         append text "alter vcoarse dc = $code
 op
 let mark_current_$code = i(vidac)
 print mark_current_$code
-tran 4p [format %.3g $stop] 0 20p
+let stop = 2e-9 + 8.5 / (1e13 * abs(mark_current_$code) + 1e6)
+if stop > 80e-9
+let stop = 80e-9
+end
+tran 4p \$&stop 0 20p
 meas tran span_$code trig v(out) val=[expr {$vreg / 2}] rise=3 targ v(out) val=[expr {$vreg / 2}] rise=8
 print span_$code
 "
@@ -680,7 +685,7 @@ proc step_error {transistor model} {
 
 # Writes of the compare run: locked at FCW = 23 from the model's lock codes
 # (manual codes, restart gain 1/8, manual left), then the gains back and,
-# after a few bursts, FCW = 24.
+# step_time after the next REF falling edge, FCW = 24.
 proc compare_writes {coarse fine n step_time} {
     global ref_period
     set writes {}
@@ -706,10 +711,13 @@ proc compare_bench {} {
     lassign [python_model codes $path 23] coarse fine
     puts "note: model lock codes at FCW = 23: coarse $coarse, fine $fine"
 
-    # Two bursts at 23, then the step and the bursts that the model needs to
-    # settle plus two, three or four of them to keep within the CPU budget.
-    set before 2
-    set model_run [python_model step $path $coarse $fine --before [expr {$before - 1}] --after 12]
+    # The transistor run keeps one burst at 23, the step burst and two more.
+    # The model settles later than that, but the largest differences come in
+    # the first bursts after the step, and each further burst costs about a
+    # CPU-minute.
+    set before 1
+    set after 2
+    set model_run [python_model step $path $coarse $fine --before 0 --after 12]
     set model_f [split [string trim $model_run] \n]
     set settled 0
     for {set k 0} {$k < [llength $model_f]} {incr k} {
@@ -717,14 +725,13 @@ proc compare_bench {} {
             set settled [expr {$k + 1}]
         }
     }
-    set after [expr {min(4, max(3, $settled - $before + 2))}]
     puts "note: model settles within 0.25 % after burst $settled; the transistor run keeps $after bursts after the step"
 
     set logic [file join $root build rtl kapwake_logic.vvp]
     file delete [file join $folder logic.vvp]
     file link -symbolic [file join $folder logic.vvp] $logic
-    lassign [compare_writes $coarse $fine $n [expr {($before * $n - 1) * $ref_period}]] writes enabled
-    set stop [expr {$enabled + ($before + $after + 1) * $n * $ref_period + 3 * $ref_period}]
+    lassign [compare_writes $coarse $fine $n 0] writes enabled
+    set stop [expr {$enabled + ($before + $after) * $n * $ref_period + 3 * $ref_period}]
     lassign [preset_point $coarse $fine] vn vp
     set table [file join $folder compare.txt]
     # same tightened truncation tolerance as the open-loop bursts
@@ -736,14 +743,15 @@ proc compare_bench {} {
     top::ngspice $folder compare [string map [list "option klu\n" "option klu\noption trtol=1\n"] $text]
     set found {}
     foreach burst [burst::bursts [burst::read_table $table] 24 $ref_period $vdd $vreg] {
-        if {[dict get $burst start] > $enabled} {
+        if {[dict get $burst start] > $enabled - $ref_period} {
             lappend found $burst
         }
     }
 
-    # Align on the first burst at FCW = 24 (24 output cycles). Bursts that
-    # started before the last setup write are left out, because a capture in
-    # manual mode holds the codes where the model's would update them.
+    # Align on the first burst at FCW = 24 (24 output cycles). The bursts
+    # are taken from the last setup write on. The first of them opens on the
+    # manual codes, but manual mode is left before its capture, as in the
+    # model, and the step to 24 is written during it.
     set first ""
     for {set k 0} {$k < [llength $found]} {incr k} {
         if {[dict get [lindex $found $k] cycles] == 24} {

@@ -232,3 +232,177 @@ Loop run time
     KLU solver, which was about a third faster than the default here. On a
     200 ns check at tt the two changes together ran 2.2 times faster and
     moved the span of 24 cycles by 3 ps.
+
+Bias path and band, second loop
+-------------------------------
+
+vn preset switch nearly off
+    The vn preset switch was a plain NMOS and PMOS pair driven from the 1.5 V
+    rail. With vn at about 0.87 V both halves had little overdrive, about
+    40 kohm in all, and Cn settled with a 50 to 60 ns time constant. This,
+    more than the late PRESET, kept a fine step from reaching the next burst
+    (L1). The switch is now an lvt NMOS beside an lvt PMOS whose well is
+    tied to vn, so it has no body effect, and stays near a kilohm over the
+    range of vn.
+
+Fine ladder of 8R units
+    Even on narrow poly the fine LSB settled with a 25 to 30 ns time
+    constant, far too slow for the 16 ns between capture and start at N = 2.
+    The fine ladder now has units of about R (0.35 um wide) and one 9R
+    output resistor, so a coarse step is 20 fine codes rather than 32. The
+    larger fine LSB also lifts the fine range at the slowest crossing from
+    57 to 88 MHz.
+
+Hold capacitors on eighth-size diodes
+    Cp of 3.2 pF on an eighth-size PMOS diode settled with a 15 to 25 ns time
+    constant. The bias diodes are now a quarter of a stage, and Cn and Cp are
+    0.8 pF. The cost is kickback (see the next note).
+
+Kickback back with smaller hold capacitors
+    With Cp at 0.8 pF the start edge pulls vp down by about 10 mV at tt, and
+    periods from the fourth cycle lengthen by 1.4 % over ten cycles. That is
+    inside the 2 % settling row (1.2 to 1.4 % in the loop at the corners) but
+    over the architecture's 0.5 % kickback budget.
+
+Divider slip
+    12/23 of vreg was taken as lower than 13/25 when it is higher, which
+    raised the code-0 current. The run at the fastest crossing caught it.
+    Node a now sits at 4/7 of vreg, and the fine ladder's extra section is
+    held at vreg, which moves the band down by about ten coarse steps.
+
+A next-burst bench with one copy read -61 %
+    After the operating point the regulator rings from burst to burst by
+    more than a one-code step, so a single copy could not separate a code
+    step from the regulator. The bench runs a second copy at fixed codes on
+    the same time grid and takes the difference.
+
+dac_ring's first window too short
+    Code 0 now runs near 100 MHz at the slowest crossing, where the old 50 ns
+    window missed the eighth edge. The first window is 250 ns.
+
+Loop bench's preset search at slow and cold (L3)
+    The search measured nine edges in a fixed 32 ns window, which a code
+    near 100 MHz cannot fill. The window now follows the frequency that the
+    search expects, a fifth of code 40's for the low end. A first version
+    took a straight line through codes 40 and 100, which overestimates
+    code 0 on the steep low end of the curve, and failed the same way.
+
+Logic, second loop
+------------------
+
+One-count FCW step went the wrong way
+    The working FCW was updated before the step's direction was taken from
+    the old and new values, so a change from 23 to 24 moved the coarse code
+    down by CPC. The unit test and the logic bench caught it. The direction
+    now comes from the registered state.
+
+early folded into the next-state logic
+    Synthesis folded the early/late select into the candidate logic and into
+    flop enables, which left early eight cells deep (-0.96 ns at the slow
+    corner) although the RTL computed every candidate ahead. The select
+    lives in its own module, kapwake_select, kept as a hierarchy level, and
+    early is now two to three cells deep (+1.76 ns in a scratch timing run,
+    not the flow).
+
+RATIO default of 32
+    The second loop's DAC gives 20 fine codes a coarse step, and a fine-end
+    handover with RATIO at 32 moved the ring by 0.9 to 1 % for three or four
+    bursts in the logic bench. RATIO now resets to 20.
+
+Slow relock after a fast jump
+    The dead band stops the coarse loop at a count of FCW + 1, which can
+    leave the ring up to 37 MHz fast, and the fine loop then walks at the
+    restart gain of 4 codes a burst. The logic bench measured 46 to 63
+    bursts to relock after a jump of ten coarse steps. This is not mended.
+
+Model and benches
+-----------------
+
+Ring frequency depends on the time-step control
+    At tt and codes 50 and 252 a burst ran at 574.7 MHz under the default
+    truncation control with a 1 ns ceiling, 580.6 MHz with trtol=1 and
+    581.1 MHz with 20 ps steps. The loop locks to its own simulated ring, so
+    its accuracy figure stands, but a model fitted to open-loop bursts at
+    one setting disagrees with a closed-loop run at another. The model's
+    measurements use trtol=1.
+
+Lock offset ignored the flop's aperture
+    The model bench first read about +73 ps, because it took the flop's
+    sampling instant as its clock pin, whose edge rate differs between
+    benches. The aperture is now measured against the flop's own buffered
+    clock (about -97 ps at tt), and the model's lock offset agrees with the
+    loop bench within 4 to 9 ps.
+
+Counter window taken from REF
+    Edge 0 lags REF by about 720 ps and the counter's window follows it, so
+    a window referred to REF mispredicted counts. The model measures the
+    window's close in the top.
+
+Coarse curve sampled every eighth code
+    A DAC bit swap then went unseen by the interpolation, the lock codes
+    landed at 773 MHz, and the jitter decks failed. Every coarse code is now
+    swept.
+
+Bandwidth fit spoiled by start-up drift
+    The step response of the tracking loop is now taken from paired copies
+    with the same noise, with and without the step, so the drift cancels.
+
+Jitter estimate
+---------------
+
+Kicks on a fixed period
+    The ring's period drifts by about 1 % over its first 70 cycles while
+    vreg and the hold capacitors settle, so kicks placed on a fixed period
+    covered only half a cycle. Each kick now follows the kick-free run's own
+    rising edges.
+
+Bias sensitivity measured nothing
+    v(xring.vn) read 0 V and a current into it went to a new floating node,
+    so every perturbed run matched the reference. The runs now use the
+    top-level nodes.
+
+ISF too expensive
+    reltol of 1e-5 with a 2 ps step took 7 CPU-minutes. Pairs of kicks of
+    both signs at reltol 1e-3 with a 10 ps step agree with the tight run
+    within about 10 fs.
+
+Bias noise over its budget
+    Noise of the ring's bias diodes, the DAC's output mirror and its opamp
+    reaches vn and vp while PRESET is high through the run, and the pole of
+    the diode and hold capacitor near 10 MHz lets it through. The first
+    estimate gave 35 to 47 ps from this source alone against a budget of
+    10 ps, mostly flicker of the quarter-size diodes.
+
+Block benches at the crossings
+------------------------------
+
+Sampler bench fed from win (L4)
+    The early/late flop's bench started its ring on win with no phase
+    generator in front and read a lock-point offset of +105 ps. It now feeds
+    the flop through the phase generator, as in the top, and prints the
+    resolve time, capture hold and clear timing only.
+
+Slow sampler bench
+    The first rewrite took 11.8 CPU-minutes at tt with 22 runs of 100 ns and
+    a full counter. The counter is now reduced to its gates on win and clr,
+    and the resolve runs start inside the clear and last 56 ns, for 1.5
+    CPU-minutes.
+
+Bisection stalled at 100 fs
+    A time copied into an ngspice variable keeps six digits. The bisection
+    now moves a shift in ps added by parameter to a fixed 41.8 ns.
+
+KLU lost after reset
+    option klu inside .control is dropped by reset. The decks set it on the
+    .option line.
+
+Bias over budget at one crossing
+    At ss, 1.71 V, 105 C with low passives the bias draws 30.8 uA against its
+    30 uA budget, because every branch scales with 1/R. Halving the
+    reference branch brings it to 29.97 uA but moves vref, which sets vreg
+    and the band, so it is not mended.
+
+Counter arm at 1.2 GHz, slow and cold
+    At ss, 1.71 V, -40 C the arm gives no edge in the bench's 1.2 GHz case,
+    which the ring cannot reach there (code 127 gives about 700 MHz). The
+    437.5 and 600 MHz cases pass at every corner and crossing.

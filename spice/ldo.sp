@@ -35,8 +35,9 @@ xrt vreg fb vss sky130_fd_pr__res_high_po_0p35 l=60.5                           
 xrb fb vss vss sky130_fd_pr__res_high_po_0p35 l=60                                                   ; 55 kOhm, 14 uA divider
 xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1                                         ; 0.2 pF lead at the loop crossover
 
-* output capacitor
-xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=330 m=330                                     ; 600 pF for 33 dB at 10 MHz and the run step
+* output capacitor, MIM stacked over thin-oxide gate
+xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=64 m=64                                       ; 116 pF of MIM over xcm, 0.058 mm2
+xcm vss vreg vss vss sky130_fd_pr__nfet_01v8 w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 m=192   ; 480 pF of inverted gate under xco; L 10 keeps the channel ESR under 1 ohm
 
 * wire
 cw1 g vss 5f

@@ -2,17 +2,28 @@
 .subckt ring vreg vss iin pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7
 
 * bias diodes
-xnd iin iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 1/8 of a stage sink, so each stage runs at 8 x iin
-xnm pd iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; copies iin into the PMOS diode; gate on iin so it turns off with the DAC
-xpd pd pd vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 1/8 of a stage source, matching the NMOS side
+* Each diode is a stack of segments at the stage devices' own length, so the mirror keeps
+* its ratio. A single long device has a lower threshold here and cut the stage current by half.
+xnd1 iin iin nd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; the four act as w 2 l 0.3, 1/4 of a stage sink, for the gm that settles Cn in the 16 ns before a start at N = 2, with 16x its gate area against flicker
+xnd2 nd1 iin nd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xnd3 nd2 iin nd3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xnd4 nd3 iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xnm1 pd iin nm1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; copies iin into the PMOS diode, stacked as xnd; gate on iin so it turns off with the DAC
+xnm2 nm1 iin nm2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xnm3 nm2 iin nm3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xnm4 nm3 iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xpd pd pd vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; 1/4 of a stage source, matching the NMOS side
 
 * preset switches and hold capacitors
-xprn1 iin pre vn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; a few hundred ohms against the diode's kilohms
-xprp1 iin preb vn vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; PMOS half of the vn gate
-xprn2 pd pre vp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; vp sits near 0.3 to 0.7 V, so the NMOS half carries it
+* vn sits at 0.7 to 1.1 V, where a plain pair from a 1.5 V rail is nearly off (about 40 kohm
+* at tt, a 60 ns time constant on Cn). Low-Vt devices, and a PMOS in its own well on vn,
+* keep the gate near a kilohm over that range.
+xprn1 iin pre vn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; carries vn when it sits low
+xprp1 iin preb vn vn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; carries vn when it sits high, in its own well on vn to avoid body effect
+xprn2 pd pre vp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; vp sits near 0.2 to 0.7 V, so the NMOS half carries it
 xprp2 pd preb vp vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; PMOS half of the vp gate
-xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Cn 1.6 pF: start-up kick on vn about 1.5 mV
-xcp vp vreg sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; Cp 3.2 pF: the wide sources kick vp about 3 mV
+xcn vn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; Cn 0.65 pF, as 0.8 pF less the 150 fF that the stacked gates add, so the node settles as before at N = 2
+xcp vp vreg sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; Cp 0.8 pF, small enough to settle at N = 2 while the diode takes up the kick
 * Cp returns to vreg so that vp follows the rail and the source current stays put.
 
 * start switches: run closes the loop, runb low holds stage 1 so that out is low

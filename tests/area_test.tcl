@@ -33,6 +33,7 @@ set subckts [area::read $text]
 # resistor 141, MIM 150, leaf 6 and 2 x 2; the wire capacitor counts nothing
 check block_total {abs([area::total $subckts block] - 301.0) < 1e-9}
 check block_mim {abs([area::total $subckts block {} mim] - 150.0) < 1e-9}
+check block_silicon {abs([area::total $subckts block {} silicon] - 151.0) < 1e-9}
 check leaf_default {abs([area::total $subckts leaf] - 2.0) < 1e-9}
 check leaf_override {abs([area::total $subckts leaf {wn 0.5}] - 1.0) < 1e-9}
 

@@ -1,0 +1,482 @@
+# Last-edge movement under 10 MHz supply ripple, each supply path on its own
+
+source [file join [file dirname [info script]] burst.tcl]
+
+namespace eval ripple {
+    variable least_phases 8
+}
+
+# Least-squares fit of offset + b sin(phase) + c cos(phase) at the ripple
+# frequency. Phases are in radians. Returns offset, sine, cosine, amplitude
+# and phase (of amplitude x sin(phase + that)).
+proc ripple::fit {phases values} {
+    if {[llength $phases] != [llength $values]} {
+        error "fit: [llength $phases] phases against [llength $values] values"
+    }
+    if {[llength $values] < 4} {
+        error "fit: [llength $values] points, at least 4 needed"
+    }
+    foreach number [concat $phases $values] {
+        if {![string is double -strict $number]} {
+            error "fit: '$number' is no number"
+        }
+    }
+
+    # normal equations
+    set matrix {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    set vector {0.0 0.0 0.0}
+    foreach phase $phases value $values {
+        set row [list 1.0 [expr {sin($phase)}] [expr {cos($phase)}]]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $value}]
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    set size [llength $phases]
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        # Phases bunched together leave the sine and cosine terms undetermined.
+        if {abs([lindex $matrix $pivot $k]) < 1e-6 * $size} {
+            error "fit: the phases do not spread over the ripple period"
+        }
+        if {$pivot != $k} {
+            set swap [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $k]
+            lset vector $k [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < 3} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
+        }
+    }
+    set solution {0.0 0.0 0.0}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+
+    lassign $solution offset sine cosine
+    return [dict create offset $offset sine $sine cosine $cosine \
+        amplitude [expr {hypot($sine, $cosine)}] phase [expr {atan2($cosine, $sine)}]]
+}
+
+# The figure: the larger of the measured peak-to-peak and twice the fitted
+# amplitude, over at least eight phases unless least says otherwise.
+proc ripple::edge_pp {phases values {least ""}} {
+    variable least_phases
+    if {$least eq ""} {
+        set least $least_phases
+    }
+    if {[llength $values] < $least} {
+        error "edge_pp: [llength $values] phases, at least $least needed"
+    }
+    set fitted [fit $phases $values]
+    set measured [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [expr {max($measured, 2 * [dict get $fitted amplitude])}]
+}
+
+# Last output edge of one burst against the REF edge that starts it, from
+# rising-edge times. Exactly FCW output edges must fall between that REF
+# edge and finish, so a missing or extra edge fails.
+proc ripple::burst_edge {ref_edges clock_edges start finish fcw} {
+    set found [burst::between $ref_edges [expr {$start - 2e-9}] [expr {$start + 2e-9}]]
+    if {[llength $found] != 1} {
+        error "[llength $found] REF edges near the start edge at [format %.1f [expr {$start * 1e9}]] ns"
+    }
+    set ref_edge [lindex $found 0]
+    set edges [burst::between $clock_edges $ref_edge $finish]
+    if {[llength $edges] != $fcw} {
+        error "[llength $edges] output edges in the burst at [format %.1f [expr {$start * 1e9}]] ns, not $fcw"
+    }
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    return [dict create last [expr {$last - $ref_edge}] frequency [expr {($fcw - 1) / ($last - $first)}]]
+}
+
+# Coarse code nearest target at fine mid-scale, by false position between
+# codes that bracket it. The bracket grows by extrapolation from the nearest
+# two codes, never straight to code 0 or 127, because the probe can't time
+# a ring far below the band. probe is called with the code and returns the
+# frequency. Returns the code, its frequency and a fine step (a 32nd of the
+# coarse step there).
+proc ripple::nearest_code {probe target} {
+    set points [dict create]
+    foreach code {40 100} {
+        dict set points $code [{*}$probe $code]
+    }
+    while 1 {
+        set codes [lsort -integer [dict keys $points]]
+        set below {}
+        set above {}
+        foreach code $codes {
+            if {[dict get $points $code] < $target} {
+                lappend below $code
+            } else {
+                lappend above $code
+            }
+        }
+        if {[llength $below] > 0 && [llength $above] > 0} {
+            break
+        }
+        if {[llength $below] == 0} {
+            lassign $codes first second
+            if {$first == 0} {
+                error "code 0 runs above the target [expr {$target / 1e6}] MHz"
+            }
+            set slope [expr {([dict get $points $second] - [dict get $points $first]) / double($second - $first)}]
+            set guess [expr {int(floor($first - ([dict get $points $first] - $target) / $slope)) - 1}]
+            set guess [expr {max(0, min($first - 1, $guess))}]
+        } else {
+            lassign [lrange $codes end-1 end] second first
+            if {$first == 127} {
+                error "code 127 runs below the target [expr {$target / 1e6}] MHz"
+            }
+            set slope [expr {([dict get $points $first] - [dict get $points $second]) / double($first - $second)}]
+            set guess [expr {int(ceil($first + ($target - [dict get $points $first]) / $slope)) + 1}]
+            set guess [expr {min(127, max($first + 1, $guess))}]
+        }
+        dict set points $guess [{*}$probe $guess]
+    }
+    set low [lindex $below end]
+    set high [lindex $above 0]
+    while {$high - $low > 1} {
+        set f_low [dict get $points $low]
+        set f_high [dict get $points $high]
+        set guess [expr {round($low + ($target - $f_low) * ($high - $low) / ($f_high - $f_low))}]
+        set guess [expr {max($low + 1, min($high - 1, $guess))}]
+        dict set points $guess [{*}$probe $guess]
+        if {[dict get $points $guess] < $target} {
+            set low $guess
+        } else {
+            set high $guess
+        }
+    }
+    set f_low [dict get $points $low]
+    set f_high [dict get $points $high]
+    set coarse [expr {$target - $f_low < $f_high - $target ? $low : $high}]
+    return [list $coarse [dict get $points $coarse] [expr {($f_high - $f_low) / 32.0}]]
+}
+
+# The tests source this file for the procedures above, so the bench itself
+# runs only when the file is the script.
+if {[info script] ne $::argv0} {
+    return
+}
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set fcw 24
+set folder $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set vdd $::env(SIGNOFF_VDD)
+set phases [setting KAPWAKE_RIPPLE_PHASES 8]
+set ref_period 40e-9
+set ripple_frequency 10e6
+set ripple_peak 0.03
+set vreg 1.5
+set target [expr {$fcw / $ref_period}]
+cd $folder
+
+# Run one deck; any ngspice error, a failed measure or a missing print fails the bench.
+proc ngspice {name text} {
+    global folder
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set log [file join $folder $name.log]
+    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    foreach pattern {{(?m)^\s*Error} {(?mi)timestep too small} {(?mi)simulation\(s\) aborted}
+                     {(?mi)^\s*\S+\s+failed!?$} {(?mi)measure.*failed}} {
+        if {[regexp $pattern $output line]} {
+            error "ngspice run $name: [string trim $line] (see $log)"
+        }
+    }
+    if {$status} {
+        error "ngspice run $name exited with an error (see $log)"
+    }
+    return $output
+}
+
+# seconds of analysis that ngspice reports at the end of a run
+set analysis_seconds 0.0
+proc add_analysis_time {output} {
+    global analysis_seconds
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
+        error "ngspice printed no analysis time"
+    }
+    set analysis_seconds [expr {$analysis_seconds + $seconds}]
+}
+
+proc value {output name} {
+    if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
+        error "ngspice printed no $name"
+    }
+    return $number
+}
+
+proc bits {prefix value width level} {
+    set lines {}
+    for {set k 0} {$k < $width} {incr k} {
+        lappend lines "v$prefix$k ${prefix}s$k 0 [expr {($value >> $k) & 1 ? $level : 0}]"
+        lappend lines "r$prefix$k ${prefix}s$k $prefix$k 1k"
+    }
+    return [join $lines \n]
+}
+
+# Codes near 600 MHz: the DAC and ring alone, on the LDO and bias, started as
+# in a burst, with the coarse code nearest FCW x REF at fine mid-scale and the
+# rest taken up by the fine code at 32 fine steps a coarse step.
+proc ring_frequency {coarse {fine 256}} {
+    global header netlist vdd vreg
+    set text "kapwake ripple code search
+.include \"$header\"
+.include \"$netlist\"
+vdd vdd 0 {vdd}
+xbias vdd 0 vref ib_ldo ib_dac bias
+xldo vdd 0 vref ib_ldo vreg ldo
+xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
+xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+* the counter's input on out
+xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
+xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
+cloadw out 0 3f
+vpreset presetd 0 $vdd
+rpreset presetd presets 1k
+vpre pred 0 $vreg
+rpre pred pre 1k
+vpreb prebd 0 0
+rpreb prebd preb 1k
+vrun rund 0 pwl(0 0 2n 0 2.1n $vreg)
+rrun rund run 1k
+vrunb runbd 0 pwl(0 $vreg 2n $vreg 2.1n 0)
+rrunb runbd runb 1k
+[bits c $coarse 7 $vdd]
+[bits f $fine 9 $vdd]
+.control
+set num_threads=1
+option klu
+tran 50p 32n
+meas tran span trig v(out) val=[expr {$vreg / 2}] rise=4 targ v(out) val=[expr {$vreg / 2}] rise=9
+let frequency = 5 / span
+print frequency
+rusage everything
+.endc
+.end"
+    set output [ngspice search_c${coarse}_f$fine $text]
+    add_analysis_time $output
+    return [value $output frequency]
+}
+
+lassign [ripple::nearest_code ring_frequency $target] coarse f_coarse fine_step
+set fine [expr {round(256 + ($target - $f_coarse) / $fine_step)}]
+set fine [expr {max(0, min(511, $fine))}]
+
+# One burst a run at N = 4 timing. PRESET is already high at the DC solution,
+# so the hold capacitors start on the DAC, and REF rises every 40 ns from
+# 20 ns. ARM rises 20 ns before the start edge at 180 ns and falls 20 ns
+# after it, 0.3 ns behind REF as the logic's outputs are. Every run starts
+# from the same DC solution because each sine starts from zero between 20
+# and 120 ns, and at least 60 ns of ripple lead the start edge.
+set logic_delay 0.3e-9
+set start [expr {4.5 * $ref_period}]
+set stop [expr {$start + $ref_period + 1.5e-9}]
+set arm_rise [expr {$start - $ref_period / 2 + $logic_delay}]
+set arm_fall [expr {$start + $ref_period / 2 + $logic_delay}]
+set lead 60e-9
+
+set last [expr {$fcw - 1}]
+set code_lines {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend code_lines "rc$k [expr {($coarse >> $k) & 1 ? {vdd_logic} : 0}] c$k 300"
+}
+for {set k 0} {$k < 9} {incr k} {
+    lappend code_lines "rf$k [expr {($fine >> $k) & 1 ? {vdd_logic} : 0}] f$k 300"
+}
+for {set k 0} {$k < 6} {incr k} {
+    lappend code_lines "rl$k [expr {($last >> $k) & 1 ? {vdd_logic} : 0}] l$k 300"
+}
+
+# The analog top block by block, each block that runs from vdd on a supply
+# of its own
+set text "kapwake ripple
+.include \"$header\"
+.include \"$netlist\"
+
+* references and regulator
+xbias vdd_bias 0 vref ib_ldo ib_dac bias
+xldo vdd_ldo 0 vref ib_ldo vreg ldo
+
+* oscillator
+xdac vreg 0 ib_dac preset c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
+xring vreg 0 idac pre preb rn rnb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+
+* burst timing
+xpgen vreg 0 ref preset arm hold pre preb rn rnb win clr phasegen
+xcount vreg 0 out win clr l0 l1 l2 l3 l4 l5 clkg fclk hold q0 q1 q2 q3 q4 q5 counter
+xsamp vreg 0 fclk win clr vn vp el sampler
+
+* count and early/late bit up to the logic
+xls0 vdd_logic vreg 0 q0 cnt0 lsup
+xls1 vdd_logic vreg 0 q1 cnt1 lsup
+xls2 vdd_logic vreg 0 q2 cnt2 lsup
+xls3 vdd_logic vreg 0 q3 cnt3 lsup
+xls4 vdd_logic vreg 0 q4 cnt4 lsup
+xls5 vdd_logic vreg 0 q5 cnt5 lsup
+xls6 vdd_logic vreg 0 el early lsup
+
+* burst clock into the pad driver
+xout vdd_out vreg 0 clkg win clk_out run outbuf
+xpad clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrunload run 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* supplies
+vldo vdd_ldo 0 sin({vdd} 0 [expr {$ripple_frequency}] 0 0 0)
+vbias vdd_bias 0 sin({vdd} 0 [expr {$ripple_frequency}] 0 0 0)
+vout vdd_out 0 sin({vdd} 0 [expr {$ripple_frequency}] 0 0 0)
+vlogic vdd_logic 0 sin({vdd} 0 [expr {$ripple_frequency}] 0 0 0)
+
+* REF through the pad
+vref refd 0 pulse(0 $vdd [expr {$ref_period / 2}] 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)
+rref refd ref 100
+
+* logic outputs
+* PRESET and ARM come from a buffer on the logic's rail, so their high level
+* carries the ripple as the logic's own outputs would.
+vpresetw presetw 0 $vdd
+xpi1n presetn presetw 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xpi1p presetn presetw vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xpi2n presetq presetn 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+xpi2p presetq presetn vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15
+rpreset presetq preset 300
+varmw armw 0 pwl(0 0 [expr {$arm_rise}] 0 [expr {$arm_rise + 100e-12}] $vdd [expr {$arm_fall}] $vdd [expr {$arm_fall + 100e-12}] 0)
+xai1n armn armw 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xai1p armn armw vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xai2n armq armn 0 0 sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+xai2p armq armn vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2 l=0.15
+rarm armq arm 300
+[join $code_lines \n]
+
+* time-step pacing
+* An isolated 8 GHz sine on a capacitor holds the time step near 17 ps from
+* 1 ns before the start edge. With the default steps the ring's accumulated
+* phase at the last edge moves by tens of ps from run to run.
+vpace pace 0 sin(0 1 8g [expr {$start - 1e-9}])
+cpace pace 0 1p
+"
+
+# Runs: the burst without ripple, then the whole rail and each path alone.
+# A path names the supplies that carry the ripple. Each run costs about a
+# CPU-minute, so the paths run only when KAPWAKE_RIPPLE_SHARE_PHASES gives
+# them a number of phases (4 or more).
+set share_phases [setting KAPWAKE_RIPPLE_SHARE_PHASES 0]
+set paths {
+    full      {ldo bias out logic}
+    ring      {ldo}
+    reference {bias}
+    outbuf    {out}
+}
+set runs [list [list clean {} 0.0]]
+foreach {path supplies} $paths {
+    set count [expr {$path eq "full" ? $phases : $share_phases}]
+    for {set k 0} {$k < $count} {incr k} {
+        lappend runs [list $path $supplies [expr {2 * acos(-1) * $k / $count}]]
+    }
+}
+
+append text ".control
+set num_threads=1
+option klu
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save ref clk_out
+"
+# the sine's delay that puts the wanted phase on the REF start edge
+set ripple_period [expr {1 / $ripple_frequency}]
+set index 0
+foreach run $runs {
+    lassign $run path supplies phase
+    set offset [expr {$phase / (2 * acos(-1)) * $ripple_period - $lead}]
+    set offset [expr {$offset - floor($offset / $ripple_period) * $ripple_period}]
+    set delay [expr {$start + 50e-12 - $lead - $offset}]
+    foreach supply {ldo bias out logic} {
+        set peak [expr {$supply in $supplies ? $ripple_peak : 0}]
+        append text "alter @v$supply\[sin\] = \[ $vdd $peak [expr {$ripple_frequency}] $delay 0 0 \]\n"
+    }
+    append text "tran 1n [expr {$stop}]
+wrdata [file join $folder run$index.txt] ref clk_out
+destroy all
+"
+    incr index
+}
+append text "rusage everything
+.endc
+.end"
+
+set output [ngspice ripple $text]
+add_analysis_time $output
+
+# last edge of each run against the run without ripple
+set level [expr {$vdd / 2}]
+set shifts [dict create]
+set ripple_phases [dict create]
+set index 0
+foreach run $runs {
+    lassign $run path supplies phase
+    set table [burst::read_table [file join $folder run$index.txt]]
+    set times [burst::column $table time]
+    set edge [ripple::burst_edge [burst::crossings $times [burst::column $table ref] $level rise] \
+        [burst::crossings $times [burst::column $table clk_out] $level rise] $start $stop $fcw]
+    if {$path eq "clean"} {
+        set clean $edge
+    } else {
+        dict lappend shifts $path [expr {([dict get $edge last] - [dict get $clean last]) * 1e12}]
+        dict lappend ripple_phases $path $phase
+    }
+    incr index
+}
+
+puts "coarse = $coarse"
+puts "fine = $fine"
+puts [format "frequency_mhz = %.2f" [expr {[dict get $clean frequency] / 1e6}]]
+puts [format "last_edge_ns = %.4f" [expr {[dict get $clean last] * 1e9}]]
+foreach {path supplies} $paths {
+    if {![dict exists $shifts $path]} {
+        continue
+    }
+    set values [dict get $shifts $path]
+    set path_phases [dict get $ripple_phases $path]
+    set fitted [ripple::fit $path_phases $values]
+    puts "note: $path: shifts (ps) [lmap value $values {format %.2f $value}], fitted amplitude [format %.2f [dict get $fitted amplitude]] at [format %.0f [expr {[dict get $fitted phase] * 180 / acos(-1)}]] degrees"
+    set name [dict get {full edge_pp_ps ring ring_pp_ps reference reference_pp_ps outbuf outbuf_pp_ps} $path]
+    puts [format "%s = %.2f" $name [ripple::edge_pp $path_phases $values [expr {$path eq "full" ? "" : $share_phases}]]]
+}
+puts [format "analysis_minutes = %.2f" [expr {$analysis_seconds / 60}]]
