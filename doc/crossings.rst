@@ -274,4 +274,77 @@ miss stands until the change can be made together with the band.
 DAC and ring
 ------------
 
-The dac_ring and next-burst runs at the crossings follow.
+The DAC and ring have two shortest benches, dac_ring (band, coarse steps
+and fine range) and nextburst (share of a fine step in the next burst at
+N = 2, 60 % REF duty). Their budgets are the specification's rows (code 0
+at most 375 MHz, code 127 at least 600 MHz, coarse steps at most 20 MHz,
+fine range at least 60 MHz), the architecture's frequency plan (code 0 at
+most 330 MHz at the fastest crossing, code 127 at least 800 MHz at the
+slowest, fine range 80 to 130 MHz) and the project row of at least 90 % in
+the next burst. The slowest and fastest crossings are rows of
+signoff/kapwake.toml and so run in CI. The passives against the
+transistors run from benches/crossings.toml with ``make crossings``.
+
+The design changed twice while these ran. The first cut is the DAC and
+ring of the first closed loop. The second had the fast bias path and the
+moved band. The final design adds the larger bias diodes and the long lvt
+DAC mirror that lower the bias noise. Every figure is from the schematic
+through ``signoff sim``.
+
+dac_ring (MHz)
+~~~~~~~~~~~~~~
+
+==============  ======  ==============  =====  ======  =========  ======  =====================================
+run             design  crossing        low    high    max step   fine    result
+==============  ======  ==============  =====  ======  =========  ======  =====================================
+ss_cold         first   slowest         141.1  726.6   10.3       56.8    fine range below 60
+ff_hot_low      first   fastest         408.4  1079.1  12.5       143.0   code 0 above 375
+tt              second                  174.6  868.8   11.5       145.6   pass, fine above the plan's 130
+ss_hot          second                  188.1  798.9   10.6       121.9   pass
+ff_cold         second                  164.9  946.7   11.6       163.6   pass, fine above 130
+ss_cold         second  slowest         101.4  702.3   9.6        87.9    pass, high below the plan's 800
+ff_hot_low      second  fastest         298.1  1069.4  15.1       242.7   pass, fine above 130
+ss_lowrc_hot    second  passives        240.9  902.1   13.7       183.2   pass, fine above 130
+ff_highrc_cold  second  passives        118.0  776.2   8.5        109.8   pass, high below 800
+tt              final                   152.8  888.7   10.8       169.8   pass, fine above 130
+ss_hot          final                   136.7  800.6   10.4       132.1   pass, fine above 130
+ff_cold         final                   176.0  1016.5  12.3       222.9   pass, fine above 130
+ss_cold         final   slowest         n/a    725.4   8.7        100.7   pass, high below 800
+ff_hot_low      final   fastest         225.0  n/a     13.7       251.5   pass, fine above 130
+ss_lowrc_hot    final   passives        188.0  895.0   13.4       203.4   pass, fine above 130
+ff_highrc_cold  final   passives        125.2  881.3   9.3        154.0   pass, fine above 130
+==============  ======  ==============  =====  ======  =========  ======  =====================================
+
+The final slowest and fastest crossings give only the figures that their
+rows read. Every final run meets the specification's rows. The plan's
+800 MHz at the slowest crossing and its 130 MHz ceiling on the fine range
+are missed, which signoff/pending lists (band-margin).
+
+nextburst (share in the next burst, %)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==============  ======  ========  ========  =========  =========  =====  ======
+run             design  up 1      down 1    up 64      down 64    min    result
+==============  ======  ========  ========  =========  =========  =====  ======
+tt              second  96.3      102.4     99.4       97.9       96.3   pass
+ss_hot          second  98.4      100.0     96.7       96.4       96.4   pass
+ff_cold         second  110.6     107.1     100.6      100.5      100.5  pass
+ss_cold         second  90.8      101.7     99.5       99.4       90.8   pass
+ff_hot_low      second  99.0      103.6     99.3       98.3       98.3   pass
+ss_lowrc_hot    second  95.7      101.4     99.0       98.0       95.7   pass
+ff_highrc_cold  second  115.3     113.8     100.3      100.0      100.0  pass
+tt              final                                              97.2   pass
+ss_hot          final                                              94.0   pass
+ff_cold         final                                              98.7   pass
+ss_cold         final                                              98.6   pass
+ss_lowrc_hot    final   96.2      98.9      96.5       96.3       96.2   pass
+ff_highrc_cold  final   102.0     104.9     99.9       101.4      99.9   pass
+==============  ======  ========  ========  =========  =========  =====  ======
+
+On the first cut a version of the bench with a single copy read 15.6,
+-61.0, 26.7 and 17.5 % at tt. A single copy cannot separate the regulator's
+ringing from the step, so those figures show only that the first cut fell
+far short; the fit on the first loop had given 55 % (review of the first
+loop, L1). A one-code share carries a few percent of
+numerical uncertainty: at reltol 1e-3 the up-1 share moved by 8 %. The
+final fastest crossing was not rerun on nextburst.

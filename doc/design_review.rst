@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked concrete cases through it. A second review of the
-plan later added the cases S1 to S4. The table keeps every failing case, how
+plan later added the cases S1 to S4, and the review of the first closed loop
+and of the plan for the remaining parts added L1 to L6 and P1 to P6. The
+table keeps every failing case, how
 the design answers it, and the test or run that shows the answer. Where that
 test belongs to a part that is not built yet, the row says so, and the part
 stands in signoff/pending.
@@ -26,8 +28,9 @@ stands in signoff/pending.
        saturation (W 500, L 0.18, 163 mV across it against 114 mV of
        saturation voltage at ss_hot) and keeps at least 33 dB at 10 MHz with
        600 pF of MIM on vreg.
-     - The LDO bench (benches/ldo.sp) at a static 1.68 V and full load. The
-       ripple bench is not built yet.
+     - The LDO bench (benches/ldo.sp) at a static 1.68 V and full load, and
+       the ripple row at ss_hot. The LDO now keeps 116 pF of MIM over 480 pF
+       of MOS gate (L5).
    * - R2
      - serious
      - Bias, DAC and start path on vdd, with 20 to 30 dB of rejection, moved
@@ -35,7 +38,10 @@ stands in signoff/pending.
      - The DAC, phase generator and REF buffer run from vreg. The bias
        filters the LDO reference at 40 kHz and holds its mirror gates to vdd
        with 1.8 pF.
-     - The ripple bench with each path's share, not built yet.
+     - The ripple bench at every corner. It prints each path's share with
+       make ripple (outside CI, for its cost): 4.2 ps through the ring,
+       7.0 ps through the references and 11.6 ps through the output buffer
+       at tt.
    * - R3
      - serious
      - A ripple counter's decode of FCW - 1 went true while the ring was
@@ -63,10 +69,12 @@ stands in signoff/pending.
      - A fine code at 511 recentred at mid-scale sent the next burst 4.5 %
        low and needed about 70 bursts to recover.
      - At a fine end the coarse code moves one step and the fine code moves
-       back by the coarse-to-fine ratio (32), and acquisition restarts at
-       g = 4.
-     - The logic unit test (tb/kapwake_logic_tb.sv) drives the fine code to
-       each end. The model's drift run is not built yet.
+       back by the coarse-to-fine ratio (now 20, the DAC's designed
+       ratio), and acquisition restarts at g = 4.
+     - The logic unit test (tb/kapwake_logic_tb.sv) and the logic bench's
+       fine_end case drive the fine code to each end, and the model's drift
+       run (tests/model_test.py) holds the worst 4-burst mean within 0.1 to
+       0.21 % through the handover.
    * - R6
      - serious
      - At N = 2 the logic could not end a clear raised at 100 ns before the
@@ -74,32 +82,33 @@ stands in signoff/pending.
      - The phase generator clears the counter, arm and flop while arm is
        high, REF is low and the window is closed, so the clear ends at the
        start edge.
-     - The logic unit test at N = 2 and the phase generator bench
-       (benches/phasegen.sp). The loop run at N = 2 on transistors and the
-       model at N = 2 are not built yet.
+     - The logic unit test and the logic bench at N = 2, the phase
+       generator bench (benches/phasegen.sp), the model's cold start at
+       N = 2, and the transistor loop at N = 2 at tt (README).
    * - R7
      - serious
      - In tracking at one code a step moved edge FCW 9 to 21 ps, a loop
        bandwidth of 0.15 of the update rate.
      - The fine accumulator has three fraction bits and tracks at g = 1/8.
-     - The logic unit test checks the gain down to 1/8. The model's
-       bandwidth figure is not built yet.
+     - The logic unit test checks the gain down to 1/8, and the model bench
+       prints model.bandwidth_ratio at every corner (row bandwidth).
    * - R8
      - moderate
      - Any write of FCW or N restarted acquisition at g = 64, and a flipped
        decision made model and transistors differ by 35 % of a step.
      - Only an accepted write that changes FCW disturbs the loop. A new N
        waits for the end of a burst.
-     - The logic takes FCW and N into its working registers only at the
-       capture edge. The register block, its write cases and the compare
-       bench are not built yet.
+     - The logic unit test and the logic bench's write cases (same value,
+       one count, large, refused, unmapped, during a burst), and the compare
+       bench.
    * - R9
      - moderate
      - At N = 4 eight bursts saw only five ripple phases, and at N = 5, 10
        or 15 every burst saw the same phase.
      - The ripple bench keeps N = 4, steps the ripple phase over eight
        values and fits a sine.
-     - The ripple bench and its fit test, not built yet.
+     - The ripple bench (eight phases of the ripple at the start edge, one
+       burst each) and its fit test (tests/ripple_test.tcl).
    * - R10
      - moderate
      - A transient sweep of 128 codes with 20 mismatch samples put the run
@@ -124,10 +133,10 @@ stands in signoff/pending.
      - serious
      - A write of FCW lands on a REF falling edge inside the run, changes the
        decode mid-burst and starts a band search while the ring runs.
-     - FCW and N enter their working registers only at the end of a burst.
-       Manual codes will follow the same rule.
-     - The logic unit test. The register block and manual mode are not built
-       yet.
+     - FCW, N and manual codes enter their working registers only at the
+       end of a burst.
+     - The logic unit test and the logic bench's manual and write-during-a-
+       burst cases.
    * - S3
      - serious
      - The setup-slack figure had no arrival time for the count and
@@ -145,3 +154,101 @@ stands in signoff/pending.
        and driver matched to the clk_out path.
      - The loop bench prints loop.run_margin_ps, the smallest time by which
        the output cycles of a locked burst lie inside run.
+   * - L1
+     - serious
+     - PRESET rose 20 ns before the start edge and a fine step reached the
+       ring over two bursts (55 % and 42 % at tt), so ss_hot still walked
+       after 18 bursts and N = 2 never locked.
+     - PRESET rises a preset cycle and a half ahead of the start edge (the
+       sequencer). The vn preset switch is an lvt pair with its PMOS well on
+       vn (it was about 40 kohm), the fine ladder has units of R instead of
+       8R, the bias diodes are a quarter of a stage, and Cn and Cp are
+       0.65 and 0.8 pF.
+     - The project row next_burst_share (benches/nextburst.sp, N = 2, 60 %
+       REF duty, steps of 1 and 64 codes both ways) at every corner, the
+       loop at N = 2 at tt, and lock_corners.
+   * - L2
+     - serious
+     - The band moved with the passives and temperature: code 0 above
+       375 MHz at two crossings and a fine range of 57 MHz at another.
+     - Node a at 4/7 of vreg, the fine ladder's extra section held at vreg,
+       and a fine ladder of 10R in all (20 fine codes a coarse step).
+     - The crossing rows of dac_ring (slowest: ss_hot at -40 C; fastest:
+       ff_cold at 1.71 V and 105 C). The passives-against-transistors
+       crossings are run by hand (make crossings, doc/crossings.rst),
+       because signoff's at sets supply and temperature only.
+   * - L3
+     - moderate
+     - The loop bench's preset search measured nine edges in a fixed 32 ns
+       window, which code 0 cannot fill at slow and cold.
+     - The window follows the frequency that the search expects, a fifth of
+       code 40's at the low end.
+     - The loop bench at FCW = 15 at ss, 1.71 V, -40 C, recorded in the
+       README.
+   * - L4
+     - moderate
+     - The early/late flop's bench started its ring on win with no phase
+       generator and read a lock-point offset (+105 ps) that stood for
+       nothing.
+     - The bench feeds the flop through the phase generator as in the top
+       and prints only the flop's own timing. loop.lock_offset_ps stays the
+       lock-point figure.
+     - benches/sampler.sp at the corners and crossings (doc/crossings.rst).
+   * - L5
+     - moderate
+     - 600 pF of MIM on vreg took 0.3 mm2.
+     - 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate.
+     - The README's area per block (VREG decoupling 0.058 mm2), with the
+       ripple row and the LDO bench's droop and rejection still met.
+   * - L6
+     - moderate
+     - The loop took 12 to 14 CPU-minutes a corner over 18 bursts.
+     - The loop starts warm through the registers with an 8-code error and
+       runs 11 bursts.
+     - The README's CPU table from the signoff logs.
+   * - P1
+     - serious
+     - The flop's replica stage sits in sampler.sp, so an extracted ring
+       would slow while its replica does not.
+     - The replica moves into the ring cell with the drawn ring.
+     - Not built: it belongs to the drawn ring, listed in signoff/pending.
+   * - P2
+     - serious
+     - 700 MHz at code 127 keeps 600 MHz only if the drawn ring keeps 0.86
+       of its schematic speed.
+     - The schematic aims at 800 MHz at code 127 at the slowest crossing and
+       a fine range of 80 to 130 MHz.
+     - Not met: code 127 gives 725 MHz at the slowest crossing and the fine
+       range is above 130 MHz at tt and ff_cold. Listed in signoff/pending.
+   * - P3
+     - serious
+     - At 40 % REF duty the early/late bit arrives 4 ns before the capture,
+       and the first cut's update path took 5 to 7 ns.
+     - Every candidate next state is computed from registered state, and
+       the count and early bit select among them in kapwake_select, kept as
+       its own level so that synthesis does not fold early into the
+       candidates.
+     - flow.setup_slack_ns, with the flow (not built). A scratch timing run
+       gave +1.76 ns on the early path at the slow corner.
+   * - P4
+     - serious
+     - The only block bench with a lock-point offset read +105 ps where the
+       loop read -21 ps, so a model fed from it locks 0.26 % low.
+     - The model bench measures the offset with an open-loop burst of the
+       real start path at fixed codes, against the flop's own buffered clock.
+     - The model bench's offset beside loop.lock_offset_ps at every corner
+       (README).
+   * - P5
+     - serious
+     - The CPU table summed to 149 minutes but measured costs put the run at
+       195 to 230.
+     - The table is rebuilt from the signoff logs, and the compare run
+       starts locked at FCW = 23.
+     - The README's CPU table.
+   * - P6
+     - moderate
+     - Twice a fitted sine's amplitude reads about 20 % low on a response
+       clipped in the ripple's trough.
+     - ripple.edge_pp_ps is the larger of the measured peak-to-peak and
+       twice the fitted amplitude.
+     - tests/ripple_test.tcl, with a response clipped in its trough.
