@@ -371,7 +371,24 @@ Bias noise over its budget
     reaches vn and vp while PRESET is high through the run, and the pole of
     the diode and hold capacitor near 10 MHz lets it through. The first
     estimate gave 35 to 47 ps from this source alone against a budget of
-    10 ps, mostly flicker of the quarter-size diodes.
+    10 ps, mostly flicker of the quarter-size diodes, for 37 to 49 ps in
+    all. The diodes xnd and xnm are now stacks of four W 8, L 0.3 segments
+    (the same W/L and settling, 16 times the gate area), the DAC's output
+    mirror is lvt at L 1.5, and Cn is 0.65 pF to offset the stacks' gate.
+    The estimate is now 23.7 to 28.8 ps.
+
+A single long diode
+    A W 8, L 1.2 diode in place of xnd has an 84 mV lower Vgs, because the
+    kit's NMOS threshold is lower at long L, so the stage sinks copied 51 uA
+    instead of 132 uA. Four L 0.3 segments in series copy 137 uA.
+
+Noise peak from the Miller capacitor
+    With the long lvt mirror on g, the DAC's 200 fF Miller capacitor made
+    the bias noise peak near 32 MHz. 50 fF removes the peak.
+
+Stale codes for the jitter estimate
+    After the DAC changed, the estimate's fixed codes put the ring at
+    691 MHz at ff_cold. The codes are now searched at each run.
 
 Block benches at the crossings
 ------------------------------
@@ -406,3 +423,39 @@ Counter arm at 1.2 GHz, slow and cold
     At ss, 1.71 V, -40 C the arm gives no edge in the bench's 1.2 GHz case,
     which the ring cannot reach there (code 127 gives about 700 MHz). The
     437.5 and 600 MHz cases pass at every corner and crossing.
+
+Ripple bench
+------------
+
+Ripple phase set at time zero
+    Each run then started from a different DC solution and the last edge
+    moved erratically (up to 220 ps at tt). Every ripple sine now starts
+    from zero after a delay of 20 to 120 ns, so all runs share one DC
+    solution and at least 60 ns of ripple lead the start edge.
+
+Default time step
+    With a 100 ps ceiling the last edge carried 537 ps of absolute error.
+    A separate pacing source holds the step near 17 ps during the run only,
+    which agrees within 0.3 ps with a 20 ps ceiling.
+
+Several bursts in one transient
+    Switched ripple put a breakpoint every nanosecond (29 s a burst), and
+    the clean last edge drifted 130 ps over ten bursts while the periodic
+    state settled. The bench runs one burst a phase.
+
+Model, second pass
+------------------
+
+Droop estimate at noise level
+    The model bench takes the droop from the burst after 13 REF periods of
+    sleep against the third N = 2 burst, which the regulator has not yet
+    settled (0.58 MHz between bursts 2 and 3 at ss_hot, against the
+    0.28 MHz being measured). It read +442 /s at tt, -911 /s at ss_hot and
+    -5789 /s at ff_cold, and cold start at ss_hot follows its sign (59
+    bursts, 20 with a droop of 0). Not mended: it needs a settled reference
+    under the same preset conditions.
+
+DC sweeps fall back to gmin stepping
+    Under the signoff setup 144 of the 145 points of the tuning sweep start
+    dynamic gmin stepping, 38 s against 1.6 s for the same deck without it.
+    The cause is not found.

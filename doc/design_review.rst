@@ -115,10 +115,11 @@ stands in signoff/pending.
        over its CPU budget.
      - The DAC is swept with operating points and mapped to frequency
        through nine ring transients.
-     - The dac_ring bench's CPU time in the signoff logs: 63 to 105 s a
-       run, still over the 60 s that the budget gives, because every
-       operating point of the sweep needs gmin stepping with the LDO and
-       bias in the deck.
+     - The dac_ring bench's CPU time in the logs of the CI run: 46 to 86 s
+       a corner and 64 s a mismatch sample on average, 26.9 CPU-minutes in
+       all, still over the 0.6 minutes a sample that the budget gives,
+       because every operating point of the sweep needs gmin stepping with
+       the LDO and bias in the deck.
    * - S1
      - serious
      - At FCW = 17 and ss_hot a ring left at 435 MHz gives half a period of
