@@ -96,7 +96,7 @@ These were made by hand with `signoff sim` on the schematic of this landing, out
 | `make loop N=2` at tt | locked, 0.032 % frequency error, 0.96 % period error, lock point -6.4 ps, 11.6 CPU-minutes |
 | `make loop N=16` at tt | locked, 0.064 % frequency error, 0.93 % period error, lock point -18.0 ps, 18.0 CPU-minutes |
 | loop at FCW = 15, ss, 1.71 V, -40 C (L3), on the design before the bias-noise change | locked, 0.096 % frequency error; the preset search now reaches code 0 there (about 100 MHz) |
-| ripple with each path's share at tt (`make ripple`) | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
+| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change, whose total (18.9 ps) equals the CI run's | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
 | every block's shortest bench at the six crossings | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
 
 ### Simulation time
