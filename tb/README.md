@@ -52,7 +52,7 @@ Each burst of the model carries a frozen random frequency error (0.1 % rms at tt
 
 ## Results
 
-From `signoff sim signoff/kapwake.toml logic` on the model's parameters that `benches/model.tcl` fitted at each corner on the schematic. Bursts are counted from the first burst of the band search or from the disturbance.
+From `signoff sim signoff/kapwake.toml logic` on the model's parameters that `benches/model.tcl` fitted at each corner on the schematic, in the run made before the last bias-noise and VREG capacitor changes. The parameter files in tests/cases were fitted again after those changes, and the logic bench in the CI run then gave 0 failures; the burst counts below were not measured again. Bursts are counted from the first burst of the band search or from the disturbance.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
