@@ -77,18 +77,34 @@ let coarse = i(viout)
 set sweep = $curplot
 
 * ring transients at chosen coarse codes with the DAC driving it
+* Each run is as long as nine periods of the one before. Where the next mark
+* draws less current (a bank that is not monotonic) the run grows by the
+* ratio, so it still sees eight edges.
 set marks = ( 0 16 32 48 64 80 96 112 127 )
+set marknumbers = ( 1 2 3 4 5 6 7 8 9 )
+set nextnumbers = ( 2 3 4 5 6 7 8 9 9 )
+set currents = ( )
+foreach code $marks
+  let amps = abs(coarse[$code])
+  set currents = ( $currents "$&amps" )
+end
 set rates = ( )
 set stop = 250n
 set step = 80p
-foreach code $marks
+foreach number $marknumbers
+  set code = $marks[$number]
+  set following = $nextnumbers[$number]
   alter vcode dc = $code
   tran 2p $stop 0 $step
   meas tran edge3 when v(out)=0.75 rise=4
   meas tran edge7 when v(out)=0.75 rise=8
   let rate = 4/(edge7 - edge3)
   set rates = ( $rates "$&rate" )
-  let next = 0.4n + 9/rate
+  let stretch = $currents[$number] / $currents[$following]
+  if stretch < 1
+    let stretch = 1
+  end
+  let next = 0.4n + 9*stretch/rate
   set stop = "$&next"
   let next = 1/(40*rate)
   set step = "$&next"

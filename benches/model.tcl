@@ -450,6 +450,15 @@ proc step_share {before first settled} {
     return [expr {($first - $before) / ($settled - $before)}]
 }
 
+# Fractional frequency change a second of sleep with PRESET low, from two
+# bursts at the same codes whose sleeps differ by extra seconds
+proc droop {short long extra} {
+    if {$extra <= 0} {
+        error "droop: the second burst must sleep longer"
+    }
+    return [expr {($long / $short - 1) / $extra}]
+}
+
 proc json_numbers {values} {
     return [json::write array {*}[lmap value $values {format %.10g $value}]]
 }
@@ -503,11 +512,15 @@ proc measure_params {fcw {short 0}} {
     lassign [python_model codes $path $fcw] coarse fine
     puts "note: lock codes at FCW = $fcw from the tuning curve: coarse $coarse, fine $fine"
 
-    # Five bursts: a step of 64 fine codes at N = 2, a sleep of 13 REF periods
-    # at N = 16, and the step back at N = 4. The short set for the compare
-    # bench has three bursts at N = 4. The flop is armed on edge 20, so that
-    # its clock comes in every burst whatever the frequency; the offset does
-    # not depend on which edge clocks it.
+    # Seven bursts: a first one, the same codes at N = 4, N = 16 and N = 4
+    # again for the droop, a step of 64 fine codes at N = 2, and the step
+    # back at N = 4. The regulator and bias drift by 0.1 to 0.25 % over the
+    # first microsecond after the operating point, as much as the droop, so
+    # the N = 16 burst is judged against the two N = 4 bursts around it,
+    # interpolated to its time. The short set for the compare bench has
+    # three bursts at N = 4. The flop is armed on edge 20, so that its clock
+    # comes in every burst whatever the frequency; the offset does not
+    # depend on which edge clocks it.
     set armed 20
     set low [expr {max(0, $fine - 32)}]
     set high [expr {min(511, $fine + 32)}]
@@ -520,10 +533,12 @@ proc measure_params {fcw {short 0}} {
     } else {
         set plan [list \
             [list $t0 2 $coarse $low] \
-            [list [expr {$t0 + 2 * $ref_period}] 2 $coarse $high] \
-            [list [expr {$t0 + 4 * $ref_period}] 2 $coarse $high] \
-            [list [expr {$t0 + 20 * $ref_period}] 16 $coarse $high] \
-            [list [expr {$t0 + 24 * $ref_period}] 4 $coarse $low]]
+            [list [expr {$t0 + 4 * $ref_period}] 4 $coarse $low] \
+            [list [expr {$t0 + 20 * $ref_period}] 16 $coarse $low] \
+            [list [expr {$t0 + 24 * $ref_period}] 4 $coarse $low] \
+            [list [expr {$t0 + 26 * $ref_period}] 2 $coarse $high] \
+            [list [expr {$t0 + 28 * $ref_period}] 2 $coarse $high] \
+            [list [expr {$t0 + 32 * $ref_period}] 4 $coarse $low]]
     }
     top::ngspice $folder bursts [burst_deck $plan [expr {$armed - 1}] [preset_point $coarse $low]]
     set found [burst_edges [burst::read_table [file join $folder bursts.txt]] $plan $armed]
@@ -540,20 +555,24 @@ proc measure_params {fcw {short 0}} {
         set droop_per_s 0.0
         set share_n3 [step_share $f1 $f2 $f3]
         set share_n2 $share_n3
+        set settled_low $f1
         puts "note: short measurements at N = 4: no droop, share at N = 2 set to the one at N = 4"
     } else {
-        # droop over 13 REF periods of sleep, then both shares net of droop
-        lassign $f f1 f2 f3 f4 f5
-        set droop_per_s [expr {($f4 / $f3 - 1) / (13 * $ref_period)}]
+        # PRESET is low for N - 3 REF periods before a burst, so N = 4 and
+        # N = 16 at the same codes differ by 12 periods of droop. Both shares
+        # are taken net of droop.
+        lassign $f f1 f2 f3 f4 f5 f6 f7
+        set reference [expr {$f2 + ($f4 - $f2) * 16 / 20.0}]
+        set droop_per_s [droop $reference $f3 [expr {12 * $ref_period}]]
         set d4 [expr {1 + $droop_per_s * $ref_period}]
-        set d16 [expr {1 + $droop_per_s * 13 * $ref_period}]
-        set share_n2 [step_share $f1 $f2 $f3]
-        set share_n3 [step_share [expr {$f4 / $d16}] [expr {$f5 / $d4}] $f1]
+        set settled_low [expr {$f4 / $d4}]
+        set share_n2 [step_share $settled_low $f5 $f6]
+        set share_n3 [step_share $f6 [expr {$f7 / $d4}] $settled_low]
     }
 
     # the whole top against the tuning curve at the low codes
     set curve [python_model frequency $path $coarse $low]
-    set burst_scale [expr {$f1 / $curve}]
+    set burst_scale [expr {$settled_low / $curve}]
 
     set aperture [aperture {*}[preset_point $coarse $fine]]
     puts [format "note: flop aperture %.1f ps after its clock buffer" [expr {$aperture * 1e12}]]

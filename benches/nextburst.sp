@@ -1,11 +1,11 @@
 nextburst: share of a fine-code step that reaches the next burst at N = 2
-.option method=trap reltol=1e-4
+.option method=trap
 .param coarse = 32
 
 * Two copies of the bias path and ring run side by side on one time grid. Copy a takes the
 * code steps and copy b holds fine 256, and we judge a against b burst by burst. After the
 * operating point the regulator rings by more than a one-code step from burst to burst, and
-* the difference removes that along with most of the time-step error.
+* the difference removes that.
 
 * supply and REF at 60 % duty through 100 ohm
 * Falling edges at 24 ns + 40k, so the capture leaves 16 ns before the next start edge.
@@ -46,8 +46,10 @@ rc4_b c4s c4_b 300
 rc5_b c5s c5_b 300
 rc6_b c6s c6_b 300
 
-* fine code of copy a by burst: 256, then 257 for two bursts, 256, 320 for two bursts,
-* 256 for two bursts; each change 0.5 ns after a capture edge
+* fine code of copy a by burst: 256, then 257 for two bursts, 256, 320 for two bursts, 256;
+* each change 0.5 ns after a capture edge
+* The first step waits for one burst to run. Taken straight after the operating point, a
+* one-code step read 78 % in the next burst at ss_hot, against 98 % here.
 vf0 f0s 0 pwl(0 0 104.5n 0 104.6n {vdd} 264.5n {vdd} 264.6n 0)
 vf6 f6s 0 pwl(0 0 344.5n 0 344.6n {vdd} 504.5n {vdd} 504.6n 0)
 vlow lows 0 0
@@ -97,34 +99,49 @@ cloadw_b out_b 0 3f
 set num_threads=1
 option klu
 save v(out) v(out_b)
-tran 50p 642n
+
+* The step is held at 50 ps throughout, so both copies share one uniform grid, and reltol
+* stays at its default to keep it so. At reltol=1e-4 the edges of one copy shortened the
+* step for the other, and a one-code step read 0.64 MHz at tt against 0.44 and 0.45 MHz on
+* uniform 50 ps and 25 ps grids.
+tran 50p 562n 0 50p
 
 * burst frequency from rising edges 2 to 12 after each start edge, in both copies
-let fa = vector(8)
-let fb = vector(8)
+* The ten periods come from a trig/targ measure, because a when measure keeps 7 digits and
+* so only 0.1 ps at these times, a few tenths of a percent of a one-code step.
+let fa = vector(7)
+let fb = vector(7)
 let index = 0
-while index < 8
+while index < 7
   let start = 40n + 80n*index
   let stop = start + 40.5n
   let ta = 0
   let tb = 0
   let ua = 0
   let ub = 0
+  let pa = 0
+  let pb = 0
   meas tran ta when v(out)=0.75 rise=2 td=$&start
   meas tran tb when v(out)=0.75 rise=12 td=$&start
   meas tran ua when v(out_b)=0.75 rise=2 td=$&start
   meas tran ub when v(out_b)=0.75 rise=12 td=$&start
+  meas tran pa trig v(out) val=0.75 rise=2 td=$&start targ v(out) val=0.75 rise=12 td=$&start
+  meas tran pb trig v(out_b) val=0.75 rise=2 td=$&start targ v(out_b) val=0.75 rise=12 td=$&start
   if ta < start or tb <= ta or tb > stop or ua < start or ub <= ua or ub > stop
     echo "nextburst: no clean edges 2 and 12 in burst $&index"
     quit 1
   end
-  let fa[index] = 10/(tb - ta)
-  let fb[index] = 10/(ub - ua)
+  if abs(pa - (tb - ta)) > 1p or abs(pb - (ub - ua)) > 1p
+    echo "nextburst: periods and edges disagree in burst $&index"
+    quit 1
+  end
+  let fa[index] = 10/pa
+  let fb[index] = 10/pb
   let index = index + 1
 end
 let step = fa - fb
 
-* shares of the change two bursts on, or of the return to copy b, in the first burst
+* shares of each step in the first burst after it, against the settled change
 if abs(step[2]) < 1e3 or abs(step[5]) < 64e3
   echo "nextburst: the code steps did not move the ring"
   quit 1
@@ -144,13 +161,12 @@ if down64 < least
   let least = down64
 end
 
-* residue two bursts after the last step, and drift of copy b, in one-code steps
-let residue = 100*abs(step[7]/step[2])
-let drift = 100*abs((fb[7] - fb[6])/step[2])
+* drift of copy b over the last burst, in one-code steps
+let drift = 100*abs((fb[6] - fb[5])/step[2])
 
 * report
 let index = 0
-while index < 8
+while index < 7
   let mhz = fa[index]/1e6
   let khz = step[index]/1e3
   echo "burst $&index: $&mhz MHz, $&khz kHz from copy b"
@@ -158,7 +174,6 @@ while index < 8
 end
 let onemhz = step[2]/1e6
 echo "one_code_mhz = $&onemhz"
-echo "residue_pct = $&residue"
 echo "drift_pct = $&drift"
 echo "share_up1_pct = $&up1"
 echo "share_down1_pct = $&down1"

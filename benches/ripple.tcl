@@ -119,7 +119,7 @@ proc ripple::burst_edge {ref_edges clock_edges start finish fcw} {
 # coarse step there).
 proc ripple::nearest_code {probe target} {
     set points [dict create]
-    foreach code {40 100} {
+    foreach code {40 60} {
         dict set points $code [{*}$probe $code]
     }
     while 1 {
@@ -173,6 +173,35 @@ proc ripple::nearest_code {probe target} {
     set f_high [dict get $points $high]
     set coarse [expr {$target - $f_low < $f_high - $target ? $low : $high}]
     return [list $coarse [dict get $points $coarse] [expr {($f_high - $f_low) / 32.0}]]
+}
+
+# Node voltages of an operating point from ngspice's "print all" between the
+# lines begin and end. Names holding # (branch currents and the devices' own
+# body nodes) are left out, because a nodeset can't name them. Returns a dict
+# of node and volts.
+proc ripple::node_voltages {output begin end} {
+    set lines [split $output \n]
+    set first [lsearch -exact [lmap line $lines {string trim $line}] $begin]
+    set last [lsearch -exact [lmap line $lines {string trim $line}] $end]
+    if {$first < 0 || $last < $first} {
+        error "node_voltages: no lines between '$begin' and '$end'"
+    }
+    set voltages [dict create]
+    foreach line [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "node_voltages: unreadable line '[string trim $line]'"
+        }
+        if {[string first # $name] < 0} {
+            dict set voltages $name $value
+        }
+    }
+    if {[dict size $voltages] == 0} {
+        error "node_voltages: no node between '$begin' and '$end'"
+    }
+    return $voltages
 }
 
 # The tests source this file for the procedures above, so the bench itself
@@ -385,17 +414,45 @@ rarm armq arm 300
 [join $code_lines \n]
 
 * time-step pacing
-* An isolated 8 GHz sine on a capacitor holds the time step near 17 ps from
-* 1 ns before the start edge. With the default steps the ring's accumulated
-* phase at the last edge moves by tens of ps from run to run.
-vpace pace 0 sin(0 1 8g [expr {$start - 1e-9}])
-cpace pace 0 1p
+* Three isolated 8 GHz sines 60 degrees apart, each on a capacitor, hold the
+* step between 15 and 18 ps from 1 ns before the start edge. Left to the
+* ring's own edges, the step moves the last edge by tens of ps from run to
+* run. Steps near 20 ps already read single phases 2 ps off, and one sine
+* alone gets a quarter of its steps rejected.
+vpace1 pace1 0 sin(0 1 8g [expr {$start - 1e-9}] 0 0)
+cpace1 pace1 0 1p
+vpace2 pace2 0 sin(0 1 8g [expr {$start - 1e-9}] 0 60)
+cpace2 pace2 0 1p
+vpace3 pace3 0 sin(0 1 8g [expr {$start - 1e-9}] 0 120)
+cpace3 pace3 0 1p
 "
 
-# Runs: the burst without ripple, then the whole rail and each path alone.
-# A path names the supplies that carry the ripple. Each run costs about a
-# CPU-minute, so the paths run only when KAPWAKE_RIPPLE_SHARE_PHASES gives
-# them a number of phases (4 or more).
+# DC solution once, handed to every run as a nodeset. Without it every run
+# repeats about 2500 iterations of gmin stepping, a fifth of its burst.
+set output [ngspice operating_point "$text
+.control
+set num_threads=1
+option klu
+option numdgt=12
+op
+echo nodes-begin
+print all
+echo nodes-end
+rusage everything
+.endc
+.end"]
+add_analysis_time $output
+set nodeset_lines {}
+dict for {node volts} [ripple::node_voltages $output nodes-begin nodes-end] {
+    lappend nodeset_lines ".nodeset v($node)=$volts"
+}
+append text "* DC solution of the same netlist\n[join $nodeset_lines \n]\n"
+
+# Runs: the whole rail, then each path alone when asked. A path names the
+# supplies that carry the ripple. Each run costs about half a CPU-minute, so
+# the paths run only when KAPWAKE_RIPPLE_SHARE_PHASES gives them a number of
+# phases (4 or more). No run goes without ripple, because the figure and the
+# notes take each path's shifts against the mean over its own phases.
 set share_phases [setting KAPWAKE_RIPPLE_SHARE_PHASES 0]
 set paths {
     full      {ldo bias out logic}
@@ -403,7 +460,7 @@ set paths {
     reference {bias}
     outbuf    {out}
 }
-set runs [list [list clean {} 0.0]]
+set runs {}
 foreach {path supplies} $paths {
     set count [expr {$path eq "full" ? $phases : $share_phases}]
     for {set k 0} {$k < $count} {incr k} {
@@ -444,9 +501,10 @@ append text "rusage everything
 set output [ngspice ripple $text]
 add_analysis_time $output
 
-# last edge of each run against the run without ripple
+# last edge of each run, then each path's shifts against its own mean
 set level [expr {$vdd / 2}]
-set shifts [dict create]
+set edges [dict create]
+set frequencies [dict create]
 set ripple_phases [dict create]
 set index 0
 foreach run $runs {
@@ -455,24 +513,22 @@ foreach run $runs {
     set times [burst::column $table time]
     set edge [ripple::burst_edge [burst::crossings $times [burst::column $table ref] $level rise] \
         [burst::crossings $times [burst::column $table clk_out] $level rise] $start $stop $fcw]
-    if {$path eq "clean"} {
-        set clean $edge
-    } else {
-        dict lappend shifts $path [expr {([dict get $edge last] - [dict get $clean last]) * 1e12}]
-        dict lappend ripple_phases $path $phase
-    }
+    dict lappend edges $path [dict get $edge last]
+    dict lappend frequencies $path [dict get $edge frequency]
+    dict lappend ripple_phases $path $phase
     incr index
 }
 
 puts "coarse = $coarse"
 puts "fine = $fine"
-puts [format "frequency_mhz = %.2f" [expr {[dict get $clean frequency] / 1e6}]]
-puts [format "last_edge_ns = %.4f" [expr {[dict get $clean last] * 1e9}]]
+puts [format "frequency_mhz = %.2f" [expr {[burst::mean [dict get $frequencies full]] / 1e6}]]
+puts [format "last_edge_ns = %.4f" [expr {[burst::mean [dict get $edges full]] * 1e9}]]
 foreach {path supplies} $paths {
-    if {![dict exists $shifts $path]} {
+    if {![dict exists $edges $path]} {
         continue
     }
-    set values [dict get $shifts $path]
+    set mean [burst::mean [dict get $edges $path]]
+    set values [lmap last [dict get $edges $path] {expr {($last - $mean) * 1e12}}]
     set path_phases [dict get $ripple_phases $path]
     set fitted [ripple::fit $path_phases $values]
     puts "note: $path: shifts (ps) [lmap value $values {format %.2f $value}], fitted amplitude [format %.2f [dict get $fitted amplitude]] at [format %.0f [expr {[dict get $fitted phase] * 180 / acos(-1)}]] degrees"

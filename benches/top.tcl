@@ -356,7 +356,10 @@ rarm armd arm 300
     set fine_sum [join [lmap k {0 1 2 3 4 5 6 7 8} {format "(v(f%d) gt %g)*%d" $k $half [expr {1 << $k}]}] +]
     # KLU is about a third faster than the default solver here. The 1 ns ceiling
     # only binds while the ring sleeps; the truncation-error control sets about
-    # 45 points a nanosecond while it runs.
+    # 45 points a nanosecond while it runs. Note that ngspice lowers trtol from
+    # 7 to 1 in any deck with XSPICE devices. We keep 1, because at 2 (set
+    # xtrtol=2) the tt ring ran 0.2 % slow at fixed codes and the worst period
+    # error rose by up to half a percent at the corners.
     append text ".control
 set num_threads=1
 option klu

@@ -447,15 +447,71 @@ Model, second pass
 ------------------
 
 Droop estimate at noise level
-    The model bench takes the droop from the burst after 13 REF periods of
-    sleep against the third N = 2 burst, which the regulator has not yet
-    settled (0.58 MHz between bursts 2 and 3 at ss_hot, against the
-    0.28 MHz being measured). It read +442 /s at tt, -911 /s at ss_hot and
-    -5789 /s at ff_cold, and cold start at ss_hot follows its sign (59
-    bursts, 20 with a droop of 0). Not mended: it needs a settled reference
-    under the same preset conditions.
+    The model bench took the droop from the burst after 13 REF periods of
+    sleep against the third N = 2 burst, just after a 64-code step. It read
+    +442 /s at tt, -911 /s at ss_hot and -5789 /s at ff_cold. The same
+    codes at N = 4 and N = 16 before any step then read +92 /s at ss_hot
+    but still -5358 /s at ff_cold, because the regulator and bias drift
+    after the operating point (below). The N = 16 burst is now judged
+    against two N = 4 bursts around it, interpolated to its time, and reads
+    -644, -595 and -760 /s at tt, ss_hot and ff_cold (model bench,
+    schematic). Cold start at ss_hot stays at 59 bursts with it: the loop
+    locks by burst 20, and a single four-burst mean near burst 57 at
+    FCW = 15 reads +0.258 %, from the -31 ps lock-point offset and a fine
+    step of 0.12 % at 375 MHz. Listed in signoff/pending.
 
 DC sweeps fall back to gmin stepping
     Under the signoff setup 144 of the 145 points of the tuning sweep start
     dynamic gmin stepping, 38 s against 1.6 s for the same deck without it.
     The cause is not found.
+
+Simulation time
+---------------
+
+Two copies on different time grids
+    The next-burst bench ran at reltol 1e-4, and the edges of one ring copy
+    shortened the step for the other, so a one-code step read 0.64 MHz at
+    tt against 0.44 and 0.45 MHz on uniform 50 ps and 25 ps grids. Both
+    copies now share a fixed 50 ps grid at the default reltol. The one-code
+    shares still move by 3 to 6 points between 50 ps and 25 ps grids (92.2
+    against 97.8 % at ff_cold), while the 64-code shares move by under one.
+
+A when measure keeps seven digits
+    At 100 ns and more that is 0.1 ps, and one return step of the
+    next-burst bench read exactly zero. The ten periods now come from a
+    trig/targ measure, checked against the edge times.
+
+One pacing sine
+    The ripple bench's single 8 GHz pacing sine had a quarter of its steps
+    rejected and read single phases about 1 ps off a 16 GHz reference.
+    Three sines 60 degrees apart keep the step between 15 and 18 ps with
+    about 7 % rejected. Pacing at 4 to 7 GHz read single phases 2 to 11 ps
+    off, and a fixed grid 11.5 ps off.
+
+Gmin stepping in every run
+    Each transient of the ripple bench repeated about 2500 iterations of
+    gmin stepping for the same operating point. The bench solves it once
+    and passes it on as nodesets. For the model bench's tuning sweep
+    neither a higher iteration limit (itl2 400, twice the time) nor rshunt
+    of 1e12 avoided it.
+
+XSPICE sets trtol
+    ngspice lowers trtol to 1 in any deck with XSPICE devices, so the loop
+    runs at 1 whatever its options say. At 2 (set xtrtol) the loop took
+    29 % fewer points, but the lock point moved by 14 to 21 ps and the
+    worst period error rose by up to half a percent, so it stays at 1.
+    Device bypass (option bypass=1) ran the ring at 790 MHz at codes that
+    give 603.6 MHz without it.
+
+Ten loop bursts lock only just at ss_hot
+    With ten bursts the first judged burst at ss_hot is the last two-code
+    step of the walk, 1.25 codes from the mean against a band of two, so
+    the loop bench keeps eleven.
+
+Analog drift after the operating point
+    At fixed codes the ring's frequency moves by 0.1 to 0.25 % over the
+    first microsecond of bursts (+0.23 % over seven bursts of the loop at
+    ss_hot, -0.26 % over 0.8 us of the model bench at ff_cold) while the
+    regulator and bias settle to the burst load. It is as large as the
+    droop and is why the model bench now brackets its N = 16 burst with two
+    N = 4 bursts.

@@ -82,6 +82,12 @@ check "share falling" {[near [step_share 610e6 601e6 600e6] 0.9 1e-9]}
 check "share above one" {[near [step_share 600e6 611e6 610e6] 1.1 1e-9]}
 fails "share of no step" {step_share 600e6 600e6 600.001e6} "*too small*"
 
+# droop from the same codes after a short and a long sleep
+check "droop falling" {[near [droop 600e6 599.7e6 480e-9] [expr {-0.3e6 / 600e6 / 480e-9}] 1e-6]}
+check "droop rising" {[near [droop 599.7e6 600e6 480e-9] [expr {0.3e6 / 599.7e6 / 480e-9}] 1e-6]}
+fails "droop without a longer sleep" {droop 600e6 599.7e6 0} "*sleep longer*"
+fails "droop garbled" {droop 600e6 x 480e-9}
+
 # Edges from a table: REF rising at 40 ns, a ring at 600 MHz from 40.1 ns,
 # the flop's clock 250 ps after edge 24, the replica 300 ps after the stop.
 proc ramp {times level} {

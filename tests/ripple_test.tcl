@@ -134,5 +134,28 @@ check search_above_last_probe {$code == 109 && 127 ni $probed}
 check search_out_of_band_low_fails {[catch {ripple::nearest_code {curve 700e6 1e6 0} 600e6}]}
 check search_out_of_band_high_fails {[catch {ripple::nearest_code {curve 100e6 1e6 0} 600e6}]}
 
+# operating point from print all: nodes kept, branch currents and body nodes left out
+set printed "Doing analysis at TEMP = 27.000000
+nodes-begin
+arm = 2.606284807326e-07
+vreg = 1.500182000000e+00
+xbias.nb = 5.797060e-01
+xring.xm1.msky130_fd_pr__nfet_01v8#body = 1.2e-03
+vldo#branch = -1.847920e-04
+
+nodes-end
+Total analysis time (seconds) = 5.7"
+set nodes [ripple::node_voltages $printed nodes-begin nodes-end]
+check nodes_read {[dict size $nodes] == 3 && [near [dict get $nodes vreg] 1.500182] && [near [dict get $nodes xbias.nb] 0.579706]}
+check nodes_skip_hash {![dict exists $nodes vldo#branch] && [lsearch -glob [dict keys $nodes] *#*] < 0}
+check nodes_outside_ignored {![dict exists $nodes TEMP] && ![dict exists $nodes Total]}
+
+# no markers, no nodes, or a garbled line must fail
+check nodes_no_markers_fail {[catch {ripple::node_voltages "arm = 0.1\nvreg = 1.5" nodes-begin nodes-end}]}
+check nodes_no_end_fails {[catch {ripple::node_voltages "nodes-begin\narm = 0.1" nodes-begin nodes-end}]}
+check nodes_only_branches_fail {[catch {ripple::node_voltages "nodes-begin\nvldo#branch = 1e-4\nnodes-end" nodes-begin nodes-end}]}
+check nodes_garbled_value_fails {[catch {ripple::node_voltages "nodes-begin\narm = 0.1x\nnodes-end" nodes-begin nodes-end}]}
+check nodes_garbled_line_fails {[catch {ripple::node_voltages "nodes-begin\nError: no such vector\nnodes-end" nodes-begin nodes-end}]}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
