@@ -12,6 +12,9 @@
 #   a Tcl error. jitter::analysis_seconds adds up ngspice's analysis time.
 
 source [file join [file dirname [info script]] burst.tcl]
+if {![namespace exists ::top]} {
+    source [file join [file dirname [info script]] top.tcl]
+}
 package require json::write
 
 namespace eval jitter {
@@ -49,39 +52,14 @@ namespace eval jitter {
 
 proc jitter::ngspice {name text} {
     variable analysis_seconds
-    set folder $::env(SIGNOFF_DIR)
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    foreach pattern {{(?m)^\s*Error} {(?mi)timestep too small} {(?mi)simulation\(s\) aborted}
-                     {(?mi)^\s*\S+\s+failed!?$} {(?mi)measure.*failed} {(?mi)no such vector}
-                     {(?mi)singular matrix}} {
-        if {[regexp $pattern $output line]} {
-            error "ngspice run $name: [string trim $line] (see $log)"
-        }
-    }
-    if {$status} {
-        error "ngspice run $name exited with an error (see $log)"
-    }
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
-        error "ngspice run $name printed no analysis time (see $log)"
-    }
-    set analysis_seconds [expr {$analysis_seconds + $seconds}]
+    set before $top::analysis_seconds
+    set output [top::ngspice $::env(SIGNOFF_DIR) $name $text]
+    set analysis_seconds [expr {$analysis_seconds + $top::analysis_seconds - $before}]
     return $output
 }
 
-# The value that ngspice printed as 'name = number'; anything else is an error.
 proc jitter::value {output name} {
-    if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
-        error "ngspice printed no $name"
-    }
-    return $number
+    return [top::value $output $name]
 }
 
 proc jitter::bits {prefix value width level} {

@@ -675,8 +675,12 @@ proc model_bench {} {
     if {$failed ne ""} {
         puts stderr "jitter estimate: $failed"
     }
+    # the jitter runs count in top::analysis_seconds too
+    if {[info exists ::jitter::analysis_seconds]} {
+        set jitter_seconds $::jitter::analysis_seconds
+    }
     puts [format "note: analysis time %.2f CPU-minutes for the block measurements, %.2f for the jitter estimate" \
-        [expr {$top::analysis_seconds / 60}] [expr {$jitter_seconds / 60}]]
+        [expr {($top::analysis_seconds - $jitter_seconds) / 60}] [expr {$jitter_seconds / 60}]]
     if {$failed ne ""} {
         exit 1
     }

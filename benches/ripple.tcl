@@ -1,6 +1,7 @@
 # Last-edge movement under 10 MHz supply ripple, each supply path on its own
 
 source [file join [file dirname [info script]] burst.tcl]
+source [file join [file dirname [info script]] top.tcl]
 
 namespace eval ripple {
     variable least_phases 8
@@ -115,8 +116,8 @@ proc ripple::burst_edge {ref_edges clock_edges start finish fcw} {
 # codes that bracket it. The bracket grows by extrapolation from the nearest
 # two codes, never straight to code 0 or 127, because the probe can't time
 # a ring far below the band. probe is called with the code and returns the
-# frequency. Returns the code, its frequency and a fine step (a 32nd of the
-# coarse step there).
+# frequency. Returns the code, its frequency and a fine step (a 20th of the
+# coarse step there, as the DAC is designed).
 proc ripple::nearest_code {probe target} {
     set points [dict create]
     foreach code {40 60} {
@@ -172,7 +173,7 @@ proc ripple::nearest_code {probe target} {
     set f_low [dict get $points $low]
     set f_high [dict get $points $high]
     set coarse [expr {$target - $f_low < $f_high - $target ? $low : $high}]
-    return [list $coarse [dict get $points $coarse] [expr {($f_high - $f_low) / 32.0}]]
+    return [list $coarse [dict get $points $coarse] [expr {($f_high - $f_low) / 20.0}]]
 }
 
 # Node voltages of an operating point from ngspice's "print all" between the
@@ -210,19 +211,12 @@ if {[info script] ne $::argv0} {
     return
 }
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
 set fcw 24
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set vdd $::env(SIGNOFF_VDD)
-set phases [setting KAPWAKE_RIPPLE_PHASES 8]
+set phases [top::setting KAPWAKE_RIPPLE_PHASES 8]
 set ref_period 40e-9
 set ripple_frequency 10e6
 set ripple_peak 0.03
@@ -230,98 +224,12 @@ set vreg 1.5
 set target [expr {$fcw / $ref_period}]
 cd $folder
 
-# Run one deck; any ngspice error, a failed measure or a missing print fails the bench.
-proc ngspice {name text} {
-    global folder
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
-    foreach pattern {{(?m)^\s*Error} {(?mi)timestep too small} {(?mi)simulation\(s\) aborted}
-                     {(?mi)^\s*\S+\s+failed!?$} {(?mi)measure.*failed}} {
-        if {[regexp $pattern $output line]} {
-            error "ngspice run $name: [string trim $line] (see $log)"
-        }
-    }
-    if {$status} {
-        error "ngspice run $name exited with an error (see $log)"
-    }
-    return $output
-}
-
-# seconds of analysis that ngspice reports at the end of a run
-set analysis_seconds 0.0
-proc add_analysis_time {output} {
-    global analysis_seconds
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]} {
-        error "ngspice printed no analysis time"
-    }
-    set analysis_seconds [expr {$analysis_seconds + $seconds}]
-}
-
-proc value {output name} {
-    if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
-        error "ngspice printed no $name"
-    }
-    return $number
-}
-
-proc bits {prefix value width level} {
-    set lines {}
-    for {set k 0} {$k < $width} {incr k} {
-        lappend lines "v$prefix$k ${prefix}s$k 0 [expr {($value >> $k) & 1 ? $level : 0}]"
-        lappend lines "r$prefix$k ${prefix}s$k $prefix$k 1k"
-    }
-    return [join $lines \n]
-}
-
 # Codes near 600 MHz: the DAC and ring alone, on the LDO and bias, started as
 # in a burst, with the coarse code nearest FCW x REF at fine mid-scale and the
-# rest taken up by the fine code at 32 fine steps a coarse step.
-proc ring_frequency {coarse {fine 256}} {
-    global header netlist vdd vreg
-    set text "kapwake ripple code search
-.include \"$header\"
-.include \"$netlist\"
-vdd vdd 0 {vdd}
-xbias vdd 0 vref ib_ldo ib_dac bias
-xldo vdd 0 vref ib_ldo vreg ldo
-xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
-* the counter's input on out
-xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
-xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
-cloadw out 0 3f
-vpreset presetd 0 $vdd
-rpreset presetd presets 1k
-vpre pred 0 $vreg
-rpre pred pre 1k
-vpreb prebd 0 0
-rpreb prebd preb 1k
-vrun rund 0 pwl(0 0 2n 0 2.1n $vreg)
-rrun rund run 1k
-vrunb runbd 0 pwl(0 $vreg 2n $vreg 2.1n 0)
-rrunb runbd runb 1k
-[bits c $coarse 7 $vdd]
-[bits f $fine 9 $vdd]
-.control
-set num_threads=1
-option klu
-tran 50p 32n
-meas tran span trig v(out) val=[expr {$vreg / 2}] rise=4 targ v(out) val=[expr {$vreg / 2}] rise=9
-let frequency = 5 / span
-print frequency
-rusage everything
-.endc
-.end"
-    set output [ngspice search_c${coarse}_f$fine $text]
-    add_analysis_time $output
-    return [value $output frequency]
+# rest taken up by the fine code at 20 fine steps a coarse step.
+proc ring_frequency {coarse} {
+    global folder header netlist vdd target
+    return [lindex [top::ring_frequency $folder $header $netlist $vdd $coarse 256 [expr {0.6 * $target}]] 0]
 }
 
 lassign [ripple::nearest_code ring_frequency $target] coarse f_coarse fine_step
@@ -429,7 +337,7 @@ cpace3 pace3 0 1p
 
 # DC solution once, handed to every run as a nodeset. Without it every run
 # repeats about 2500 iterations of gmin stepping, a fifth of its burst.
-set output [ngspice operating_point "$text
+set output [top::ngspice $folder operating_point "$text
 .control
 set num_threads=1
 option klu
@@ -441,7 +349,6 @@ echo nodes-end
 rusage everything
 .endc
 .end"]
-add_analysis_time $output
 set nodeset_lines {}
 dict for {node volts} [ripple::node_voltages $output nodes-begin nodes-end] {
     lappend nodeset_lines ".nodeset v($node)=$volts"
@@ -453,7 +360,7 @@ append text "* DC solution of the same netlist\n[join $nodeset_lines \n]\n"
 # the paths run only when KAPWAKE_RIPPLE_SHARE_PHASES gives them a number of
 # phases (4 or more). No run goes without ripple, because the figure and the
 # notes take each path's shifts against the mean over its own phases.
-set share_phases [setting KAPWAKE_RIPPLE_SHARE_PHASES 0]
+set share_phases [top::setting KAPWAKE_RIPPLE_SHARE_PHASES 0]
 set paths {
     full      {ldo bias out logic}
     ring      {ldo}
@@ -498,8 +405,7 @@ append text "rusage everything
 .endc
 .end"
 
-set output [ngspice ripple $text]
-add_analysis_time $output
+set output [top::ngspice $folder ripple $text]
 
 # last edge of each run, then each path's shifts against its own mean
 set level [expr {$vdd / 2}]
@@ -535,4 +441,4 @@ foreach {path supplies} $paths {
     set name [dict get {full edge_pp_ps ring ring_pp_ps reference reference_pp_ps outbuf outbuf_pp_ps} $path]
     puts [format "%s = %.2f" $name [ripple::edge_pp $path_phases $values [expr {$path eq "full" ? "" : $share_phases}]]]
 }
-puts [format "analysis_minutes = %.2f" [expr {$analysis_seconds / 60}]]
+puts [format "analysis_minutes = %.2f" [expr {$top::analysis_seconds / 60}]]

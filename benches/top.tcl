@@ -32,8 +32,8 @@ proc top::ngspice {folder name text} {
     set output [read $handle]
     close $handle
     foreach pattern {{(?m)^\s*Error} {(?mi)timestep too small} {(?mi)simulation\(s\) aborted}
-                     {(?mi)^\s*\S+\s+failed!?$} {(?mi)measure.*failed}
-                     {(?mi)unable to open} {(?mi)mismatched XSPICE/co-simulator}} {
+                     {(?mi)^\s*\S+\s+failed!?$} {(?mi)measure.*failed} {(?mi)no such vector}
+                     {(?mi)singular matrix} {(?mi)unable to open} {(?mi)mismatched XSPICE/co-simulator}} {
         if {[regexp $pattern $output line]} {
             error "ngspice run $name: [string trim $line] (see $log)"
         }

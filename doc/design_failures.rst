@@ -515,3 +515,16 @@ Analog drift after the operating point
     regulator and bias settle to the burst load. It is as large as the
     droop and is why the model bench now brackets its N = 16 burst with two
     N = 4 bursts.
+
+Loop logic, second pass
+-----------------------
+
+Slow relock after a jump
+    Every coarse step of a walk restarted the fine loop at 4 codes a burst,
+    so after a jump of ten coarse steps the loop took 46 to 63 bursts to
+    relock on the logic bench. Restarting at the acquisition gain of 64
+    codes from the second step moved the count out of the dead band again
+    and raised the model's cold start at ff_cold from 19 to 33 bursts. The
+    second coarse step in a row now restarts the fine loop at 8 codes a
+    burst: relock takes 26 to 39 bursts and the model's cold start is
+    unchanged (18, 59 and 19 bursts at tt, ss_hot and ff_cold).

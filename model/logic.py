@@ -38,6 +38,7 @@ class Logic:
         self.gain = self.gain_acquire
         self.has_direction = False
         self.last_down = False
+        self.walking = False
         self.fine_begun = False
         self.searching = False
         self.search_bit = 0
@@ -152,6 +153,7 @@ class Logic:
     def restart_fine(self, gain):
         self.gain = gain
         self.has_direction = False
+        self.walking = False
 
     @staticmethod
     def decide(count, early, fcw):
@@ -238,10 +240,13 @@ class Logic:
             moved = (decision == SLOW and self.coarse < 127) or (decision == FAST and self.coarse > 0)
             if moved:
                 self.coarse += 1 if decision == SLOW else -1
+            # a second coarse step in a row leaves the fine code far off
             if self.fine_begun and moved:
-                self.restart_fine(self.gain_restart)
+                self.restart_fine(min(9, self.gain_restart + 1) if self.walking else self.gain_restart)
+                self.walking = True
             return
 
+        self.walking = False
         down = decision == DOWN
         reverse = self.has_direction and down != self.last_down
         gain = self.gain - 1 if reverse and self.gain > 0 else self.gain

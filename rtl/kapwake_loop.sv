@@ -49,6 +49,7 @@ module kapwake_loop (
     logic        begun;
     logic        has_direction;
     logic        last_down;
+    logic        walking;
     logic [6:0]  trial;
     logic        bottom_check;
     logic        failed;
@@ -60,8 +61,8 @@ module kapwake_loop (
   } state_t;
 
   // reset: stopped, coarse 0 and fine at mid-scale
-  localparam state_t STATE_RESET = {7'd0, 12'd2048, 4'd9, 1'b0, 1'b0, 1'b0, 7'd0, 1'b0, 1'b0,
-                                    1'b0, 3'd0, 1'b0, 5'd24, 6'd23};
+  localparam state_t STATE_RESET = {7'd0, 12'd2048, 4'd9, 1'b0, 1'b0, 1'b0, 1'b0, 7'd0, 1'b0,
+                                    1'b0, 1'b0, 3'd0, 1'b0, 5'd24, 6'd23};
 
   typedef struct packed {
     logic       capture;
@@ -87,6 +88,7 @@ module kapwake_loop (
     t.gain          = c.gain_acquire;
     t.begun         = 1'b0;
     t.has_direction = 1'b0;
+    t.walking       = 1'b0;
     t.bottom_check  = 1'b0;
     t.failed        = 1'b0;
     t.retry         = 1'b0;
@@ -105,6 +107,7 @@ module kapwake_loop (
     t.gain          = c.gain_restart;
     t.begun         = 1'b1;
     t.has_direction = 1'b0;
+    t.walking       = 1'b0;
     t.bottom_check  = 1'b0;
     t.failed        = 1'b0;
     t.retry         = 1'b0;
@@ -126,6 +129,7 @@ module kapwake_loop (
     t.gain          = c.gain_restart;
     t.begun         = 1'b1;
     t.has_direction = 1'b0;
+    t.walking       = 1'b0;
     t.lock_count    = 3'd0;
     t.locked        = 1'b0;
     fcw_step = t;
@@ -144,6 +148,7 @@ module kapwake_loop (
       t.gain          = c.gain_acquire;
       t.begun         = 1'b0;
       t.has_direction = 1'b0;
+      t.walking       = 1'b0;
       // 127 was the last trial and still slow; code 0 gets its own check next burst
       t.failed        = kept == 7'd127;
       t.bottom_check  = kept == 7'd0;
@@ -188,9 +193,14 @@ module kapwake_loop (
         t.coarse = s.coarse + 7'd1;
       if (d == DECIDE_FAST && s.coarse != 7'd0)
         t.coarse = s.coarse - 7'd1;
+      // A second coarse step in a row leaves the fine code far off (a jump or
+      // a lost lock), so the fine loop starts again at twice the restart step.
+      // The acquisition step of 64 codes would move the count out of the dead
+      // band again.
       if (s.begun && t.coarse != s.coarse) begin
-        t.gain          = c.gain_restart;
+        t.gain          = (s.walking && c.gain_restart != 4'd9) ? c.gain_restart + 4'd1 : c.gain_restart;
         t.has_direction = 1'b0;
+        t.walking       = 1'b1;
       end
     end else if (over && s.coarse != 7'd127) begin
       // top end: the step is dropped and one coarse step replaces RATIO fine codes
@@ -198,6 +208,7 @@ module kapwake_loop (
       t.acc           = s.acc - {1'b0, c.ratio, 3'b000};
       t.gain          = c.gain_restart;
       t.has_direction = 1'b0;
+      t.walking       = 1'b0;
       t.begun         = 1'b1;
     end else if (under && s.coarse != 7'd0) begin
       // bottom end, the mirror image
@@ -205,6 +216,7 @@ module kapwake_loop (
       t.acc           = s.acc + {1'b0, c.ratio, 3'b000};
       t.gain          = c.gain_restart;
       t.has_direction = 1'b0;
+      t.walking       = 1'b0;
       t.begun         = 1'b1;
     end else begin
       // bang-bang step, held at the ends of the last coarse code
@@ -218,6 +230,7 @@ module kapwake_loop (
         t.acc = raised[11:0];
       t.gain          = gain_step;
       t.has_direction = 1'b1;
+      t.walking       = 1'b0;
       t.last_down     = down;
       t.begun         = 1'b1;
     end

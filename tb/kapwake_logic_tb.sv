@@ -383,16 +383,19 @@ module kapwake_logic_tb;
     wait_bursts(1);
     check(!locked && coarse == before_coarse - 1, "count above the dead band loses lock at once");
     check(dut.loop.state_q.gain == 5, "coarse move restarts the fine loop at 4 codes");
+    wait_bursts(1);
+    check(coarse == before_coarse - 2 && dut.loop.state_q.gain == 6,
+          "a second coarse move in a row restarts the fine loop at 8 codes");
     // The coarse loop stops at a count of FCW + 1, up to 37 MHz fast, and the
-    // fine loop walks the rest at the restart gain of 4 codes a burst.
-    wait_lock(100, taken);
+    // fine loop pulls in the rest from 8 codes a burst.
+    wait_lock(60, taken);
     check(locked && near_target(ring_mhz(coarse, fine), 24, 0.25),
           $sformatf("relocked %0d bursts after a jump of 50 MHz", taken));
     f0_mhz = f0_mhz - 100.0;
     wait_bursts(1);
     check(!locked, "count below the dead band loses lock");
     wait_lock(60, taken);
-    check(locked, "relocked after a jump down");
+    check(locked, $sformatf("relocked %0d bursts after a jump down", taken));
 
     // ends of the ranges are accepted
     restart();

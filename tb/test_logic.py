@@ -186,9 +186,9 @@ async def manual(bench):
     check(all(b.kind != "search" for b in bench.bursts[begin:]), "band search on leaving manual mode")
 
 
-# After a jump the count can sit up to 1.5 counts fast inside the dead band, and the
-# fine loop pulls that in at the restart gain, so recovery gets a longer limit than lock.
-RECOVERY_LIMIT = 100
+# After a jump the coarse loop walks, and from its second step the fine loop restarts at
+# 8 codes a burst, so recovery gets the same limit as a cold start.
+RECOVERY_LIMIT = 60
 
 
 async def lock_loss(bench, corner):

@@ -287,6 +287,25 @@ def test_gain_holds_without_reversal():
     assert chip.gain == 9 and chip.fine == 100 + 128
 
 
+def test_coarse_walk_restarts_at_twice_the_restart_step():
+    # one coarse step restarts the fine loop at 4 codes, a second in a row at 8
+    chip = tracking()
+    chip.capture(24, 0)
+    chip.capture(23, 0)
+    assert chip.coarse == 51 and chip.gain == 5
+    chip.capture(23, 0)
+    assert chip.coarse == 52 and chip.gain == 6
+    chip.capture(23, 0)
+    assert chip.coarse == 53 and chip.gain == 6
+    # a fine step in between ends the walk
+    chip = tracking()
+    chip.capture(24, 0)
+    chip.capture(26, 0)
+    chip.capture(24, 1)
+    chip.capture(26, 0)
+    assert chip.coarse == 48 and chip.gain == 5
+
+
 def test_band_search_finds_code_in_seven_bursts():
     # target 600 MHz at coarse 77 and fine mid-scale plus 16 codes: the search keeps 77
     params = made_up(coarse_current_a=[20e-6 - 77.5 * 0.2e-6, 20e-6 + 49.5 * 0.2e-6])

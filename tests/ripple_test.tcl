@@ -117,7 +117,7 @@ proc curve {offset slope bend code} {
     return [expr {$offset + $slope * $code + $bend * $code * $code}]
 }
 lassign [ripple::nearest_code {curve 150e6 5e6 0} 600e6] code frequency step
-check search_linear {$code == 90 && [near $frequency 600e6 1.0] && [near $step [expr {5e6 / 32}] 1.0]}
+check search_linear {$code == 90 && [near $frequency 600e6 1.0] && [near $step [expr {5e6 / 20}] 1.0]}
 set probed {}
 lassign [ripple::nearest_code {curve 500e6 5e6 0} 600e6] code frequency step
 check search_below_first_probe {$code == 20 && 0 ni $probed}

@@ -48,17 +48,19 @@ These run in every case, so each case is also a test of the sequencer and the re
 | fine_end | all | from a warm start near a fine end at N = 2, the model drifts at 60 % of the tracking slew (1/8 code a burst) until the fine code reaches 0 or 511 and hands over. Lock is lost for at most 30 bursts, and the locked bursts before and after the handover each average within 0.25 % |
 | calibration | all | the model's band is scaled so that FCW x REF is out of reach (FCW 24 at 0.8 of code 127, FCW 15 at 1.3 of code 0): calibration failed is set and locked stays 0, the band is restored and nothing changes until an accepted write or a new enable, then the loop locks |
 
-Each burst of the model carries a frozen random frequency error (0.1 % rms at tt, an estimate), so single bursts can stray past 0.25 % while the loop is on target, and only averages are held to the tolerance, as in the specification's figure. Recovery after a lock loss gets 100 bursts where cold start gets 60. After a fast jump the coarse loop stops as soon as the count is FCW + 1, which leaves up to 1.5 counts (37 MHz at 600 MHz) for the fine loop to pull in at the restart gain of 4 codes a burst.
+Each burst of the model carries a frozen random frequency error (0.1 % rms at tt, an estimate), so single bursts can stray past 0.25 % while the loop is on target, and only averages are held to the tolerance, as in the specification's figure. Recovery after a lock loss gets 60 bursts, as cold start does. After a fast jump the coarse loop stops as soon as the count is FCW + 1, which leaves up to 1.5 counts (37 MHz at 600 MHz) for the fine loop to pull in. A single coarse step restarts the fine loop at the restart gain of 4 codes a burst, and a second coarse step in a row at 8 codes a burst.
 
 ## Results
 
-From `signoff sim signoff/kapwake.toml logic` on the model's parameters that `benches/model.tcl` fitted at each corner on the schematic, in the run made before the last bias-noise and VREG capacitor changes. The parameter files in tests/cases were fitted again after those changes, and the logic bench in the CI run then gave 0 failures; the burst counts below were not measured again. Bursts are counted from the first burst of the band search or from the disturbance.
+From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which `benches/model.tcl` fitted at each corner on the schematic (model bench runs with the droop taken against two N = 4 bursts). Bursts are counted to the locked flag, which needs four bursts in the dead band at a gain of 1/8 code: at a cold start from the first burst of the band search, after a jump from the third burst after it (the first two are the ones that lose lock).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | cold start, bursts to locked (9 cases) | 24 to 29 | 24 to 29 | 24 to 29 |
-| relock after -6 coarse steps | 24 | 27 | 24 |
-| relock after +10 coarse steps | 51 | 63 | 46 |
+| relock after -6 coarse steps | 21 | 32 | 18 |
+| relock after +10 coarse steps | 35 | 39 | 26 |
 | bursts unlocked after a fine-end handover | 0 | 0 | 0 |
+
+With every coarse step of a walk restarting the fine loop at 4 codes a burst, the relock after +10 coarse steps took 51, 63 and 46 bursts. Restarting at the acquisition gain of 64 codes instead moved the count out of the dead band again, and the model's cold start at ff_cold went from 19 to 33 bursts.
 
 All 47 cases pass (failures = 0, about 240 000 checks), and the reset test reads unknown_outputs = 0. The run takes about 15 CPU-seconds.
