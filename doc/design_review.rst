@@ -205,8 +205,10 @@ stands in signoff/pending.
      - moderate
      - The loop took 12 to 14 CPU-minutes a corner over 18 bursts.
      - The loop starts warm through the registers with an 8-code error and
-       runs 11 bursts.
-     - The README's CPU table from the signoff logs.
+       runs 11 bursts. Ten would do at tt and ff_cold, but at ss_hot the
+       first judged burst is then the last step of the walk.
+     - The README's CPU table from the signoff logs: 7.7 to 9.6 CPU-minutes
+       a corner in the CI run.
    * - P1
      - serious
      - The flop's replica stage sits in sampler.sp, so an extracted ring
@@ -244,8 +246,13 @@ stands in signoff/pending.
      - The CPU table summed to 149 minutes but measured costs put the run at
        195 to 230.
      - The table is rebuilt from the signoff logs, and the compare run
-       starts locked at FCW = 23.
-     - The README's CPU table.
+       starts locked at FCW = 23. The ripple bench paces its time step with
+       three sines and solves its operating point once, the next-burst
+       bench runs on a fixed 50 ps grid, and the planted DAC fault is
+       caught by dac_ring instead of the model bench.
+     - The README's CPU table: 112.7 CPU-minutes in the CI run, against
+       150. The model bench (7 to 8 a corner) and the loop (7.7 to 9.6)
+       stay over their own lines of the budget.
    * - P6
      - moderate
      - Twice a fitted sine's amplitude reads about 20 % low on a response

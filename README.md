@@ -66,16 +66,16 @@ Every figure below comes from the SPICE schematics, with junction areas and esti
 | largest coarse step | at most 20 MHz | 10.82 | 10.36 | 12.30 | dac_ring, schematic |
 | smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 1.12 | | | dac_ring, schematic, mismatch |
 | fine range | at least 60 MHz | 169.8 | 132.3 | 223.0 | dac_ring, schematic |
-| last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 18.9 | 17.7 | 16.7 | ripple, schematic |
+| last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 18.0 | 17.9 | 15.8 | ripple, schematic |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, schematic |
 | average burst frequency error | at most 0.25 % | 0.020 | 0.105 | 0.009 | loop, schematic |
 | period error from the fourth cycle | at most 2 % | 0.91 | 1.14 | 1.08 | loop, schematic |
-| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.8 | 23.7 | 28.8 | model, estimate from schematic benches |
-| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 18 | **59** | 21 | model, from schematic benches |
-| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.015 | 0.030 | 0.031 | model, from schematic benches |
+| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 26.0 | 23.7 | 28.5 | model, estimate from schematic benches |
+| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 18 | **59** | 19 | model, from schematic benches |
+| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.030 | 0.022 | 0.023 | model, from schematic benches |
 | model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 9.8 | 10.6 | 9.2 | compare, model and schematic |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
-| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 97.0 | 93.9 | 98.6 | nextburst, schematic |
+| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 97.5 | 94.0 | 92.2 | nextburst, schematic |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
 | code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 724.9 | | dac_ring, schematic |
@@ -83,40 +83,40 @@ Every figure below comes from the SPICE schematics, with junction areas and esti
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 225.0 | dac_ring, schematic |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 13.72, 251.5 | dac_ring, schematic |
 
-The power and flow rows have no bench yet. Cold start misses at ss_hot because the model bench's estimate of the hold capacitors' droop is not sound: it compares the burst after 13 REF periods of sleep with an N = 2 burst that the regulator has not yet settled, so it reads -911 /s at ss_hot where tt reads +442 /s, and with a droop of 0 the same parameters give 20 bursts. Both stand in signoff/pending, which CI prints.
+The power and flow rows have no bench yet. Cold start misses at ss_hot. The model locks there by burst 20 at every FCW and N, but at FCW = 15 and N = 15 or 16 one four-burst mean near burst 57 reads +0.258 % against 0.25 %. Three terms add up at 375 MHz: the lock point's -31 ps (+0.08 %), a fine step of 0.12 % (the fine span at that code is 219 MHz at ss_hot, wider than the frequency plan's, see band-margin in signoff/pending) and the bias noise that each burst carries. The droop that the model bench measured in the landing before read -911 /s at ss_hot from a burst just after a code step. It now comes from the same codes at N = 4 and N = 16, with the N = 16 burst judged against two N = 4 bursts around it because the regulator and bias drift by 0.1 to 0.25 % over the first microsecond, and reads -644, -595 and -760 /s, but cold start at ss_hot stays at 59. Both rows stand in signoff/pending, which CI prints. The one-code share of the next-burst bench at ff_cold (92.2 %) moves by 3 to 6 points with the time step, and reads 97.8 % on a 25 ps grid.
 
-The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps (0.3 to 0.6 %) off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. In the same CI run the lock point (ring edge FCW against edge 0, less one REF period) was +0.4, -32.3 and +9.5 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget, and the output cycles lay at least 336 ps inside run. The model bench's open-loop burst gives -17.1, -35.6 and +3.8 ps for the same offset (P4).
+The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps (0.3 to 0.6 %) off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. In the same CI run the lock point (ring edge FCW against edge 0, less one REF period) was +0.4, -32.3 and +9.5 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget, and the output cycles lay at least 336 ps inside run. The model bench's open-loop burst gives -13.9, -31.2 and +1.2 ps for the same offset (P4).
 
 ### Other runs
 
-These were made by hand with `signoff sim` on the schematic of this landing, outside CI.
+These were made by hand with `signoff sim` on the schematic of this landing, outside CI. The loop runs used the logic before a second coarse step in a row restarted the fine loop at 8 codes a burst, which a warm start 8 fine codes off does not reach.
 
 | run | result |
 |---|---|
 | `make loop N=2` at tt | locked, 0.032 % frequency error, 0.96 % period error, lock point -6.4 ps, 11.6 CPU-minutes |
 | `make loop N=16` at tt | locked, 0.064 % frequency error, 0.93 % period error, lock point -18.0 ps, 18.0 CPU-minutes |
 | loop at FCW = 15, ss, 1.71 V, -40 C (L3), on the design before the bias-noise change | locked, 0.096 % frequency error; the preset search now reaches code 0 there (about 100 MHz) |
-| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change, whose total (18.9 ps) equals the CI run's | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
+| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine, whose total read 18.9 ps (18.0 ps in the CI run) | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
 | every block's shortest bench at the six crossings | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
 
 ### Simulation time
 
-ngspice's own analysis time, summed over the logs of the CI run on 8 cores with eight benches at once. The same decks run 20 to 40 % faster on an idle machine (the loop took 8 to 10 CPU-minutes a corner alone).
+ngspice's own analysis time, summed over the logs of the CI run on 8 cores with eight benches at once. The counter deck prints no analysis time and the logic bench runs no ngspice, so their wall time stands in.
 
 | bench | runs | CPU-minutes | architecture's budget |
 |---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 26.9 | 24 |
-| nextburst | 3 | 16.6 | 5 |
-| counter | 4 | about 3 (its deck prints no analysis time) | 5 |
-| loop | 3 | 43.0 | 24 |
-| model | 3 | 27.5 | 12 |
-| compare | 3 | 26.5 | 21 |
-| ripple | 3 | 38.5 | 12 |
-| logic bench and reset test | 1 | 0.3 | 2 |
-| faults: cold_start (model at 3 corners) and logic bench | 4 | about 28 | 18 |
-| total | | about 210 | 150 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 21.1 | 24 |
+| nextburst | 3 | 5.8 | 5 |
+| counter | 4 | 2.5 (wall time) | 5 |
+| loop | 3 | 26.0 | 24 |
+| model | 3 | 22.1 | 12 |
+| compare | 3 | 16.5 | 21 |
+| ripple | 3 | 16.4 | 12 |
+| logic bench and reset test | 1 | 0.2 (wall time) | 2 |
+| faults: coarse_step (dac_ring at 3 corners) and logic bench | 4 | 2.1 | 18 |
+| total | | 112.7 | 150 |
 
-The whole run is over its 150 CPU-minutes, mostly in the ripple, model and loop benches, and that stands in signoff/pending. The whole .ci/run took about 40 minutes on 8 cores.
+The model bench takes 7 to 8 CPU-minutes a corner against 4, of which its seven open-loop bursts of the whole top at a truncation tolerance of 1 take four to five. The loop takes 7.7 to 9.6 a corner over 11 bursts. The whole .ci/run took about 18 minutes on 8 cores. The architecture's table also counts the power, quadrature, flow and ring benches and two more faults, about 30 CPU-minutes that are not built yet.
 
 ## Area
 
@@ -156,3 +156,10 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
 
 `make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed.
+
+Two planted faults are patches in tests/faults/ that signoff applies to a copy of the tree. Each must make its row fail.
+
+| patch | slip | row that catches it |
+|---|---|---|
+| dac_bits_swapped.patch | the coarse DAC's drivers of bits 4 and 6 swap gates | coarse_step (325 to 422 MHz against 20 in the CI run); in one model bench run at tt it also moved the model's cold start from 18 bursts to 61 |
+| logic_dead_band.patch | the coarse loop's dead band is [-1, 1] counts instead of [-1, 1) | logic_bench |
