@@ -352,7 +352,8 @@ final fastest crossing was not rerun on nextburst.
 Every run in the table used the deck at reltol 1e-4. The bench now runs
 both copies on one fixed 50 ps grid at the default reltol, which costs
 about a third as much (doc/design_failures.rst, Simulation time). On that
-deck the corners read a smallest share of 97.6, 94.0 and 92.2 % at tt,
+deck the CI run reads a smallest share of 97.6, 94.0 and 92.2 % at tt,
 ss_hot and ff_cold; the one at ff_cold is a one-code share, which moves by
-3 to 6 points between 50 ps and 25 ps grids (97.8 % on 25 ps). The
+3 to 6 points between 50 ps and 25 ps grids (97.8 % on 25 ps in a hand
+run at ff_cold). The
 crossings were not rerun on the new deck.

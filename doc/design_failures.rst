@@ -528,3 +528,25 @@ Slow relock after a jump
     second coarse step in a row now restarts the fine loop at 8 codes a
     burst: relock takes 26 to 39 bursts and the model's cold start is
     unchanged (18, 59 and 19 bursts at tt, ss_hot and ff_cold).
+
+A bank that is not monotonic crashed dac_ring
+    Each ring transient of the dac_ring deck lasted nine periods of the
+    mark before it. With the coarse bits 4 and 6 swapped, code 32 draws
+    half the current of code 16, its run ended before the eighth edge, and
+    the deck stopped with an invalid stop time instead of reading a step.
+    A run now grows by the ratio of the two marks' DAC currents where the
+    next one draws less, and the swapped bank reads a largest coarse step
+    of 325 to 422 MHz (fault run of the CI run). Monotonic banks run as
+    before.
+
+A step straight after the operating point
+    A next-burst schedule that took the first code step on the first burst
+    read 78 % in the next burst at ss_hot, against 98 % with one burst run
+    first, because the first burst after the operating point is not a
+    settled reference. The bench keeps one burst ahead of the first step.
+
+Scratch decks without signoff's start-up file
+    A deck run outside signoff, without its .spiceinit (ngbehavior=hsa),
+    put the ring at 598.9 MHz at codes that give 603.6 MHz under signoff,
+    and moved a one-code share by 2.5 points. Hand runs of a bench's deck
+    point SPICE_USERINIT_DIR at the spice/ folder of a signoff run.

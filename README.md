@@ -83,7 +83,7 @@ Every figure below comes from the SPICE schematics, with junction areas and esti
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 225.0 | dac_ring, schematic |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 13.72, 251.5 | dac_ring, schematic |
 
-The power and flow rows have no bench yet. Cold start misses at ss_hot. The model locks there by burst 20 at every FCW and N, but at FCW = 15 and N = 15 or 16 one four-burst mean near burst 57 reads +0.258 % against 0.25 %. Three terms add up at 375 MHz: the lock point's -31 ps (+0.08 %), a fine step of 0.12 % (the fine span at that code is 219 MHz at ss_hot, wider than the frequency plan's, see band-margin in signoff/pending) and the bias noise that each burst carries. The droop that the model bench measured in the landing before read -911 /s at ss_hot from a burst just after a code step. It now comes from the same codes at N = 4 and N = 16, with the N = 16 burst judged against two N = 4 bursts around it because the regulator and bias drift by 0.1 to 0.25 % over the first microsecond, and reads -644, -595 and -760 /s, but cold start at ss_hot stays at 59. Both rows stand in signoff/pending, which CI prints. The one-code share of the next-burst bench at ff_cold (92.2 %) moves by 3 to 6 points with the time step, and reads 97.8 % on a 25 ps grid.
+The power and flow rows have no bench yet. Cold start misses at ss_hot. The model locks there by burst 20 at every FCW and N, but at FCW = 15 and N = 15 or 16 one four-burst mean near burst 57 reads +0.258 % against 0.25 %. Three terms add up at 375 MHz: the lock point's -31 ps (+0.08 %), a fine step of 0.12 % (the fine span at that code is 219 MHz in the CI run's dac_ring bench at ss_hot, wider than the frequency plan's, see band-margin in signoff/pending) and the bias noise that each burst carries. The droop that the model bench measured in the landing before read -911 /s at ss_hot from a burst just after a code step. It now comes from the same codes at N = 4 and N = 16, with the N = 16 burst judged against two N = 4 bursts around it because the regulator and bias drift by 0.1 to 0.25 % over the first microsecond, and reads -644, -595 and -760 /s in the CI run's model bench, but cold start at ss_hot stays at 59. Both rows stand in signoff/pending, which CI prints. The one-code share of the next-burst bench at ff_cold (92.2 %) moves by 3 to 6 points with the time step, and read 97.8 % on a 25 ps grid in a hand run of the same deck on the schematic.
 
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps (0.3 to 0.6 %) off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. In the same CI run the lock point (ring edge FCW against edge 0, less one REF period) was +0.4, -32.3 and +9.5 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget, and the output cycles lay at least 336 ps inside run. The model bench's open-loop burst gives -13.9, -31.2 and +1.2 ps for the same offset (P4).
 
