@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv loop bench ripple model logic crossings test ci check-corner check-loop
+.PHONY: all rtl venv loop bench ripple model logic crossings test ci check-corner check-loop layout lvs extract layout-plot
 
 all: rtl
 
@@ -81,6 +81,27 @@ crossings:
 	  done; \
 	done
 
+# the drawn ring: Magic script to GDS, then LVS and extraction through signoff
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ring.gds
+
+$(BUILD)/layout/ring.gds: layout/ring.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > $(BUILD)/layout-ring.log 2>&1 || \
+	  { tail -20 $(BUILD)/layout-ring.log; exit 1; }
+	test -s $@
+
+lvs: layout
+	signoff run signoff/ring.toml --only lvs
+
+extract: layout
+	signoff extract signoff/ring.toml ring
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/ring_layout.py $(BUILD)/layout/ring.gds doc/plots/ring_layout.png
+
 test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/burst_test.tcl
 	tclsh tests/make_test.tcl
@@ -91,10 +112,12 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/jitter_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/ripple_test.tcl
+	tclsh tests/ring_start_test.tcl
+	tclsh tests/quadrature_test.tcl
 	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration
-ci: rtl venv test
+ci: rtl venv test layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

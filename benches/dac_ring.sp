@@ -57,7 +57,7 @@ rf8 f8s f8 1k
 * DAC into the ring, with an ammeter on the output branch
 xdac vreg 0 ib preset c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 iout dac
 viout iout iin 0
-xring vreg 0 iin pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 iin pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
 
 * next-stage load
 * the counter's input on out: 2.8 um of lvt NMOS gate, 4.2 um of PMOS gate, 3 fF of wire
@@ -77,9 +77,9 @@ let coarse = i(viout)
 set sweep = $curplot
 
 * ring transients at chosen coarse codes with the DAC driving it
-* Each run is as long as nine periods of the one before. Where the next mark
-* draws less current (a bank that is not monotonic) the run grows by the
-* ratio, so it still sees eight edges.
+* Each run is as long as nine periods of the one before, and the first 100 ns,
+* eight periods at 80 MHz. Where the next mark draws less current (a bank that
+* is not monotonic) the run grows by the ratio, so it still sees eight edges.
 set marks = ( 0 16 32 48 64 80 96 112 127 )
 set marknumbers = ( 1 2 3 4 5 6 7 8 9 )
 set nextnumbers = ( 2 3 4 5 6 7 8 9 9 )
@@ -89,7 +89,7 @@ foreach code $marks
   set currents = ( $currents "$&amps" )
 end
 set rates = ( )
-set stop = 250n
+set stop = 100n
 set step = 80p
 foreach number $marknumbers
   set code = $marks[$number]
@@ -106,7 +106,7 @@ foreach number $marknumbers
   end
   let next = 0.4n + 9*stretch/rate
   set stop = "$&next"
-  let next = 1/(40*rate)
+  let next = 1/(30*rate)
   set step = "$&next"
   destroy $curplot
 end

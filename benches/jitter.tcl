@@ -43,9 +43,12 @@ namespace eval jitter {
     # the ring's stage outputs
     variable stage_nodes {ya1 ya2 ya3 ya4 yb1 yb2 yb3 yb4}
 
-    # Ring devices that bias the stages rather than switch them. Their noise
-    # reaches the ring through vn and vp and is counted with the bias.
-    variable bias_devices {xnd xnm xnd1 xnd2 xnd3 xnd4 xnm1 xnm2 xnm3 xnm4 xpd xprn1 xprp1 xprn2 xprp2}
+    # Ring devices that bias the stages rather than switch them: the diodes,
+    # their mirror and the preset switches, all on these nets. Their noise
+    # reaches the ring through vn and vp and is counted with the bias. The
+    # devices are found by net because an extracted ring numbers its devices.
+    variable bias_nets {iin pd nd1 nd2 nd3 nm1 nm2 nm3}
+    variable bias_devices ""
 }
 
 # Running ngspice
@@ -90,7 +93,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vref ib_ldo ib_dac bias
 xldo vdd 0 vref ib_ldo vreg ldo
 xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
 xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
 xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 cloadw out 0 3f
@@ -612,10 +615,48 @@ proc jitter::noise_groups {data group_of} {
     return [dict create frequency $frequencies groups $groups]
 }
 
+# Devices of a subcircuit that touch any of the given nets, lower case,
+# from the device lines of a netlist's text.
+proc jitter::devices_on {text subckt nets} {
+    set inside 0
+    set found {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -inline -all {\S+} [lindex [split $line {;$}] 0]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+            continue
+        }
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        foreach word [lrange $words 1 end] {
+            if {[string match sky130_fd_pr__* $word] || [string match *=* $word]} {
+                break
+            }
+            if {$word in $nets} {
+                lappend found $first
+                break
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "the netlist has no device of $subckt on [join $nets {, }]"
+    }
+    return $found
+}
+
 proc jitter::ring_group {device} {
     variable bias_devices
+    variable bias_nets
+    if {$bias_devices eq ""} {
+        set handle [open $::env(SIGNOFF_NETLIST) r]
+        set text [read $handle]
+        close $handle
+        set bias_devices [devices_on $text ring $bias_nets]
+    }
     lassign $device block name
-    if {$block eq "xring" && $name ni $bias_devices} {
+    if {$block eq "xring" && [string tolower $name] ni $bias_devices} {
         return ring
     }
     return ""

@@ -50,7 +50,7 @@ vfine fine 0 256
 [code_sources $vdd]
 xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
 vidac idac iin 0
-xring vreg 0 iin pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 iin pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
 * the counter's input on out: 2.8 um of lvt NMOS gate, 4.2 um of PMOS gate, 3 fF of wire
 xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
 xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
@@ -84,16 +84,16 @@ let fine_end = i(vidac)
 print fine_end
 alter vfine dc = 256
 "
-    # Each run stops after eight edges at 10 MHz per uA of DAC current, below
-    # the ring's gain at every code and corner (14 to 31 MHz per uA), and at
-    # 80 ns at the latest. A slow or misordered code still gives its span,
+    # Each run stops after eight edges at 3 MHz per uA of DAC current, below
+    # the ring's gain at every code and corner (5 to 14 MHz per uA on the
+    # extracted ring), and at 80 ns at the latest. A slow or misordered code still gives its span,
     # because the stop follows the current measured at that code.
     foreach code $marks {
         append text "alter vcoarse dc = $code
 op
 let mark_current_$code = i(vidac)
 print mark_current_$code
-let stop = 2e-9 + 8.5 / (1e13 * abs(mark_current_$code) + 1e6)
+let stop = 2e-9 + 8.5 / (3e12 * abs(mark_current_$code) + 1e6)
 if stop > 80e-9
 let stop = 80e-9
 end
@@ -147,7 +147,7 @@ xldo vdd 0 vref ib_ldo vreg ldo
 [top::bits c $coarse 7 $vdd]
 [top::bits f $fine 9 $vdd]
 xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
 vpreset presetd 0 $vdd
 rpreset presetd presets 1k
 vpre pred 0 $vreg
@@ -185,7 +185,7 @@ proc aperture {vn vp} {
     set window {0 0}
     set clock {0 0}
     set measures {}
-    set events 15
+    set events 30
     for {set k 0} {$k < $events} {incr k} {
         set base [expr {2e-9 + 6e-9 * $k}]
         set rise [expr {$base + 3.35e-9 + 15e-12 * $k}]
@@ -218,7 +218,8 @@ vwin wind 0 pwl($window)
 rwin wind win 300
 vclk clkd 0 pwl($clock)
 rclk clkd clk 300
-xs vreg 0 clk win clr vn vp early sampler
+xr vreg 0 0 0 vreg 0 vreg vn vp p0 p1 p2 p3 p4 p5 p6 p7 repa repb repy ring
+xs vreg 0 clk win clr repa repb repy early sampler
 xlsearly vdd vreg 0 early early_up lsup
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 nextburst: share of a fine-code step that reaches the next burst at N = 2
 .option method=trap
-.param coarse = 32
+.param coarse = 40
 
 * Two copies of the bias path and ring run side by side on one time grid. Copy a takes the
 * code steps and copy b holds fine 256, and we judge a against b burst by burst. After the
@@ -77,9 +77,9 @@ rf8_b highs f8_b 300
 xbias vdd 0 vr ibldo ib bias
 xldo vdd 0 vr ibldo vreg ldo
 xdac vreg 0 ib preset c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 repa repb repy ring
 xpgen vreg 0 ref preset arm 0 pre preb run runb win clr phasegen
-xsamp vreg 0 0 win clr vn vp early sampler
+xsamp vreg 0 0 win clr repa repb repy early sampler
 xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
 xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 cloadw out 0 3f
@@ -88,9 +88,9 @@ cloadw out 0 3f
 xbias_b vdd 0 vr_b ibldo_b ib_b bias
 xldo_b vdd 0 vr_b ibldo_b vreg_b ldo
 xdac_b vreg_b 0 ib_b preset_b c0_b c1_b c2_b c3_b c4_b c5_b c6_b f0_b f1_b f2_b f3_b f4_b f5_b f6_b f7_b f8_b idac_b dac
-xring_b vreg_b 0 idac_b pre_b preb_b run_b runb_b vn_b vp_b out_b outb_b p0_b p1_b p2_b p3_b p4_b p5_b p6_b p7_b ring
+xring_b vreg_b 0 idac_b pre_b preb_b run_b runb_b vn_b vp_b out_b p1_b p2_b p3_b outb_b p5_b p6_b p7_b repa_b repb_b repy_b ring
 xpgen_b vreg_b 0 ref_b preset_b arm_b 0 pre_b preb_b run_b runb_b win_b clr_b phasegen
-xsamp_b vreg_b 0 0 win_b clr_b vn_b vp_b early_b sampler
+xsamp_b vreg_b 0 0 win_b clr_b repa_b repb_b repy_b early_b sampler
 xloadn_b loady_b out_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
 xloadp_b loady_b out_b vreg_b vreg_b sky130_fd_pr__pfet_01v8 w=4.2 l=0.15
 cloadw_b out_b 0 3f

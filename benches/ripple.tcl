@@ -228,9 +228,12 @@ cd $folder
 # in a burst, with the coarse code nearest FCW x REF at fine mid-scale and the
 # rest taken up by the fine code at 20 fine steps a coarse step.
 proc ring_frequency {coarse} {
-    global folder header netlist vdd target
-    return [lindex [top::ring_frequency $folder $header $netlist $vdd $coarse 256 [expr {0.6 * $target}]] 0]
+    global folder header netlist vdd target hold
+    set result [top::ring_frequency $folder $header $netlist $vdd $coarse 256 [expr {0.6 * $target}]]
+    dict set hold $coarse [lrange $result 1 2]
+    return [lindex $result 0]
 }
+set hold [dict create]
 
 lassign [ripple::nearest_code ring_frequency $target] coarse f_coarse fine_step
 set fine [expr {round(256 + ($target - $f_coarse) / $fine_step)}]
@@ -273,12 +276,12 @@ xldo vdd_ldo 0 vref ib_ldo vreg ldo
 
 * oscillator
 xdac vreg 0 ib_dac preset c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb rn rnb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb rn rnb vn vp out p1 p2 p3 outb p5 p6 p7 repa repb repy ring
 
 * burst timing
 xpgen vreg 0 ref preset arm hold pre preb rn rnb win clr phasegen
 xcount vreg 0 out win clr l0 l1 l2 l3 l4 l5 clkg fclk hold q0 q1 q2 q3 q4 q5 counter
-xsamp vreg 0 fclk win clr vn vp el sampler
+xsamp vreg 0 fclk win clr repa repb repy el sampler
 
 * count and early/late bit up to the logic
 xls0 vdd_logic vreg 0 q0 cnt0 lsup
@@ -336,12 +339,25 @@ cpace3 pace3 0 1p
 "
 
 # DC solution once, handed to every run as a nodeset. Without it every run
-# repeats about 2500 iterations of gmin stepping, a fifth of its burst.
+# repeats about 2500 iterations of gmin stepping, a fifth of its burst. The
+# solver starts from the hold voltages of the code search and from the
+# ring's stopped state, stage 1 held with ina1 high, at loose tolerances:
+# with the extracted ring at ff_cold and the default tolerances, every
+# stepping method failed and the transient op ran for over 20 minutes.
+lassign [dict get $hold $coarse] vn vp
+set stopped ".nodeset v(vn)=[format %.4f $vn] v(vp)=[format %.4f $vp]\n"
+foreach node {ina1 ya2 yb1 yb3 ya4} {
+    append stopped ".nodeset v(xring.$node)=[format %.3f $vreg]\n"
+}
+foreach node {inb1 ya1 yb2 ya3 yb4} {
+    append stopped ".nodeset v(xring.$node)=0\n"
+}
 set output [top::ngspice $folder operating_point "$text
-.control
+$stopped.control
 set num_threads=1
 option klu
 option numdgt=12
+option reltol=1e-3 abstol=1e-11 vntol=1e-5
 op
 echo nodes-begin
 print all

@@ -41,7 +41,7 @@ rf8 hi f8 300
 * replica stage and no ring edge costs time. Its start-switch gates load run and runb below.
 rstop lo stop 1k
 rstopb vreg stopb 1k
-xring vreg 0 idac pre preb stop stopb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb stop stopb vn vp out p1 p2 p3 outb p5 p6 p7 repa repb repy ring
 
 * REF through 100 ohm with 100 ps edges
 vref refs 0 pulse(0 {vdd} {tref-50p} 100p 100p {tf-100p} {per})
@@ -91,7 +91,7 @@ xg2p g1 vreg vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xg3n fclk g1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 nf=1
 xg3p fclk g1 vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1
 
-xdut vreg 0 fclk win clr vn vp early sampler
+xdut vreg 0 fclk win clr repa repb repy early sampler
 
 * early up to the logic, one standard-cell input on its wire
 xls vdd vreg 0 early earlyl lsup

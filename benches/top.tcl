@@ -136,7 +136,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vref ib_ldo ib_dac bias
 xldo vdd 0 vref ib_ldo vreg ldo
 xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg 0 idac pre preb run runb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg 0 idac pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
 * the counter's input on out: 2.8 um of lvt NMOS gate, 4.2 um of PMOS gate, 3 fF of wire
 xloadn loady out 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.15
 xloadp loady out vreg vreg sky130_fd_pr__pfet_01v8 w=4.2 l=0.15

@@ -550,3 +550,143 @@ Scratch decks without signoff's start-up file
     put the ring at 598.9 MHz at codes that give 603.6 MHz under signoff,
     and moved a one-code share by 2.5 points. Hand runs of a bench's deck
     point SPICE_USERINIT_DIR at the spice/ folder of a signoff run.
+
+The drawn ring
+--------------
+
+Extracted ring at 0.55 of its schematic
+    The first layout carried about 12 fF of wiring on every phase node, of
+    which about 5 fF sit in the kit generator's own contact strips and gate
+    heads, and ran at 0.55 of the schematic at equal current at ss_hot
+    (465 against 850 MHz at 50 uA, 616 against 1097 MHz at 200 uA, in a
+    scratch deck). Widening only the switching pairs bought 5 %, because the
+    l = 0.3 sources limited the top end. The stage sources, switching pairs,
+    bias diodes and replica were doubled and the DAC's output copy tripled;
+    dac_ring on the extracted ring now reads 790 MHz at code 127 at ss_hot
+    and 703 MHz at the slowest crossing.
+
+Dummy switches counted twice by the extraction
+    Magic gave a dummy with source and drain on the same phase node the
+    whole node's diffusion area again, about 1.8 um2 of P and 1.1 um2 of N
+    diffusion too much on each node (0.55 against 0.59 of the schematic's
+    speed). The dummies are now one-sided, drain on the phase and gate and
+    source on the rail, which is also what the real start switch puts on
+    yb4 and ya4.
+
+Latch at a tenth of the pair
+    With the switching pairs doubled and the latch left alone, both halves
+    of the ring fell low together at ss_hot after about 11 ns and the ring
+    stopped, on the schematic and on the extracted ring alike. The latch is
+    back at a fifth of the pair.
+
+First periods fast after the start
+    When the ring starts, its top nodes fall from vreg to their running
+    level and the doubled sources' gates give up charge onto vp. vp dipped
+    by 10 mV and recovered through the diode over about 15 ns, so period 4
+    ran 3.6 % short of the burst mean on ring_start at tt (schematic).
+    Doubling Cn and Cp only slowed the recovery. A 20 fF MIM from run to vp
+    returns the charge on the start edge: 0.28, 0.33 and 0.56 % on the
+    schematic and 0.07, 0.19 and 0.09 % on the extracted ring at tt, ss_hot
+    and ff_cold. The sampler's run-driver copy carries an equal capacitor.
+
+Quadrature set by the start switch
+    The start switch sits in the loop between stage 4 and stage 1. It adds
+    about 67 ps, and stage 1 then takes 213 ps on the slower edge against
+    168 to 193 ps for the others, so p2 to p4 and p6 to p0 read about
+    101.5 degrees and the other two 78.8 (quadrature bench, schematic of the
+    first cut, tt). A matching switch at every stage input would cost a
+    quarter of the ring's speed, so the stretch row stays missed.
+
+Frequency search state lost in the start bench
+    A vector made with let inside the search loop after a tran lands in the
+    transient's plot, and destroying that plot deleted it before the next
+    pass. Every loop variable is now defined before the first analysis.
+
+Start bench window too short for a slow ring
+    The first pass of the frequency search ran 40 ns at 30 uA and needs 14
+    rising edges. The extracted ring at ff_cold ran at 330 MHz there, so the
+    measure fell outside the run. The first pass now starts at 60 uA over
+    60 ns.
+
+Next-burst step overshoots with the tripled DAC output
+    With the DAC's output copy at 18.6x of M1, a fine step reaches the next
+    burst at N = 2 with 116 to 123 % of its settled size at tt (nextburst,
+    extracted ring, coarse 40), against 98 to 102 % with the old 6.2x copy.
+    Scaling the DAC's amplifier threefold with its load made the step slow
+    instead (82 to 89 %). The tripled copy and the old amplifier stay, since
+    the row asks for at least 90 % and the model takes the measured share.
+    At coarse 64 (740 MHz at tt, 832 MHz at ff_cold) a one-code step was
+    0.09 MHz and drowned in the reference copy's drift, which read 48 % at
+    ff_cold; the bench now runs at coarse 40, near 600 MHz at tt.
+
+Model bench stops tuned to the old ring
+    The tuning transients stopped after eight edges at 10 MHz per uA of DAC
+    current, but the extracted ring with the tripled DAC gives 5 to 14 MHz
+    per uA, so the spans at codes 64, 96 and 127 ran out of time. The stop
+    now assumes 3 MHz per uA. The flop's aperture sweep covered +174 to
+    -3 ps of replica less clock and missed the turn at -98 ps, because the
+    replica path through the ring cell is slower than the old one in the
+    sampler; it now runs 30 steps of 15 ps.
+
+Ripple bench found no DC solution at ff_cold
+    With the extracted ring every stepping method failed and ngspice's
+    transient operating point ran past the bench's 20 minutes. The DC
+    solution that the runs take as a nodeset now starts from the code
+    search's hold voltages and the ring's stopped state, at reltol 1e-3.
+
+Planted circuit faults that the rows do not catch
+    The compensation capacitor returned to vreg or to runb read 0.39 and
+    0.85 % on ring_start at tt on the extracted ring, because the start
+    error halves every period and the row judges from the fourth. The vn
+    preset PMOS with its well on vreg moved next_burst_share by under one
+    point: the low-Vt pair rises only from 1.7 to 2.1 kohm. Neither is in
+    tests/faults.
+
+Layout
+------
+
+Each of these was found by the kit's KLayout deck, Magic's full rules or
+netgen while the ring's script was written, and mended in layout/ring.tcl.
+
+Guard rings abutted out of step (licon.2, cells abutting)
+    Guard rings of different sizes met with their contacts out of step.
+    The rings now sit 0.5 um apart with metal1 bridges between them, which
+    also clears diff/tap.3.
+
+Small metal1 pads (met1.6)
+    The generator's unused gate contacts were under metal1's minimum area.
+    Used pads are widened to 0.37 x 0.23 um, and most devices have their
+    gate contact on one side only. At l = 0.3 the kit draws a small pad for
+    each finger, so a metal1 bar now joins them.
+
+Solid metal1 ring ties (met1.3)
+    Solid ties between guard rings counted as wide metal1 and needed the
+    wide spacing. They became 0.3 um bridges.
+
+Notches at wire corners (met3.1, met4.1)
+    Wires that met at a corner left notches below the minimum width. Wire
+    ends now run on by half a width.
+
+MIM plates near other metal3 (capm.11)
+    Cn and Cp sat 0.8 um apart and the vp riser ran close to Cp. The plates
+    are now at least 1.34 um apart and the bottom-plate strap keeps 1.7 um.
+
+N-wells that stopped overlapping (nwell.2a, hvi.5)
+    Single-sided gate contacts shrank the PMOS cells until their wells no
+    longer met. One n-well strip now runs under each column's PMOS devices.
+
+b-side jumpers shorted (LVS)
+    Each b-side stage-to-stage jumper ran to the next column's far track and
+    overlapped its neighbour, shorting yb1, yb2 and yb3. Both links now run
+    from the fourth track to the next column's first.
+
+Two-finger gates half wired (LVS)
+    At l = 0.15 with two fingers the kit puts one gate contact at each end
+    and ignores a one-sided request, so one finger's gate was left open
+    (65 PMOS extracted against 53). Multi-finger devices now get both
+    contact rows and a poly strap on the wired side.
+
+Latch ring too tall (difftap.3, licon.1 to 3)
+    A single-finger PMOS latch of w 1.68 made its guard ring 0.84 um taller
+    and the a and b latch rings came within 0.2 um. The latch is drawn as
+    two 0.84 fingers on a shared drain, at the old height.

@@ -213,16 +213,25 @@ stands in signoff/pending.
      - serious
      - The flop's replica stage sits in sampler.sp, so an extracted ring
        would slow while its replica does not.
-     - The replica moves into the ring cell with the drawn ring.
-     - Not built: it belongs to the drawn ring, listed in signoff/pending.
+     - The replica's start switches, stage and p0 buffer move into the ring
+       cell and are drawn as a fifth column beside stage 4 with the same
+       wiring; the sampler keeps the run-driver copy and the counter's gates.
+     - The model bench's open-loop bursts on the extracted ring read +0.8,
+       +1.8 and -6.1 ps of lock offset at tt, ss_hot and ff_cold. The loop
+       bench reads -67.0, -44.6 and -2.4 ps, because the loop follows the
+       regulator and bias drift after the operating point a code every two
+       bursts behind; listed in signoff/pending as lock-offset-loop.
    * - P2
      - serious
      - 700 MHz at code 127 keeps 600 MHz only if the drawn ring keeps 0.86
        of its schematic speed.
      - The schematic aims at 800 MHz at code 127 at the slowest crossing and
        a fine range of 80 to 130 MHz.
-     - Not met: code 127 gives 725 MHz at the slowest crossing and the fine
-       range is above 130 MHz at tt and ff_cold. Listed in signoff/pending.
+     - The drawn ring ran at 0.55 of its schematic and was re-centred on
+       its measured gain: on the extracted ring code 127 gives 703 MHz at
+       the slowest crossing and code 0 317 MHz at the fastest (dac_ring).
+       The fine range, 143 to 239 MHz at the corners, stays above the
+       plan's 130; listed in signoff/pending as band-margin.
    * - P3
      - serious
      - At 40 % REF duty the early/late bit arrives 4 ns before the capture,

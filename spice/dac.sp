@@ -138,8 +138,8 @@ xccomp gc a sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; Miller capacitor, 50 fF. The l
 
 * M1 and the output copy
 xm1 a g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 ; M1, up to 9 uA into the ladders. Long lvt: a low gm per amp and 4x the area of w 6 l 0.18 cut its noise at the same Vsg
-xm2 m2d g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=18.6 l=1.5 ad=5.39 as=5.39 pd=37.78 ps=37.78 nf=1 ; 6.2x copy into the ring's quarter-size diodes. A long pair loses no current to short-channel effects, so 6.2 carries what 8x of a short pair did at tt
-xen iout enb m2d vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; output enable, on while preset is high, sized for the doubled current
+xm2 m2d g vreg vreg sky130_fd_pr__pfet_01v8_lvt w=55.8 l=1.5 ad=16.18 as=16.18 pd=112.78 ps=112.78 nf=1 ; 18.6x copy into the ring's quarter-size diodes, for 700 MHz at code 127 on the drawn ring at ss_hot. A long pair loses no current to short-channel effects
+xen iout enb m2d vreg sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 ; output enable, on while preset is high, sized for the output current
 xepn enb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; vreg inverter on the vdd-level preset
 xepp enb preset vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 

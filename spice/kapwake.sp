@@ -9,12 +9,12 @@ xldo vdd vss vref ib_ldo vreg ldo
 
 * oscillator
 xdac vreg vss ib_dac preset c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
-xring vreg vss idac pre preb rn rnb vn vp out outb p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vreg vss idac pre preb rn rnb vn vp out p1 p2 p3 outb p5 p6 p7 repa repb repy ring
 
 * burst timing
 xpgen vreg vss ref preset arm hold pre preb rn rnb win clr phasegen
 xcount vreg vss out win clr l0 l1 l2 l3 l4 l5 clkg fclk hold q0 q1 q2 q3 q4 q5 counter
-xsamp vreg vss fclk win clr vn vp el sampler
+xsamp vreg vss fclk win clr repa repb repy el sampler
 
 * count and early/late bit up to the logic
 xls0 vdd vreg vss q0 cnt0 lsup

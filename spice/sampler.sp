@@ -1,73 +1,36 @@
 * kapwake early/late flop with the ring start-path replica on its D pin
 
-.subckt sampler vreg vss fclk win clr vn vp early
+.subckt sampler vreg vss fclk win clr repa repb repy early
 
 * replica of the phase generator's run drivers (xmx1, xmx3)
 * run rises two gate delays after win in the phase generator, so the ring starts that much
 * after win. The same two stages here put that delay on the stop edge too.
 xrd1n wn win vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ phase generator pre-driver
 xrd1p wn win vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phase generator pre-driver
-xrd2n wr wn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phase generator run driver
-xrd2p wr wn vreg vreg sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1 $ phase generator run driver
-xrdln vss wr vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ the start switches' gates on run
-xrdlp vreg wr vreg vreg sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.32 ps=8.32 nf=1 $ the start switches' gates on run
-cw_wr wr vss 4f $ wire, as run's
+xrd2n repa wn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phase generator run driver
+xrd2p repa wn vreg vreg sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1 $ phase generator run driver
+xrdln vss repa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ the start switches' gates on run
+xrdlp vreg repa vreg vreg sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.32 ps=8.32 nf=1 $ the start switches' gates on run
+cw_wr repa vss 4f $ wire, as run's
+xcr repa vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the ring's start compensation capacitor on run
 
 * complement of the window for the replica's second half
-xwbn winb wr vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ edge as sharp as a ring stage output
-xwbp winb wr vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ twice the NMOS
+xwbn repb repa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ edge as sharp as a ring stage output
+xwbp repb repa vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ twice the NMOS
 cw_win win vss 2f $ wire
 
-* replica of the ring's start switches (xstn1, xstp1, xstn2, xstp2), held closed
-xsan ina vreg wr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring start switch
-xsap ina vss wr vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring start switch
-xsbn inb vreg winb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring start switch
-xsbp inb vss winb vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring start switch
+* The replica's start switches, ring stage and p0 buffer sit in the ring cell (ports repa,
+* repb and repy), drawn beside the real stages so that extraction slows both alike.
 
-* replica of the ring's hold switches (xhdp, xhdn), held off for their junctions
-xhap ina vreg vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ ring hold switch
-xhbn inb vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ ring hold switch
-cw_ina ina vss 2f $ wire, as the ring's
-cw_inb inb vss 2f $ wire, as the ring's
-
-* replica of ring stage 1 (xsp1 to xdp1b) on vn and vp
-xsp top vp vreg vreg sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ ring stage source
-xsn bot vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ ring stage sink
-xpa ya ina top vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1 $ ring stage
-xna ya ina bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1 $ ring stage
-xpb yb inb top vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 nf=1 $ ring stage
-xnb yb inb bot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 nf=1 $ ring stage
-xpla ya yb top vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1 $ ring stage latch
-xnla ya yb bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1 $ ring stage latch
-xplb yb ya top vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 nf=1 $ ring stage latch
-xnlb yb ya bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 nf=1 $ ring stage latch
-xdna ya vss ya vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring stage dummy
-xdpa ya vreg ya vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring stage dummy
-xdnb yb vss yb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring stage dummy
-xdpb yb vreg yb vreg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ ring stage dummy
-cw_ya ya vss 2f $ wire, as the ring's
-cw_yb yb vss 2f $ wire, as the ring's
-
-* loads that the ring's stage-1 outputs carry: next stage and the phase buffers
-xlpa vreg ya vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ ring stage 2 input
-xlna vss ya vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ ring stage 2 input
-xlpb vreg yb vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ ring stage 2 input
-xlnb vss yb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ ring stage 2 input
-xbda vreg ya vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ phase buffer input on ya1
-xbdn vss ya vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ phase buffer input on ya1
-
-* replica of the phase buffer that makes out, with the counter's gates on it
-xbon yo yb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ ring phase buffer
-xbop yo yb vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ ring phase buffer
-cw_yo yo vss 2f $ wire, as the buffer's
-xcp vreg yo vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ counter gates on out, less the arm gate
-xcn vss yo vss vss sky130_fd_pr__nfet_01v8_lvt w=2.12 l=0.15 ad=0.615 as=0.615 pd=4.82 ps=4.82 nf=1 $ counter gates on out, less the arm gate
-cw_out yo vss 3f $ wire, as the counter's out
+* the counter's gates on the replica's p0 buffer output
+xcp vreg repy vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ counter gates on out, less the arm gate
+xcn vss repy vss vss sky130_fd_pr__nfet_01v8_lvt w=2.12 l=0.15 ad=0.615 as=0.615 pd=4.82 ps=4.82 nf=1 $ counter gates on out, less the arm gate
+cw_out repy vss 3f $ wire, as the counter's out
 
 * replica of the counter's arm gate (xfg, xfgi), other input held high
-xgna ga yo gm vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.093 pd=1.86 ps=0.93 nf=1 $ arm gate NAND
+xgna ga repy gm vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.093 pd=1.86 ps=0.93 nf=1 $ arm gate NAND
 xgnb gm vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.093 as=0.186 pd=0.93 ps=1.86 nf=1 $ arm gate NAND
-xgpa ga yo vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 nf=1 $ arm gate NAND
+xgpa ga repy vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 nf=1 $ arm gate NAND
 xgpb ga vreg vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 nf=1 $ arm gate NAND
 xgin d ga vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 nf=1 $ arm gate inverter
 xgip d ga vreg vreg sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 nf=1 $ arm gate inverter

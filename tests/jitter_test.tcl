@@ -127,6 +127,22 @@ check "resistor name" {[jitter::noise_device onoise_r.xdac.xrcout.x0.rbody] eq {
 check "resistor part is no device" {[jitter::noise_device onoise_r.xdac.xrcout.x0.rbody_thermal] eq ""}
 check "top resistor" {[jitter::noise_device onoise_rrun] eq {top rrun}}
 check "spectrum is no device" {[jitter::noise_device onoise_spectrum] eq ""}
+# bias devices by net, in a schematic and in an extracted netlist
+set schematic_text {.subckt ring vreg vss iin pre vn
+xnd1 iin iin nd1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ; diode
+xprn1 iin pre vn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xsn2 bot2 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3
+xpd pd pd vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.3
+.ends ring
+.subckt other a iin
+xm1 a iin a a sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other}
+check "bias devices by net" {[jitter::devices_on $schematic_text ring {iin pd}] eq {xnd1 xprn1 xpd}}
+set extracted_text ".subckt ring vreg vss iin vn\nX0 nd1 iin iin vss sky130_fd_pr__nfet_01v8 ad=2.32 w=8 l=0.3\nX1 bot2 vn\n+ vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3\nX2 pd pd vreg vreg sky130_fd_pr__pfet_01v8 w=8 l=0.3\n.ends"
+check "bias devices, extracted" {[jitter::devices_on $extracted_text ring {iin pd nd1}] eq {x0 x2}}
+fails "no bias device" {jitter::devices_on $schematic_text ring {nokit}} "*no device of ring*"
+fails "no such subcircuit" {jitter::devices_on $schematic_text dac {iin}} "*no device of dac*"
+set jitter::bias_devices {xnd xnd1}
 check "ring group" {[jitter::ring_group {xring xsn2}] eq "ring" && [jitter::ring_group {xring xnd}] eq ""}
 check "source groups" {[jitter::source_group {xldo xm1}] eq "ldo" && [jitter::source_group {xring xnd}] eq "bias"
     && [jitter::source_group {xdac xm1}] eq "bias" && [jitter::source_group {xring xna2}] eq "ring"}

@@ -2,7 +2,7 @@
 
 * The 75 ps replica matches the behavioural path from win through run and the ring's
 * start to edge 0, so the loop locks edge FCW one REF period after edge 0.
-.subckt sampler vreg vss fclk win clr vn vp early
+.subckt sampler vreg vss fclk win clr repa repb repy early
 ain [fclk win clr] [fclk_d win_d clr_d] sp_in
 areplica win_d window_d sp_replica
 aflop window_d fclk_d NULL clr_d early_d lateb_d sp_flop
@@ -12,8 +12,10 @@ aout [early_d] [early] sp_out
 cfclk fclk vss 2f
 cwin win vss 2f
 cclr clr vss 2f
-cvn vn vss 1f
-cvp vp vss 1f
+* replica ports held as with the window low
+rrepa repa vss 1k
+rrepb repb vreg 1k
+crepy repy vss 2f
 
 .model sp_in adc_bridge in_low=0.75 in_high=0.75 rise_delay=5p fall_delay=5p
 .model sp_replica d_buffer rise_delay=75p fall_delay=75p

@@ -29,7 +29,7 @@ Two loops share one measurement. A ripple counter counts ring edges in the run w
 | LDO | spice/ldo.sp | vdd | PMOS pass, 1.5 V for vreg, 116 pF of MIM over 480 pF of MOS gate |
 | bias | spice/bias.sp | vdd | resistor-referenced currents and the LDO reference |
 | DAC | spice/dac.sp | vreg | 7-bit coarse and 9-bit fine R/2R current DAC in res_high_po, 20 fine codes a coarse step |
-| ring | spice/ring.sp | vreg | four pseudo-differential current-starved stages, start and preset switches, hold capacitors |
+| ring | spice/ring.sp, layout/ring.tcl | vreg | four pseudo-differential current-starved stages, start and preset switches, hold capacitors, the early/late flop's replica stage; drawn and extracted |
 | phase generator | spice/phasegen.sp | vreg | REF buffer, run window, start and preset phases, the clear |
 | counter | spice/counter.sp | vreg | 6-bit ripple counter, enable, arm and output gate retimed on falling ring edges |
 | early/late flop | spice/sampler.sp | vreg | samples the run window on edge FCW through the replica path |
@@ -57,39 +57,41 @@ After reset, write FCW and N and then CTRL = 0x01. The band search runs for seve
 
 ## Results
 
-Every figure below comes from the SPICE schematics, with junction areas and estimated wire loads, or from the phase-domain model fed by them, through one `signoff run signoff/kapwake.toml` on a clean clone of this landing (the CI run); nothing is extracted from a layout yet. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from one `signoff run signoff/kapwake.toml` and one `signoff run signoff/ring.toml` on the tree of this landing, or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| lowest frequency, coarse 0 | at most 375 MHz | 152.8 | 136.7 | 176.0 | dac_ring, schematic |
-| highest frequency, coarse 127 | at least 600 MHz | 888.7 | 800.1 | 1016.7 | dac_ring, schematic |
-| largest coarse step | at most 20 MHz | 10.82 | 10.36 | 12.30 | dac_ring, schematic |
-| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 1.12 | | | dac_ring, schematic, mismatch |
-| fine range | at least 60 MHz | 169.8 | 132.3 | 223.0 | dac_ring, schematic |
-| last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 18.0 | 17.9 | 15.8 | ripple, schematic |
-| loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, schematic |
-| average burst frequency error | at most 0.25 % | 0.020 | 0.105 | 0.009 | loop, schematic |
-| period error from the fourth cycle | at most 2 % | 0.91 | 1.14 | 1.08 | loop, schematic |
-| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 26.0 | 23.7 | 28.5 | model, estimate from schematic benches |
-| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 18 | **59** | 19 | model, from schematic benches |
-| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.030 | 0.022 | 0.023 | model, from schematic benches |
-| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 9.8 | 10.6 | 9.2 | compare, model and schematic |
+| lowest frequency, coarse 0 | at most 375 MHz | 208.5 | 185.9 | 244.3 | dac_ring, extracted ring |
+| highest frequency, coarse 127 | at least 600 MHz | 866.0 | 790.0 | 971.7 | dac_ring, extracted ring |
+| largest coarse step | at most 20 MHz | 13.08 | 12.33 | 14.93 | dac_ring, extracted ring |
+| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.60 | | | dac_ring, extracted ring, mismatch |
+| fine range | at least 60 MHz | 187.5 | 143.5 | 239.1 | dac_ring, extracted ring |
+| ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
+| last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 22.4 | 26.8 | 17.0 | ripple, extracted ring |
+| loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
+| average burst frequency error | at most 0.25 % | 0.198 | 0.098 | 0.016 | loop, extracted ring |
+| period error from the fourth cycle | at most 2 % | 0.92 | 0.86 | 0.82 | loop, extracted ring |
+| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.4 | 23.8 | 26.7 | model, estimate from benches on the extracted ring |
+| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 19 | 19 | 20 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.025 | 0.034 | 0.035 | model, from benches on the extracted ring |
+| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | **23.6** | 5.9 | 13.2 | compare, model and extracted ring |
+| quadrature spacing error, 3 sigma about the mean of 20 samples | stretch, within 2 deg | **-49.9 to +66.4** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
-| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 97.5 | 94.0 | 92.2 | nextburst, schematic |
+| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.8 | 115.9 | 108.6 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
-| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 724.9 | | dac_ring, schematic |
-| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 8.65, 100.5 | | dac_ring, schematic |
-| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 225.0 | dac_ring, schematic |
-| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 13.72, 251.5 | dac_ring, schematic |
+| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 702.8 | | dac_ring, extracted ring |
+| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.16, 86.5 | | dac_ring, extracted ring |
+| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 316.6 | dac_ring, extracted ring |
+| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.91, 294.3 | dac_ring, extracted ring |
 
-The power and flow rows have no bench yet. Cold start misses at ss_hot. The model locks there by burst 20 at every FCW and N, but at FCW = 15 and N = 15 or 16 one four-burst mean near burst 57 reads +0.258 % against 0.25 %. Three terms add up at 375 MHz: the lock point's -31 ps (+0.08 %), a fine step of 0.12 % (the fine span at that code is 219 MHz in the CI run's dac_ring bench at ss_hot, wider than the frequency plan's, see band-margin in signoff/pending) and the bias noise that each burst carries. The droop that the model bench measured in the landing before read -911 /s at ss_hot from a burst just after a code step. It now comes from the same codes at N = 4 and N = 16, with the N = 16 burst judged against two N = 4 bursts around it because the regulator and bias drift by 0.1 to 0.25 % over the first microsecond, and reads -644, -595 and -760 /s in the CI run's model bench, but cold start at ss_hot stays at 59. Both rows stand in signoff/pending, which CI prints. The one-code share of the next-burst bench at ff_cold (92.2 %) moves by 3 to 6 points with the time step, and read 97.8 % on a 25 ps grid in a hand run of the same deck on the schematic.
+The power and flow rows have no bench yet. The compare row misses at tt: at coarse 35 and fine 250 the transistor loop ran at 580.3 MHz and the model at 574.4 MHz, an offset of 1 % in the model's tuning curve against the top at that code, where the schematic ring read 9.8 % of the step. The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and puts a fixed error of about 11 degrees on two of the four spacings. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
-The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps (0.3 to 0.6 %) off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. In the same CI run the lock point (ring edge FCW against edge 0, less one REF period) was +0.4, -32.3 and +9.5 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget, and the output cycles lay at least 336 ps inside run. The model bench's open-loop burst gives -13.9, -31.2 and +1.2 ps for the same offset (P4).
+The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. Its lock point (ring edge FCW against edge 0, less one REF period) read -67.0, -44.6 and -2.4 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget. The model bench's open-loop bursts at fixed codes read +0.8, +1.8 and -6.1 ps for the same offset, so the replica in the ring cell matches the start path (P1). The loop's figure carries the regulator and bias drift after the operating point: at fixed codes the ring drifts up by 0.23 % over the first 1.3 us at tt, and the loop follows it a code every two bursts behind.
 
 ### Other runs
 
-These were made by hand with `signoff sim` on the schematic of this landing, outside CI. The loop runs used the logic before a second coarse step in a row restarted the fine loop at 8 codes a burst, which a warm start 8 fine codes off does not reach.
+These were made by hand with `signoff sim` on the schematic ring of the landing before the ring was drawn, outside CI, and have not been rerun on the extracted ring. The loop runs used the logic before a second coarse step in a row restarted the fine loop at 8 codes a burst, which a warm start 8 fine codes off does not reach.
 
 | run | result |
 |---|---|
@@ -118,28 +120,47 @@ ngspice's own analysis time, summed over the logs of the CI run on 8 cores with 
 
 The model bench takes 7 to 8 CPU-minutes a corner against 4, of which its seven open-loop bursts of the whole top at a truncation tolerance of 1 take four to five. The loop takes 7.7 to 9.6 a corner over 11 bursts. The whole .ci/run took about 18 minutes on 8 cores. The architecture's table also counts the power, quadrature, flow and ring benches and two more faults, about 30 CPU-minutes that are not built yet.
 
+## The drawn ring
+
+The ring is the one block drawn so far. layout/ring.tcl is a Magic script that places the kit's device generators and writes out every wire, via and label. The four stages stand in a row of equal 14.3 um columns with every stage-to-stage link the same metal4 jumper, and the replica stage for the early/late flop is a fifth column beside stage 4 with the same wiring. Each stage's dummy start switches sit in the next column where the start switches sit in stage 1's. The bias diodes and their mirror are at the right end beside the hold capacitors Cn and Cp, and the start compensation capacitor is at the left edge over the run and runb straps. The cell is 136.8 x 46.2 um (6319 um2).
+
+![drawn layout of the ring](doc/plots/ring_layout.png)
+
+The plot is made by doc/plots/ring_layout.py with KLayout's Python module from the GDS that `make layout` builds (`make layout-plot`).
+
+| target | what it runs |
+|---|---|
+| `make layout` | Magic on layout/ring.tcl, writing build/layout/ring.gds |
+| `make lvs` | `signoff run signoff/ring.toml --only lvs` |
+| `make extract` | `signoff extract signoff/ring.toml ring`, the netlist that the benches simulate |
+| `make layout-plot` | doc/plots/ring_layout.png from the GDS |
+
+signoff/ring.toml signs the ring off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row ring_settling (the ring alone, preset and started at 600 MHz, each period from the fourth against the burst mean) on the extracted netlist at every corner. Its last run ended in SIGNOFF PASS. Each phase node carries 14.3 to 16.5 fF of extracted wiring (ya4 and yb4 the most, for the crossed return to stage 1), and the replica's nodes are within 0.4 fF of stage 1's.
+
+The first drawn ring ran at 0.55 of its schematic at equal current, and its top end at ss_hot fell near 620 MHz. The stage sources, switching pairs, latch, bias diodes and replica were doubled and the DAC's output copy tripled, the dummy switches became one-sided, and a 20 fF capacitor from run to vp returns the charge that the larger sources' gates give up at the start (doc/design_failures.rst, "The drawn ring"). The RTL's defaults are unchanged: the DAC still gives 20 fine codes a coarse step, and a count is about four coarse steps near 600 MHz on the extracted ring (25 MHz against 5 to 7 MHz a step).
+
 ## Area
 
-Device area from the netlists (`tclsh benches/area.tcl`): a MOS device counts W x (L + 0.58 um), a resistor its body, a MIM capacitor its plates. MIM sits between metal 3 and 4 over a block's own devices, so a block's footprint is the larger of the two. It is an estimate before any layout.
+Device area from the netlists (`tclsh benches/area.tcl`): a MOS device counts W x (L + 0.58 um), a resistor its body, a MIM capacitor its plates. MIM sits between metal 3 and 4 over a block's own devices, so a block's footprint is the larger of the two. It is an estimate before layout, except for the ring, whose row is its drawn cell.
 
 | block | silicon (um2) | MIM (um2) | footprint (um2) |
 |---|---|---|---|
 | ldo | 61545 | 60400 | 61545 |
 | bias | 722 | 4500 | 4500 |
-| dac | 7636 | 125 | 7636 |
-| ring | 295 | 724 | 724 |
+| dac | 7719 | 125 | 7719 |
+| ring, drawn cell (devices 665, MIM 733) | | | 6319 |
 | phasegen | 80 | 0 | 80 |
 | counter | 195 | 0 | 195 |
-| sampler | 113 | 0 | 113 |
+| sampler | 44 | 9 | 44 |
 | outbuf | 30 | 0 | 30 |
 | lsup (x7) | 21 | 0 | 21 |
-| total | | | 74843 |
+| total | | | 80452 |
 
-The IP's devices take about 0.075 mm2 against the architecture's 0.1 mm2. VREG's decoupling is 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate, where the first cut spent 0.3 mm2 on 600 pF of MIM (L5). Its gate area is 0.0576 mm2, but with the diffusion ends that the estimate adds the MOS capacitor counts 0.061 mm2, just over the 0.06 mm2 aimed at. The ripple row and the LDO bench's droop and rejection still hold with it.
+The IP takes about 0.080 mm2 against the architecture's 0.1 mm2, with the ring as drawn and the other blocks as device estimates. VREG's decoupling is 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate, where the first cut spent 0.3 mm2 on 600 pF of MIM (L5). Its gate area is 0.0576 mm2, but with the diffusion ends that the estimate adds the MOS capacitor counts 0.061 mm2, just over the 0.06 mm2 aimed at. The ripple row and the LDO bench's droop and rejection still hold with it.
 
 ## Building and testing
 
-The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
+The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Magic, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
 
 The tests, then the whole sign-off of each configuration, as CI runs them:
 
@@ -157,9 +178,11 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 
 `make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed.
 
-Two planted faults are patches in tests/faults/ that signoff applies to a copy of the tree. Each must make its row fail.
+Four planted faults are patches in tests/faults/ that signoff applies to a copy of the tree, the ring's two rebuilt there with `make layout`. Each must make its check fail.
 
 | patch | slip | row that catches it |
 |---|---|---|
 | dac_bits_swapped.patch | the coarse DAC's drivers of bits 4 and 6 swap gates | coarse_step (325 to 422 MHz against 20 in the CI run); in one model bench run at tt it also moved the model's cold start from 18 bursts to 61 |
 | logic_dead_band.patch | the coarse loop's dead band is [-1, 1] counts instead of [-1, 1) | logic_bench |
+| ring_contact_missing.patch | the via3 that lands the crossed feedback from stage 4 on stage 1's start switches is left out | lvs of signoff/ring.toml |
+| ring_comp_cap_oversized.patch | the start compensation capacitor is drawn 6.6 um square (about 92 fF) instead of 3 um, in the schematic and the layout alike | ring_settling: 2.13, 2.44 and 3.01 % against 2 % in a hand run of the same faults check |
