@@ -562,8 +562,8 @@ Extracted ring at 0.55 of its schematic
     scratch deck). Widening only the switching pairs bought 5 %, because the
     l = 0.3 sources limited the top end. The stage sources, switching pairs,
     bias diodes and replica were doubled and the DAC's output copy tripled;
-    dac_ring on the extracted ring now reads 790 MHz at code 127 at ss_hot
-    and 703 MHz at the slowest crossing.
+    dac_ring on the extracted ring now reads 788 MHz at code 127 at ss_hot
+    and 701 MHz at the slowest crossing (CI run).
 
 Dummy switches counted twice by the extraction
     Magic gave a dummy with source and drain on the same phase node the

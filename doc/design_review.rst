@@ -228,9 +228,9 @@ stands in signoff/pending.
      - The schematic aims at 800 MHz at code 127 at the slowest crossing and
        a fine range of 80 to 130 MHz.
      - The drawn ring ran at 0.55 of its schematic and was re-centred on
-       its measured gain: on the extracted ring code 127 gives 703 MHz at
+       its measured gain: on the extracted ring code 127 gives 701 MHz at
        the slowest crossing and code 0 317 MHz at the fastest (dac_ring).
-       The fine range, 143 to 239 MHz at the corners, stays above the
+       The fine range, 143 to 244 MHz at the corners, stays above the
        plan's 130; listed in signoff/pending as band-margin.
    * - P3
      - serious

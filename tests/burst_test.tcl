@@ -2,18 +2,7 @@
 
 source [file join [file dirname [info script]] .. benches burst.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # A table of bursts, piecewise linear with 40 ps edges: REF period 40 ns,
 # run high for one REF period from 40 ns into each burst, clk_out with

@@ -2,28 +2,8 @@
 
 source [file join [file dirname [info script]] .. benches jitter.tcl]
 
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] harness.tcl]
 
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: [expr {[info exists message] ? $message : "no error"}]"
-    }
-}
 
 proc near {a b tolerance} {
     return [expr {abs($a - $b) <= $tolerance}]

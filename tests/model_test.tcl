@@ -3,18 +3,7 @@
 source [file join [file dirname [info script]] .. benches model.tcl]
 package require json
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 proc fails {name script {pattern *}} {
     global passed failed

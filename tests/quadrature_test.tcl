@@ -2,18 +2,7 @@
 
 source [file join [file dirname [info script]] .. benches quadrature.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 proc near {a b {tolerance 1e-6}} {
     return [expr {abs($a - $b) <= $tolerance}]

@@ -57,15 +57,15 @@ After reset, write FCW and N and then CTRL = 0x01. The band search runs for seve
 
 ## Results
 
-The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from one `signoff run signoff/kapwake.toml` and one `signoff run signoff/ring.toml` on the tree of this landing, or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
 | lowest frequency, coarse 0 | at most 375 MHz | 208.5 | 185.9 | 244.3 | dac_ring, extracted ring |
-| highest frequency, coarse 127 | at least 600 MHz | 866.0 | 790.0 | 971.7 | dac_ring, extracted ring |
-| largest coarse step | at most 20 MHz | 13.08 | 12.33 | 14.93 | dac_ring, extracted ring |
-| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.60 | | | dac_ring, extracted ring, mismatch |
-| fine range | at least 60 MHz | 187.5 | 143.5 | 239.1 | dac_ring, extracted ring |
+| highest frequency, coarse 127 | at least 600 MHz | 864.3 | 787.8 | 969.9 | dac_ring, extracted ring |
+| largest coarse step | at most 20 MHz | 13.40 | 12.75 | 14.77 | dac_ring, extracted ring |
+| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.56 | | | dac_ring, extracted ring, mismatch |
+| fine range | at least 60 MHz | 185.7 | 142.6 | 244.4 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
 | last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 22.4 | 26.8 | 17.0 | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
@@ -80,10 +80,10 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.8 | 115.9 | 108.6 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
-| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 702.8 | | dac_ring, extracted ring |
-| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.16, 86.5 | | dac_ring, extracted ring |
+| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 701.1 | | dac_ring, extracted ring |
+| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.14, 85.2 | | dac_ring, extracted ring |
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 316.6 | dac_ring, extracted ring |
-| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.91, 294.3 | dac_ring, extracted ring |
+| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.70, 294.3 | dac_ring, extracted ring |
 
 The power and flow rows have no bench yet. The compare row misses at tt: at coarse 35 and fine 250 the transistor loop ran at 580.3 MHz and the model at 574.4 MHz, an offset of 1 % in the model's tuning curve against the top at that code, where the schematic ring read 9.8 % of the step. The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and puts a fixed error of about 11 degrees on two of the four spacings. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
@@ -103,22 +103,24 @@ These were made by hand with `signoff sim` on the schematic ring of the landing 
 
 ### Simulation time
 
-ngspice's own analysis time, summed over the logs of the CI run on 8 cores with eight benches at once. The counter deck prints no analysis time and the logic bench runs no ngspice, so their wall time stands in.
+ngspice's own analysis time, summed over the logs of the CI run of this landing on a clean clone, on 8 cores with eight benches at once. The counter deck prints no analysis time and the logic bench runs no ngspice, so their wall time stands in.
 
 | bench | runs | CPU-minutes | architecture's budget |
 |---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 21.1 | 24 |
-| nextburst | 3 | 5.8 | 5 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 36.0 | 24 |
+| nextburst | 3 | 8.6 | 5 |
 | counter | 4 | 2.5 (wall time) | 5 |
-| loop | 3 | 26.0 | 24 |
-| model | 3 | 22.1 | 12 |
-| compare | 3 | 16.5 | 21 |
-| ripple | 3 | 16.4 | 12 |
+| loop | 3 | 34.9 | 24 |
+| model | 3 | 36.7 | 12 |
+| compare | 3 | 29.1 | 21 |
+| ripple | 3 | 19.5 | 12 |
+| quadrature | 20 mismatch samples | 1.9 | 6 |
 | logic bench and reset test | 1 | 0.2 (wall time) | 2 |
-| faults: coarse_step (dac_ring at 3 corners) and logic bench | 4 | 2.1 | 18 |
-| total | | 112.7 | 150 |
+| faults: coarse_step (dac_ring at 3 corners) and logic bench | 4 | 4.5 | 18 |
+| signoff/ring.toml: ring_start at 3 corners and the circuit fault | 6 | 2.4 | 4 |
+| total | | 176.3 | 150 |
 
-The model bench takes 7 to 8 CPU-minutes a corner against 4, of which its seven open-loop bursts of the whole top at a truncation tolerance of 1 take four to five. The loop takes 7.7 to 9.6 a corner over 11 bursts. The whole .ci/run took about 18 minutes on 8 cores. The architecture's table also counts the power, quadrature, flow and ring benches and two more faults, about 30 CPU-minutes that are not built yet.
+The run is over its 150 CPU-minutes, and the whole .ci/run took 28.7 minutes on 8 cores. Half of dac_ring's time, and 1.5 to 2.3 minutes of each model and compare run, go to DC sweeps of the DAC codes on the LDO: the LDO's three-stage loop never converges by plain Newton iteration, even between two sweep points with the same code, so ngspice falls back to gmin stepping at every point (68 s of an 80 s dac_ring run at tt; 0.8 s with vreg from a source in a scratch deck). The extracted ring and the replica stage double the cost of each step. The model bench's seven open-loop bursts of the whole top take 5 to 6 minutes a corner, and the loop 10 to 13 over 11 bursts. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
