@@ -120,7 +120,7 @@ ngspice's own analysis time, summed over the logs of the CI run of this landing 
 | signoff/ring.toml: ring_start at 3 corners and the circuit fault | 6 | 2.4 | 4 |
 | total | | 176.3 | 150 |
 
-The run is over its 150 CPU-minutes, and the whole .ci/run took 28.7 minutes on 8 cores. Half of dac_ring's time, and 1.5 to 2.3 minutes of each model and compare run, go to DC sweeps of the DAC codes on the LDO: the LDO's three-stage loop never converges by plain Newton iteration, even between two sweep points with the same code, so ngspice falls back to gmin stepping at every point (68 s of an 80 s dac_ring run at tt; 0.8 s with vreg from a source in a scratch deck). The extracted ring and the replica stage double the cost of each step. The model bench's seven open-loop bursts of the whole top take 5 to 6 minutes a corner, and the loop 10 to 13 over 11 bursts. This stands in signoff/pending as cpu-budget.
+The run is over its 150 CPU-minutes, and the whole .ci/run took 28.7 minutes on 8 cores. Half of dac_ring's time, and 1.5 to 2.3 minutes of each model and compare run, go to DC sweeps of the DAC codes on the LDO: the LDO's three-stage loop never converges by plain Newton iteration, even between two sweep points with the same code, so ngspice falls back to gmin stepping at every point (68 s of an 80 s dac_ring run at tt; 0.8 s with vreg from a source in a scratch deck). In scratch runs of the LDO and bias alone this happens under the HSPICE compatibility of signoff's start-up file (ngbehavior=hsa, and hs alone) and not under ngbehavior=a, which points at the next fix. The extracted ring and the replica stage double the cost of each step. The model bench's seven open-loop bursts of the whole top take 5 to 6 minutes a corner, and the loop 10 to 13 over 11 bursts. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
