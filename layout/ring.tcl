@@ -29,17 +29,16 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# via1 on a source or drain strip, and on a gate pad
-proc via1 {x y} {
-    pad metal1 $x $y 0.26 0.32
+# via1 on a source or drain strip (metal1 pad upright), or on a gate pad
+# (metal1 pad lying along the gate contact)
+proc via1 {x y {m1_width 0.26} {m1_height 0.32}} {
+    pad metal1 $x $y $m1_width $m1_height
     pad metal2 $x $y 0.32 0.26
     pad via1 $x $y 0.26 0.26
 }
 
 proc via1g {x y} {
-    pad metal1 $x $y 0.32 0.26
-    pad metal2 $x $y 0.32 0.26
-    pad via1 $x $y 0.26 0.26
+    via1 $x $y 0.32 0.26
 }
 
 proc via2 {x y} {
