@@ -137,9 +137,9 @@ The plot is made by doc/plots/ring_layout.py with KLayout's Python module from t
 | `make extract` | `signoff extract signoff/ring.toml ring`, the netlist that the benches simulate |
 | `make layout-plot` | doc/plots/ring_layout.png from the GDS |
 
-signoff/ring.toml signs the ring off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row ring_settling (the ring alone, preset and started at 600 MHz, each period from the fourth against the burst mean) on the extracted netlist at every corner. Its last run ended in SIGNOFF PASS. Each phase node carries 14.3 to 16.5 fF of extracted wiring (ya4 and yb4 the most, for the crossed return to stage 1), and the replica's nodes are within 0.4 fF of stage 1's.
+signoff/ring.toml signs the ring off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row ring_settling (the ring alone, preset and started at 600 MHz, each period from the fourth against the burst mean) on the extracted netlist at every corner. Its last run ended in SIGNOFF PASS. In `make extract` of this layout each phase node carries 14.3 to 16.5 fF of wiring (ya4 and yb4 the most, for the crossed return to stage 1), and the replica's nodes are within 0.4 fF of stage 1's.
 
-The first drawn ring ran at 0.55 of its schematic at equal current, and its top end at ss_hot fell near 620 MHz. The stage sources, switching pairs, latch, bias diodes and replica were doubled and the DAC's output copy tripled, the dummy switches became one-sided, and a 20 fF capacitor from run to vp returns the charge that the larger sources' gates give up at the start (doc/design_failures.rst, "The drawn ring"). The RTL's defaults are unchanged: the DAC still gives 20 fine codes a coarse step, and a count is about four coarse steps near 600 MHz on the extracted ring (25 MHz against 5 to 7 MHz a step).
+The first drawn ring ran at 0.55 of its schematic at equal current, and its top end at ss_hot fell near 620 MHz. The stage sources, switching pairs, latch, bias diodes and replica were doubled and the DAC's output copy tripled, the dummy switches became one-sided, and a 20 fF capacitor from run to vp returns the charge that the larger sources' gates give up at the start (doc/design_failures.rst, "The drawn ring"). The RTL's defaults are unchanged: the DAC still gives 20 fine codes a coarse step, and a count is about four coarse steps near 600 MHz on the extracted ring (25 MHz against an average step of 5.2 MHz at tt, 656 MHz over 127 codes in the CI run's dac_ring).
 
 ## Area
 
