@@ -1,4 +1,4 @@
-"""Command line of the model bench: python -m model codes|run|step PARAMS ..."""
+"""Command line of the model bench: python -m model codes|run|step|locked PARAMS ..."""
 
 import argparse
 import sys
@@ -61,6 +61,15 @@ def step(args):
         print(f"{value:.6f}")
 
 
+def locked(args):
+    params = analog.load_params(args.params)
+    bursts, where, never = loop.locked_bursts(params, seeds=range(1, args.seeds + 1), bursts=args.bursts)
+    for fcw, n, seed in never:
+        print(f"note: locked never rose in {args.bursts} bursts at FCW = {fcw}, N = {n}, seed {seed}")
+    print(f"note: locked first rises worst at FCW = {where[0]}, N = {where[1]}, seed {where[2]}")
+    print(f"locked_bursts = {bursts}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,6 +93,11 @@ def main(argv=None):
     command.add_argument("--before", type=int, default=2)
     command.add_argument("--after", type=int, default=8)
     command.set_defaults(handler=step)
+    command = commands.add_parser("locked", help="worst burst at which locked first rises from cold start")
+    command.add_argument("params")
+    command.add_argument("--seeds", type=int, default=3)
+    command.add_argument("--bursts", type=int, default=60)
+    command.set_defaults(handler=locked)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -2,7 +2,8 @@
 
 The RTL in rtl/ stays the real logic. This copy follows its register map and
 rules at burst granularity: a write lands between bursts and takes effect on
-the next capture, and capture() is the capture edge.
+the next capture, and capture() is the capture edge. The logic bench holds its
+codes and locked to the RTL's after every capture.
 """
 
 CTRL, FCW, N, GAIN, RATIO, CPC, MCOARSE, MFINE_LO, MFINE_HI = range(9)
@@ -13,6 +14,7 @@ SLOW, UP, DOWN, FAST = range(4)
 ACC_MAX = (1 << 12) - 1
 SEARCH_BURSTS = 7
 LOCK_BURSTS = 4
+LOCK_GAIN = 3
 
 
 class Logic:
@@ -45,7 +47,8 @@ class Logic:
         self.bottom_check = False
         self.cal_failed = False
         self.retry = False
-        self.in_band = 0
+        self.lock_count = 0
+        self.lock_repeat = False
         self.locked = False
         self.count = 0
 
@@ -93,6 +96,9 @@ class Logic:
             starting = enable and not self.enable and not manual
             warm = enable and self.enable and self.manual and not manual
             self.enable, self.manual = enable, manual
+            if not enable:
+                self.locked = False
+                self.lock_count = 0
             if starting or warm:
                 self.cal_failed = False
                 self.retry = False
@@ -105,6 +111,7 @@ class Logic:
                 self.acc = self.mfine << 3
                 self.searching = False
                 self.fine_begun = True
+                self.lock_count = 0
                 self.restart_fine(self.gain_restart)
         elif address == FCW:
             if not 15 <= value <= 24:
@@ -148,7 +155,7 @@ class Logic:
         self.coarse = 1 << 6
         self.acc = 256 << 3
         self.locked = False
-        self.in_band = 0
+        self.lock_count = 0
 
     def restart_fine(self, gain):
         self.gain = gain
@@ -176,6 +183,8 @@ class Logic:
         if self.manual:
             self.pending_fcw = None
             self.fcw_work = self.fcw
+            self.locked = False
+            self.lock_count = 0
             return
         if self.cal_failed:
             if self.retry:
@@ -188,7 +197,7 @@ class Logic:
             self.fcw_work = self.pending_fcw
             self.pending_fcw = None
             self.locked = False
-            self.in_band = 0
+            self.lock_count = 0
             if abs(change) == 1 and not self.searching and not self.bottom_check:
                 self.coarse = min(127, max(0, self.coarse + change * self.cpc))
                 self.fine_begun = True
@@ -224,18 +233,37 @@ class Logic:
         self.cal_failed = self.coarse == 127
         self.bottom_check = self.coarse == 0
 
+    # lock detector
+    def count_lock(self, in_band, small_step, reverse):
+        if not in_band:
+            self.lock_count = 0
+            self.locked = False
+            return
+        if not small_step:
+            self.lock_count = 0
+        elif self.lock_count == 0:
+            self.lock_count = 1
+            self.lock_repeat = False
+        elif not reverse and self.lock_repeat:
+            # a third step the same way: the run starts again from the last two
+            self.lock_count = 2
+        else:
+            self.lock_count = min(LOCK_BURSTS, self.lock_count + 1)
+            self.lock_repeat = not reverse
+        self.locked = self.locked or self.lock_count == LOCK_BURSTS
+
     # dead-band coarse loop and bang-bang fine loop
     def track(self, decision):
         in_band = decision in (UP, DOWN)
-        if not in_band:
-            self.in_band = 0
-            self.locked = False
-        elif self.gain != 0:
-            self.in_band = 0
-        elif self.in_band < LOCK_BURSTS:
-            self.in_band += 1
-            self.locked = self.locked or self.in_band == LOCK_BURSTS
+        down = decision == DOWN
+        reverse = self.has_direction and down != self.last_down
+        gain = self.gain - 1 if reverse and self.gain > 0 else self.gain
+        delta = 1 << gain
+        over = in_band and not down and self.acc + delta > ACC_MAX
+        under = in_band and down and delta > self.acc
+        handover = (over and self.coarse < 127) or (under and self.coarse > 0)
 
+        self.count_lock(in_band, gain <= LOCK_GAIN and not handover, reverse)
         if not in_band:
             moved = (decision == SLOW and self.coarse < 127) or (decision == FAST and self.coarse > 0)
             if moved:
@@ -247,13 +275,7 @@ class Logic:
             return
 
         self.walking = False
-        down = decision == DOWN
-        reverse = self.has_direction and down != self.last_down
-        gain = self.gain - 1 if reverse and self.gain > 0 else self.gain
-        delta = 1 << gain
         ratio = self.ratio << 3
-        over = not down and self.acc + delta > ACC_MAX
-        under = down and delta > self.acc
         self.fine_begun = True
         if over and self.coarse < 127:
             self.coarse += 1

@@ -240,3 +240,28 @@ def drift(params, fcw=24, n=4, direction=1, codes_per_burst=1 / 16, margin=200, 
     moves = np.flatnonzero(np.diff(result["coarse"]) != 0)
     handover = int(moves[0]) + 1 if len(moves) else None
     return result, handover, int(np.sum(np.abs(window_means(result["frequency"][20:]) / target - 1.0) > TOLERANCE))
+
+
+def locked_bursts(params, fcws=FCW_RANGE, ns=N_RANGE, seeds=(1, 2, 3), bursts=60):
+    """Worst burst from reset and enable at which the logic's locked output first rises.
+
+    Bursts are counted as cold_start counts them, the band search included. A
+    run that never locks counts as bursts + 1. Returns the worst count, its
+    (fcw, n, seed) and the runs that never locked.
+    """
+    worst = (0, None)
+    never = []
+    for fcw in fcws:
+        for n in ns:
+            for seed in seeds:
+                locked = np.flatnonzero(run(params, fcw, n, bursts, seed=seed)["locked"])
+                if len(locked):
+                    first = int(locked[0]) + 1
+                else:
+                    first = bursts + 1
+                    never.append((fcw, n, seed))
+                if first > worst[0]:
+                    worst = (first, (fcw, n, seed))
+    if worst[1] is None:
+        raise ValueError("no FCW, N and seed to run")
+    return worst[0], worst[1], never

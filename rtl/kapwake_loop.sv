@@ -32,6 +32,7 @@ module kapwake_loop (
 );
 
   localparam int LOCK_BURSTS = 4;
+  localparam logic [3:0] LOCK_GAIN = 4'd3;  // one code
 
   typedef enum logic [1:0] {
     DECIDE_SLOW,  // count below the dead band
@@ -55,6 +56,7 @@ module kapwake_loop (
     logic        failed;
     logic        retry;
     logic [2:0]  lock_count;
+    logic        lock_repeat;
     logic        locked;
     logic [4:0]  fcw;
     logic [5:0]  last;
@@ -62,7 +64,7 @@ module kapwake_loop (
 
   // reset: stopped, coarse 0 and fine at mid-scale
   localparam state_t STATE_RESET = {7'd0, 12'd2048, 4'd9, 1'b0, 1'b0, 1'b0, 1'b0, 7'd0, 1'b0,
-                                    1'b0, 1'b0, 3'd0, 1'b0, 5'd24, 6'd23};
+                                    1'b0, 1'b0, 3'd0, 1'b0, 1'b0, 5'd24, 6'd23};
 
   typedef struct packed {
     logic       capture;
@@ -166,18 +168,8 @@ module kapwake_loop (
     logic [12:0] raised;
     logic        over;
     logic        under;
+    logic        handover;
     t = s;
-
-    // lock count
-    if (d == DECIDE_SLOW || d == DECIDE_FAST) begin
-      t.lock_count = 3'd0;
-      t.locked     = 1'b0;
-    end else if (s.gain != 4'd0) begin
-      t.lock_count = 3'd0;
-    end else if (s.lock_count != 3'(LOCK_BURSTS)) begin
-      t.lock_count = s.lock_count + 3'd1;
-      t.locked     = s.locked || s.lock_count == 3'(LOCK_BURSTS - 1);
-    end
 
     down      = d == DECIDE_DOWN;
     reverse   = s.has_direction && down != s.last_down;
@@ -186,6 +178,25 @@ module kapwake_loop (
     raised    = {1'b0, s.acc} + delta;
     over      = !down && raised[12];
     under     = down && delta > {1'b0, s.acc};
+    handover  = (over && s.coarse != 7'd127) || (under && s.coarse != 7'd0);
+
+    // lock count: bang-bang steps in the band of a code or less, with no
+    // three in a row the same way
+    if (d == DECIDE_SLOW || d == DECIDE_FAST) begin
+      t.lock_count = 3'd0;
+      t.locked     = 1'b0;
+    end else if (gain_step > LOCK_GAIN || handover) begin
+      t.lock_count = 3'd0;
+    end else if (s.lock_count == 3'd0) begin
+      t.lock_count  = 3'd1;
+      t.lock_repeat = 1'b0;
+    end else if (!reverse && s.lock_repeat) begin
+      t.lock_count = 3'd2;
+    end else begin
+      t.lock_count  = s.lock_count == 3'(LOCK_BURSTS) ? s.lock_count : s.lock_count + 3'd1;
+      t.lock_repeat = !reverse;
+    end
+    t.locked = t.locked || t.lock_count == 3'(LOCK_BURSTS);
 
     if (d == DECIDE_SLOW || d == DECIDE_FAST) begin
       // coarse step, fine holds
@@ -202,7 +213,7 @@ module kapwake_loop (
         t.has_direction = 1'b0;
         t.walking       = 1'b1;
       end
-    end else if (over && s.coarse != 7'd127) begin
+    end else if (handover && over) begin
       // top end: the step is dropped and one coarse step replaces RATIO fine codes
       t.coarse        = s.coarse + 7'd1;
       t.acc           = s.acc - {1'b0, c.ratio, 3'b000};
@@ -210,7 +221,7 @@ module kapwake_loop (
       t.has_direction = 1'b0;
       t.walking       = 1'b0;
       t.begun         = 1'b1;
-    end else if (under && s.coarse != 7'd0) begin
+    end else if (handover) begin
       // bottom end, the mirror image
       t.coarse        = s.coarse - 7'd1;
       t.acc           = s.acc + {1'b0, c.ratio, 3'b000};

@@ -49,9 +49,10 @@ module kapwake_logic_tb;
   int  bursts = 0;
   int  burst_coarse[$];
   int  burst_fine[$];
-  int  burst_gain[$];
   int  burst_count[$];
   bit  burst_locked[$];
+  bit  burst_down[$];
+  int  burst_gain_after[$];
 
   function automatic real ring_mhz(input int c, input int f);
     return f0_mhz + coarse_mhz * c + fine_mhz * f;
@@ -72,17 +73,18 @@ module kapwake_logic_tb;
     c = ring_count(f);
     burst_coarse.push_back(coarse);
     burst_fine.push_back(fine);
-    burst_gain.push_back(dut.loop.state_q.gain);
     burst_count.push_back(c);
     @(posedge clk);
     #2;
     count = 6'(c);
     #14;
     early = c >= last + 1 && f > 25.0 * (last + 1);
+    burst_down.push_back(c == last + 2 || early);
     @(negedge clk);
     bursts++;
     #1;
     burst_locked.push_back(locked);
+    burst_gain_after.push_back(dut.loop.state_q.gain);
     count = 6'($urandom);
     early = 1'($urandom);
   end
@@ -125,9 +127,10 @@ module kapwake_logic_tb;
   task automatic clear_records();
     burst_coarse.delete();
     burst_fine.delete();
-    burst_gain.delete();
     burst_count.delete();
     burst_locked.delete();
+    burst_down.delete();
+    burst_gain_after.delete();
     preset_rises.delete();
     preset_falls.delete();
     arm_rises.delete();
@@ -206,6 +209,20 @@ module kapwake_logic_tb;
         result = trials[6 - b];
     end
   endtask
+
+  // The lock rule over the four bursts up to burst k: counts in the dead band,
+  // fine steps of a code or less, and no three steps in a row the same way.
+  function automatic bit lock_rule(input int k, input int fcw);
+    if (k < LOCK_BURSTS - 1)
+      return 1'b0;
+    for (int j = k - LOCK_BURSTS + 1; j <= k; j++)
+      if (burst_count[j] < fcw || burst_count[j] > fcw + 1 || burst_gain_after[j] > 3)
+        return 1'b0;
+    for (int j = k - LOCK_BURSTS + 3; j <= k; j++)
+      if (burst_down[j] == burst_down[j - 1] && burst_down[j - 1] == burst_down[j - 2])
+        return 1'b0;
+    return 1'b1;
+  endfunction
 
   function automatic bit near_target(input real f, input int fcw, input real percent);
     return f > 25.0 * fcw * (1.0 - percent / 100.0) && f < 25.0 * fcw * (1.0 + percent / 100.0);
@@ -358,21 +375,21 @@ module kapwake_logic_tb;
     check_cold_start(24, 300.0, 9.0, 16);
     check_cold_start(15, 180.0, 2.5, 3);
 
-    // lock needs four tracking bursts in the dead band (15 and 16 in the last
-    // cold start), and one burst out loses it
+    // locked rises on the first burst that completes the lock rule (FCW 15 in
+    // the last cold start), and one burst out loses it
     begin
-      int streak;
       int rose;
+      int ruled;
       rose = -1;
-      for (int k = 0; k < burst_locked.size(); k++)
+      ruled = -1;
+      for (int k = 0; k < burst_locked.size(); k++) begin
         if (burst_locked[k] && rose < 0)
           rose = k;
-      streak = 0;
-      for (int k = rose; k >= 0 && burst_gain[k] == 0 && burst_count[k] >= 15 &&
-           burst_count[k] <= 16; k--)
-        streak++;
-      check(rose >= 0 && streak == LOCK_BURSTS,
-            $sformatf("locked after %0d tracking bursts in the dead band", streak));
+        if (lock_rule(k, 15) && ruled < 0)
+          ruled = k;
+      end
+      check(rose >= 0 && rose == ruled,
+            $sformatf("locked rose at burst %0d, the lock rule holds from burst %0d", rose, ruled));
     end
     restart();
     write(CTRL, 8'h01);

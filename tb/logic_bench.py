@@ -7,6 +7,7 @@ from cocotb.triggers import Event, Lock, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 import analog
+import logic
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CASES = "tests/cases"
@@ -29,6 +30,8 @@ LOCKED, SEARCHING, FAILED, ERROR = 0x1, 0x2, 0x4, 0x8
 
 SEARCH_BURSTS = 7
 LOCK_LIMIT = 60
+LOCK_BURSTS = 4
+LOCK_GAIN = 3
 TOLERANCE = 0.0025
 
 
@@ -77,6 +80,8 @@ class Burst:
         self.start = None
         self.coarse = None
         self.fine = None
+        self.fine_step = None
+        self.down = None
         self.last = None
         self.interval = None
         self.interval_next = None
@@ -118,11 +123,11 @@ class Bench:
         self.captured_at = 0.0
         self.preset_rose = None
         self.previous = None
-        self.counts = []
-        self.tracking = []
         self.search = []
         self.retry = False
         self.restart(None)
+        self.lock_reset()
+        self.copy = logic.Logic()
 
         dut.rst_n.value = 0
         dut.reg_addr.value = 0
@@ -257,16 +262,8 @@ class Bench:
         burst.locked = now["locked"]
         fcw = self.fcw
         in_band = burst.count in (fcw, fcw + 1)
-        self.counts.append(in_band)
-        self.tracking.append(self.gain == 0)
-
         if not in_band and self.mode != "manual":
             check(not now["locked"], f"locked with count {burst.count} outside the dead band at FCW {fcw}")
-        if now["locked"] and not before["locked"]:
-            check(self.mode == "loop", f"lock reported in mode {self.mode}")
-            check(len(self.counts) >= 3 and all(self.counts[-3:]), "lock reported without three counts in the band")
-            check(len(self.tracking) >= 3 and all(self.tracking[-3:]),
-                  "lock reported without three bursts at the tracking gain")
 
         # settings that take effect on this edge
         self.fcw = self.registers[FCW]
@@ -302,6 +299,7 @@ class Bench:
             self.loop_capture(burst, before, now)
         elif self.fcw != fcw:
             burst.kind = "fcw"
+            self.lock_reset()
             if abs(self.fcw - fcw) == 1:
                 cpc = self.registers[CPC] if self.fcw > fcw else -self.registers[CPC]
                 wanted = min(127, max(0, burst.coarse + cpc))
@@ -312,8 +310,65 @@ class Bench:
                 self.begin_search(burst, now)
         elif self.mode == "loop":
             self.loop_capture(burst, before, now)
+
+        if self.mode == "loop":
+            if self.expect_locked is not None:
+                check(now["locked"] == self.expect_locked,
+                      f"locked {now['locked']} after a {burst.kind} burst, the lock rule says {int(self.expect_locked)}")
+            if now["locked"] and not before["locked"]:
+                self.check_lock_rise(burst)
+        else:
+            self.lock_reset()
+            check(not now["locked"], f"locked in mode {self.mode}")
+        # the model's copy of the logic, fed the same writes and bursts
+        self.copy.capture(burst.count, burst.early)
+        copied = (self.copy.coarse_out, self.copy.fine, int(self.copy.locked))
+        check(copied == (now["coarse"], now["fine"], now["locked"]),
+              f"coarse, fine and locked {now['coarse']}, {now['fine']}, {now['locked']}, the model's copy {copied}")
         self.bursts.append(burst)
         self.captured.set()
+
+    # lock detector
+
+    def lock_reset(self, keep_locked=False):
+        self.lock_run = 0
+        self.lock_repeat = False
+        if not keep_locked:
+            self.expect_locked = False
+
+    def lock_burst(self, burst, small):
+        """The lock rule on one bang-bang step. small is None where the bench can't tell
+        whether the step was a code or less."""
+        if small is None or self.lock_run is None:
+            self.lock_run = None
+            if not self.expect_locked:
+                self.expect_locked = None
+            return
+        previous = self.bursts[-1] if self.bursts else None
+        reverse = previous is not None and previous.down is not None and previous.down != burst.down
+        if not small:
+            self.lock_run = 0
+        elif self.lock_run == 0:
+            self.lock_run, self.lock_repeat = 1, False
+        elif not reverse and self.lock_repeat:
+            self.lock_run = 2
+        else:
+            self.lock_run = min(LOCK_BURSTS, self.lock_run + 1)
+            self.lock_repeat = not reverse
+        if self.lock_run == LOCK_BURSTS:
+            self.expect_locked = True
+
+    def check_lock_rise(self, burst):
+        """Independent of the bench's own count: the four bursts up to a rise."""
+        check = self.tally.check
+        window = self.bursts[-(LOCK_BURSTS - 1):] + [burst]
+        check(len(window) == LOCK_BURSTS and all(b.kind == "step" for b in window),
+              f"locked rose after bursts {[b.kind for b in window]}")
+        check(all(b.fine_step is not None and abs(b.fine_step) <= 1 for b in window),
+              f"locked rose after fine steps {[b.fine_step for b in window]}")
+        directions = [b.down for b in window]
+        walking = any(directions[k] == directions[k + 1] == directions[k + 2] for k in range(LOCK_BURSTS - 2))
+        check(not walking, f"locked rose while the fine code walked one way (down {directions})")
 
     # band search
 
@@ -321,7 +376,7 @@ class Bench:
         self.mode = "search"
         self.search = []
         self.retry = False
-        self.tracking = []
+        self.lock_reset()
         if burst is not None:
             burst.kind = "research"
             self.tally.check((now["coarse"], now["fine"]) == (64, 256),
@@ -376,6 +431,9 @@ class Bench:
         fine_step = now["fine"] - burst.fine
         ratio = self.registers[RATIO]
         if burst.kind == "warm" and coarse_step == 0 and fine_step == 0:
+            # a manual capture, unless the restart step is below a code
+            if self.registers[GAIN] >> 4 < LOCK_GAIN:
+                self.lock_run = None
             return
 
         if burst.count < fcw or burst.count > fcw + 1:
@@ -384,6 +442,7 @@ class Bench:
             wanted = 0 if burst.coarse == (127 if slow else 0) else (1 if slow else -1)
             check(coarse_step == wanted, f"coarse {burst.coarse} to {now['coarse']} with count {burst.count} at FCW {fcw}")
             self.restart(None)
+            self.lock_reset()
         elif coarse_step != 0:
             burst.kind = "handover"
             top = coarse_step == 1 and fine_step == -ratio and burst.fine >= 448
@@ -391,6 +450,7 @@ class Bench:
             check(top or bottom, f"codes {burst.coarse}, {burst.fine} to {now['coarse']}, {now['fine']} "
                                  f"inside the dead band (RATIO {ratio})")
             self.restart(self.registers[GAIN] >> 4)
+            self.lock_reset(keep_locked=True)
         else:
             burst.kind = "step"
             self.fine_step(burst, fine_step)
@@ -416,6 +476,18 @@ class Bench:
             check(size == step_codes(gain), f"fine step {fine_step} is no power of 2")
         self.gain = gain
         self.direction = down
+        burst.fine_step = fine_step
+        burst.down = down
+
+        # With the gain unknown, a step of a code or less means a gain of a code
+        # or less, except at the ends of the coarse range where steps are clamped.
+        if gain is not None:
+            small = gain <= LOCK_GAIN
+        elif size <= 1 and not (burst.coarse == 127 and not down) and not (burst.coarse == 0 and down):
+            small = True
+        else:
+            small = None
+        self.lock_burst(burst, small)
 
     # host
 
@@ -439,6 +511,7 @@ class Bench:
             await Timer(14, "ns")
             dut.reg_write.value = 0
             self.written(address, data)
+            self.copy.write(address, data)
         return edge
 
     def written(self, address, data):
@@ -457,8 +530,7 @@ class Bench:
             if enable and not self.enabled:
                 self.fcw = self.registers[FCW]
                 self.n = self.registers[N]
-                self.counts = []
-                self.tracking = []
+                self.lock_reset()
                 if data & MANUAL:
                     self.mode = "manual"
                 else:

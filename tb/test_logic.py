@@ -257,6 +257,34 @@ def end_name(top):
     return "top" if top else "bottom"
 
 
+async def walk(bench, corner):
+    """From 30 fine codes fast at steps of one code, the fine code walks down with no lock."""
+    check = bench.tally.check
+    fcw = 24
+    await bench.reset(corner)
+    ring = bench.ring
+    target = fcw * 25e6
+    coarse = min(range(128), key=lambda code: abs(ring.frequency(code, 256) - target))
+    fine = min(range(512), key=lambda code: abs(ring.frequency(coarse, code) - target))
+    start = min(511, fine + 30)
+    await bench.write(GAIN, 0x39)
+    await bench.write(MCOARSE, coarse)
+    await bench.write(MFINE_LO, start & 0xFF)
+    await bench.write(MFINE_HI, start >> 8)
+    await bench.start(fcw, 4, manual=True)
+    await bench.run(2)
+    await bench.write(CTRL, ENABLE)
+
+    # The ring is about 2 % fast, inside the dead band (count FCW and early),
+    # so every step goes down by one code and lock must wait for the lock point.
+    walked = [await bench.next_burst() for _ in range(20)]
+    steps = [b.fine_step for b in walked]
+    check(steps == [-1] * len(walked), f"fine steps {steps} from {start}")
+    check(not any(b.locked for b in walked), "locked while the fine code walked down")
+    if await bench.lock() is not None:
+        await bench.hold(8)
+
+
 async def calibration(bench, corner):
     """A band that misses FCW x REF, on both sides, then recovery."""
     check = bench.tally.check
@@ -301,6 +329,7 @@ def cases():
         yield f"fine_end {corner} bottom", fine_end, (corner, False)
         yield f"fine_end {corner} top", fine_end, (corner, True)
         yield f"calibration {corner}", calibration, (corner,)
+        yield f"walk {corner}", walk, (corner,)
 
 
 @cocotb.test()

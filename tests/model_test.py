@@ -6,6 +6,7 @@ import json
 import numpy as np
 import pytest
 
+from model import __main__ as model_main
 from model import analog, loop
 from model import logic as registers
 from model.logic import Logic
@@ -426,3 +427,75 @@ def test_step_run_follows_fcw():
     assert abs(frequencies[-1] / 600e6 - 1) < 0.0025
     # the write lands on the capture after the fourth burst, with CPC = 4 coarse codes up
     assert frequencies[4] - frequencies[3] == pytest.approx(4 * 6e6, rel=0.2)
+
+
+# lock detector and the locked output from cold start
+
+def test_lock_needs_no_three_steps_the_same_way():
+    # at steps of one code a walk one way never locks
+    chip = tracking()
+    chip.restart_fine(3)
+    for _ in range(8):
+        chip.capture(24, 0)
+        assert not chip.locked
+    # up, up, down, up: the fourth burst in a row without three steps the same way
+    chip.capture(24, 1)
+    assert not chip.locked
+    chip.capture(24, 0)
+    assert chip.locked
+    # a count outside the band still clears it at once
+    chip.capture(23, 0)
+    assert not chip.locked
+
+
+def test_lock_waits_for_steps_of_one_code():
+    # from 2 codes a step, alternating: the first step is 2 codes and does not
+    # count, the next four are 1, 1/2, 1/4 and 1/8 code
+    chip = tracking()
+    chip.restart_fine(4)
+    early = 0
+    rose = None
+    for burst in range(1, 10):
+        chip.capture(24, early)
+        early ^= 1
+        if chip.locked and rose is None:
+            rose = burst
+    assert rose == 5
+
+
+def test_locked_bursts_known_answer():
+    # Noiseless linear ring, FCW 20: the search ends on coarse 33 (498 MHz) at
+    # burst 7, the fine loop steps 64, 32, 32, 16, 8, 4 and 2 codes, the first
+    # step of one code is burst 15, and bursts 15 to 18 go up, down, up, up.
+    # At FCW 24 the same count gives burst 20.
+    params = made_up()
+    assert loop.locked_bursts(params, fcws=(20,), ns=(4,), seeds=(1,), bursts=40) == (18, (20, 4, 1), [])
+    for fcws in ((20, 24), (24, 20)):
+        assert loop.locked_bursts(params, fcws=fcws, ns=(4,), seeds=(1,), bursts=40) == (20, (24, 4, 1), [])
+    # runs that never lock count as their length plus one
+    assert loop.locked_bursts(params, fcws=(24, 20), ns=(4,), seeds=(1,), bursts=19) == (20, (24, 4, 1), [(24, 4, 1)])
+    worst, _, never = loop.locked_bursts(params, fcws=(20, 24), ns=(4,), seeds=(1,), bursts=17)
+    assert worst == 18 and never == [(20, 4, 1), (24, 4, 1)]
+    with pytest.raises(ValueError):
+        loop.locked_bursts(params, fcws=(), bursts=40)
+
+
+def test_locked_command_prints_figure_and_notes(monkeypatch, capsys, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(made_up()))
+    monkeypatch.setattr(loop, "locked_bursts", lambda params, seeds, bursts: (61, (15, 2, 1), [(15, 2, 1)]))
+    assert model_main.main(["locked", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "locked_bursts = 61" in lines
+    assert "note: locked never rose in 60 bursts at FCW = 15, N = 2, seed 1" in lines
+    assert all(line.startswith("note: ") or line == "locked_bursts = 61" for line in lines)
+
+
+def test_locked_command_garbled_params(capsys, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(made_up(ring_hz=[150e6, "nan", 1200e6])))
+    assert model_main.main(["locked", str(path)]) == 1
+    path.write_text('{"corner": "tt", "ref_hz": 25e6,')
+    assert model_main.main(["locked", str(path)]) == 1
+    assert model_main.main(["locked", str(tmp_path / "missing.json")]) == 1
+    assert "locked_bursts" not in capsys.readouterr().out

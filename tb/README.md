@@ -31,7 +31,8 @@ These run in every case, so each case is also a test of the sequencer and the re
 | band search | seven bursts at fine 256, starting at coarse 64 and moving by 32, 16 and so on in the direction of the count, ending on the last trial or one below |
 | coarse loop | a count below FCW steps coarse up one code, a count above FCW + 1 steps it down, and inside the dead band coarse moves only at a fine end, by one code with fine moving back by exactly RATIO |
 | fine loop | the step follows early (down when early or the count is FCW + 1). The gain is tracked exactly from each restart (acquisition after a search, restart gain after a handover, an FCW step or manual mode), halves on each reversal, and every step of a code or more must match it |
-| lock | locked rises only on a capture, after three counts in the dead band at the 1/8-code gain, and is 0 after any count outside the dead band |
+| lock | the bench keeps its own count of the lock rule (rtl/README.md) from the counts, the early/late bits and the fine steps it sees, and locked must equal it after every capture in the loop. Where locked rises, the last four bursts must be bang-bang steps of at most one code in the dead band with no three in a row the same way. locked rises only on a capture and is 0 after any count outside the dead band and in every mode but the loop |
+| model copy | the Python copy of the logic in model/logic.py, which the model's cold-start and locked-burst runs use, gets the same register writes and the same count and early/late bit, and after every capture it must hold the same coarse code, fine code and locked as the RTL |
 
 ## Cases
 
@@ -47,20 +48,21 @@ These run in every case, so each case is also a test of the sequencer and the re
 | lock_loss | all | the model's frequency jumps by -6 and then +10 coarse steps while locked: lock is lost within two bursts and regained within 100, with no search |
 | fine_end | all | from a warm start near a fine end at N = 2, the model drifts at 60 % of the tracking slew (1/8 code a burst) until the fine code reaches 0 or 511 and hands over. Lock is lost for at most 30 bursts, and the locked bursts before and after the handover each average within 0.25 % |
 | calibration | all | the model's band is scaled so that FCW x REF is out of reach (FCW 24 at 0.8 of code 127, FCW 15 at 1.3 of code 0): calibration failed is set and locked stays 0, the band is restored and nothing changes until an accepted write or a new enable, then the loop locks |
+| walk | all | a warm start 30 fine codes fast of the lock point at FCW = 24 with a restart gain of one code (GAIN = 0x39): all of the first 20 steps are one code down and locked stays 0 through them, then the loop locks |
 
 Each burst of the model carries a frozen random frequency error (0.1 % rms at tt, an estimate), so single bursts can stray past 0.25 % while the loop is on target, and only averages are held to the tolerance, as in the specification's figure. Recovery after a lock loss gets 60 bursts, as cold start does. After a fast jump the coarse loop stops as soon as the count is FCW + 1, which leaves up to 1.5 counts (37 MHz at 600 MHz) for the fine loop to pull in. A single coarse step restarts the fine loop at the restart gain of 4 codes a burst, and a second coarse step in a row at 8 codes a burst.
 
 ## Results
 
-From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which `benches/model.tcl` fitted at each corner on the schematic (model bench runs with the droop taken against two N = 4 bursts). Bursts are counted to the locked flag, which needs four bursts in the dead band at a gain of 1/8 code: at a cold start from the first burst of the band search, after a jump from the third burst after it (the first two are the ones that lose lock).
+From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which `benches/model.tcl` fitted at each corner on the schematic (model bench runs with the droop taken against two N = 4 bursts). Bursts are counted to the locked flag: at a cold start from the first burst of the band search, after a jump from the third burst after it (the first two are the ones that lose lock). The second column of each corner is the same bench with lock taken after four bursts in the dead band at the tracking gain of 1/8 code, the rule before this one.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| cold start, bursts to locked (9 cases) | 24 to 29 | 24 to 29 | 24 to 29 |
-| relock after -6 coarse steps | 21 | 32 | 18 |
-| relock after +10 coarse steps | 35 | 39 | 26 |
-| bursts unlocked after a fine-end handover | 0 | 0 | 0 |
+| figure | tt | tt, earlier rule | ss_hot | ss_hot, earlier rule | ff_cold | ff_cold, earlier rule |
+|---|---|---|---|---|---|---|
+| cold start, bursts to locked (9 cases) | 18 to 21 | 24 to 29 | 19 to 23 | 24 to 29 | 19 to 21 | 24 to 29 |
+| relock after -6 coarse steps | 13 | 21 | 13 | 32 | 11 | 18 |
+| relock after +10 coarse steps | 28 | 35 | 32 | 39 | 24 | 26 |
+| bursts unlocked after a fine-end handover | 0 | 0 | 0 | 0 | 0 | 0 |
 
-With every coarse step of a walk restarting the fine loop at 4 codes a burst, the relock after +10 coarse steps took 51, 63 and 46 bursts. Restarting at the acquisition gain of 64 codes instead moved the count out of the dead band again, and the model's cold start at ff_cold went from 19 to 33 bursts.
+Under the earlier rule, with every coarse step of a walk restarting the fine loop at 4 codes a burst, the relock after +10 coarse steps took 51, 63 and 46 bursts. Restarting at the acquisition gain of 64 codes instead moved the count out of the dead band again, and the model's cold start at ff_cold went from 19 to 33 bursts.
 
-All 47 cases pass (failures = 0, about 240 000 checks), and the reset test reads unknown_outputs = 0. The run takes about 15 CPU-seconds.
+All 50 cases pass (failures = 0, 238 344 checks), and the reset test reads unknown_outputs = 0. The run takes about 25 CPU-seconds. With tests/faults/logic_dead_band.patch applied, 17 cases fail (failures = 778).
