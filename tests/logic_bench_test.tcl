@@ -35,6 +35,24 @@ lassign [bench $short tests/cases/logic_idle.sv] status output
 expect "idle logic fails ([string range $output end-400 end])" \
     {!$status && [regexp {(?m)^failures = [1-9]\d*$} $output] && [regexp {(?m)^0 passed, 2 failed$} $output]}
 
+# A lock detector that ignores the direction of the fine steps reports lock
+# while the fine code walks, which the walk case must catch. The mutant is cut
+# from rtl/kapwake_loop.sv so that it follows the design.
+set mutant [file join $::env(SIGNOFF_DIR) kapwake_loop_walk.sv]
+set channel [open rtl/kapwake_loop.sv]
+set text [read $channel]
+close $channel
+set site {end else if (!reverse && s.lock_repeat) begin}
+expect "the lock detector's direction rule is in rtl/kapwake_loop.sv" {[string first $site $text] >= 0}
+file mkdir $::env(SIGNOFF_DIR)
+set channel [open $mutant w]
+puts -nonewline $channel [string map [list $site {end else if (1'b0) begin}] $text]
+close $channel
+set others [lsearch -all -inline -not [lsort [glob rtl/*.sv]] rtl/kapwake_loop.sv]
+lassign [bench {^walk tt$} $mutant {*}$others] status output
+expect "lock during a walk fails ([string range $output end-400 end])" \
+    {!$status && [regexp {walked one way} $output] && [regexp {(?m)^0 passed, 1 failed$} $output]}
+
 # no figure where the simulation can't run or stops early
 lassign [bench $short tests/cases/no_such_logic.sv] status output
 expect "missing RTL fails" {$status && ![regexp {failures =} $output]}
