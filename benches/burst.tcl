@@ -187,6 +187,28 @@ proc burst::bursts {table fcw ref_period vdd vreg} {
     return $result
 }
 
+# The burst whose capture first raised the logic's locked output, counted
+# from 1 at the first burst in the table, or "" where it never rose. A rise
+# before the first burst can't belong to one and fails.
+proc burst::locked_burst {table bursts} {
+    set times [column $table time]
+    set rises [crossings $times [column $table locked] 0.5 rise]
+    if {[llength $rises] == 0} {
+        return ""
+    }
+    set rise [lindex $rises 0]
+    set count 0
+    foreach burst $bursts {
+        if {[dict get $burst start] < $rise} {
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "locked rose at [format %.1f [expr {$rise * 1e9}]] ns, before the first burst"
+    }
+    return $count
+}
+
 # Loop figures over the last four bursts, the ones that loop.locked judges.
 proc burst::figures {bursts fcw ref_period} {
     variable last_bursts

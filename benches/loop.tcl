@@ -30,18 +30,29 @@ set text [top::loop_deck $root $header $netlist $vdd \
     [dict create writes $writes stop $stop vn $vn vp $vp table $table]]
 top::ngspice $folder loop $text
 
-set found [burst::bursts [burst::read_table $table] $fcw $ref_period $vdd $top::vreg]
+set rows [burst::read_table $table]
+set found [burst::bursts $rows $fcw $ref_period $vdd $top::vreg]
 set figures [burst::figures $found $fcw $ref_period]
+set locked_burst [burst::locked_burst $rows $found]
 
 puts "preset_coarse = $coarse"
 puts "preset_fine = $fine"
 puts "bursts = [llength $found]"
 puts [format "analysis_minutes = %.2f" [expr {$top::analysis_seconds / 60}]]
 foreach burst $found {
-    puts [format "note: burst at %.1f ns: coarse %d fine %d, %d cycles, %.3f MHz" \
+    set offset [dict get $burst offset]
+    set offset [expr {$offset eq "" ? "none" : [format "%.1f ps" [expr {$offset * 1e12}]]}]
+    puts [format "note: burst at %.1f ns: coarse %d fine %d, %d cycles, %.3f MHz, lock point %s" \
         [expr {[dict get $burst start] * 1e9}] [dict get $burst coarse] [dict get $burst fine] \
-        [dict get $burst whole] [expr {[dict get $burst frequency] / 1e6}]]
+        [dict get $burst whole] [expr {[dict get $burst frequency] / 1e6}] $offset]
 }
 dict for {name number} $figures {
     puts "$name = $number"
 }
+
+# A loop whose locked output never rose reads one burst past the run.
+if {$locked_burst eq ""} {
+    puts "note: the logic's locked output never rose in [llength $found] bursts"
+    set locked_burst [expr {[llength $found] + 1}]
+}
+puts "locked_burst = $locked_burst"

@@ -11,7 +11,8 @@ source [file join [file dirname [info script]] harness.tcl]
 #   frequencies  one output frequency a burst
 #   options      cycles, delay, runt (index of a cut pulse), swap (index of
 #                an edge made late by a tenth of a period), fine and coarse
-#                lists, n (REF periods a burst)
+#                lists, n (REF periods a burst), locked (the logic's locked
+#                output after each burst's capture, 20 ns after the run)
 proc pulses {edges widths high} {
     set points {}
     foreach e $edges w $widths {
@@ -50,7 +51,7 @@ proc level {points t} {
 }
 
 proc table {path frequencies args} {
-    set options [dict merge {cycles 24 delay 50e-12 runt -1 swap -1 fine {} coarse {} n 4} $args]
+    set options [dict merge {cycles 24 delay 50e-12 runt -1 swap -1 fine {} coarse {} n 4 locked {}} $args]
     dict with options {}
     set ref 40e-9
     set clock_edges {}
@@ -62,6 +63,8 @@ proc table {path frequencies args} {
     set change_times {0}
     set fine_values {256}
     set coarse_values {60}
+    set capture_times {0}
+    set locked_values {0}
     set b 0
     foreach f $frequencies {
         set start [expr {$b * $n * $ref + $ref}]
@@ -71,6 +74,8 @@ proc table {path frequencies args} {
         lappend change_times [expr {$start - 10e-9}]
         lappend fine_values [lindex [concat $fine 256] [expr {min($b, [llength $fine])}]]
         lappend coarse_values [lindex [concat $coarse 60] [expr {min($b, [llength $coarse])}]]
+        lappend capture_times [expr {$start + 1.5 * $ref}]
+        lappend locked_values [expr {$b < [llength $locked] ? [lindex $locked $b] : [lindex $locked_values end]}]
         for {set i 0} {$i <= $cycles} {incr i} {
             set t [expr {$start + $delay + $i * $period}]
             lappend ring_edges $t
@@ -89,7 +94,7 @@ proc table {path frequencies args} {
     set end [expr {($b * $n + 1) * $ref}]
     set signals [list [pulses $clock_edges $clock_widths 1.8] [pulses $run_edges $run_widths 1.8] \
         [pulses $ring_edges $ring_widths 1.5] [steps $change_times $coarse_values] \
-        [steps $change_times $fine_values]]
+        [steps $change_times $fine_values] [steps $capture_times $locked_values]]
     set times [list 0.0 $end]
     foreach signal $signals {
         foreach point $signal {
@@ -97,7 +102,7 @@ proc table {path frequencies args} {
         }
     }
     set handle [open $path w]
-    puts $handle "time clock run ring coarse fine"
+    puts $handle "time clock run ring coarse fine locked"
     foreach t [lsort -real -unique $times] {
         set row [list [format %.9e $t]]
         foreach signal $signals {
@@ -192,13 +197,62 @@ set b [figures_of $folder/order_b.txt 24]
 check order_same {abs([dict get $a freq_error_pct] - [dict get $b freq_error_pct]) < 0.005}
 check order_value {abs([dict get $a freq_error_pct] - 0.05) < 0.01}
 
+# burst at which the logic's locked output first rose
+proc locked_of {path fcw} {
+    set table [burst::read_table $path]
+    return [burst::locked_burst $table [burst::bursts $table $fcw 40e-9 1.8 1.5]]
+}
+table $folder/locked_third.txt {600e6 600e6 600e6 600e6 600e6} locked {0 0 1}
+check locked_third {[locked_of $folder/locked_third.txt 24] == 3}
+table $folder/locked_first.txt {600e6 600e6 600e6 600e6 600e6} locked {1}
+check locked_first {[locked_of $folder/locked_first.txt 24] == 1}
+table $folder/locked_never.txt {600e6 600e6 600e6 600e6 600e6}
+check locked_never {[locked_of $folder/locked_never.txt 24] eq ""}
+
+# the first rise counts, whether a loss of lock follows it or comes before
+table $folder/locked_lost.txt {600e6 600e6 600e6 600e6 600e6 600e6} locked {0 1 0 0 1}
+check locked_lost {[locked_of $folder/locked_lost.txt 24] == 2}
+table $folder/locked_late.txt {600e6 600e6 600e6 600e6 600e6 600e6} locked {0 0 0 1 0 1}
+check locked_late {[locked_of $folder/locked_late.txt 24] == 4}
+
+# at N = 2 the capture falls 20 ns before the next start
+table $folder/locked_n2.txt {600e6 600e6 600e6 600e6 600e6} locked {0 0 0 0 1} n 2
+check locked_n2 {[locked_of $folder/locked_n2.txt 24] == 5}
+
+# a rise before the first burst, a missing column and a garbled value fail
+set handle [open $folder/exact.txt r]
+set rows [split [string trim [read $handle]] \n]
+close $handle
+set handle [open $folder/locked_early.txt w]
+puts $handle [lindex $rows 0]
+puts $handle [lindex $rows 1]
+foreach row [lrange $rows 2 end] {
+    puts $handle [lreplace $row end end 1]
+}
+close $handle
+check locked_early_fails {[catch {locked_of $folder/locked_early.txt 24}]}
+set handle [open $folder/locked_none.txt w]
+puts $handle "time clock run ring coarse fine"
+foreach row [lrange $rows 1 end] {
+    puts $handle [lrange $row 0 end-1]
+}
+close $handle
+check locked_column_fails {[catch {locked_of $folder/locked_none.txt 24}]}
+set handle [open $folder/locked_garbled.txt w]
+puts $handle "time clock run ring coarse fine locked"
+foreach row [lrange $rows 1 end] {
+    puts $handle [lreplace $row end end x]
+}
+close $handle
+check locked_garbled_fails {[catch {locked_of $folder/locked_garbled.txt 24}]}
+
 # fewer than four bursts, a missing table and a garbled line must fail
 table $folder/three.txt {600e6 600e6 600e6}
 check three_fails {[catch {figures_of $folder/three.txt 24}]}
 check missing_fails {[catch {figures_of $folder/nothing.txt 24}]}
 file copy -force $folder/exact.txt $folder/garbled.txt
 set handle [open $folder/garbled.txt a]
-puts $handle "4.1e-07 1.8 0 abc 60 256"
+puts $handle "4.1e-07 1.8 0 abc 60 256 0"
 close $handle
 check garbled_fails {[catch {figures_of $folder/garbled.txt 24}]}
 set handle [open $folder/garbled2.txt w]
