@@ -20,9 +20,11 @@ lassign [top::preset_codes $folder $header $netlist $vdd $target] coarse fine vn
 set fine [expr {max(0, min(511, $fine + $fine_error))}]
 
 # Warm start through the registers: the loop takes over from the preset
-# codes at the restart gain on the first capture.
+# codes at the restart gain on the first capture. The first start edge
+# comes 1.5 REF periods after the last write, and the run stops 1.5 periods
+# after the start edge of the last burst, once its window has closed.
 lassign [top::warm_start $fcw $n $coarse $fine] writes last_write
-set stop [expr {$last_write + ($bursts * $n + 3) * $ref_period}]
+set stop [expr {$last_write + (($bursts - 1) * $n + 3) * $ref_period}]
 file delete [file join $folder logic.vvp]
 file link -symbolic [file join $folder logic.vvp] [file join $root build rtl kapwake_logic.vvp]
 set table [file join $folder loop.txt]

@@ -354,15 +354,20 @@ rarm armd arm 300
     set half [expr {$vdd / 2}]
     set coarse_sum [join [lmap k {0 1 2 3 4 5 6} {format "(v(c%d) gt %g)*%d" $k $half [expr {1 << $k}]}] +]
     set fine_sum [join [lmap k {0 1 2 3 4 5 6 7 8} {format "(v(f%d) gt %g)*%d" $k $half [expr {1 << $k}]}] +]
-    # KLU is about a third faster than the default solver here. The 1 ns ceiling
-    # only binds while the ring sleeps; the truncation-error control sets about
-    # 45 points a nanosecond while it runs. Note that ngspice lowers trtol from
-    # 7 to 1 in any deck with XSPICE devices. We keep 1, because at 2 (set
-    # xtrtol=2) the tt ring ran 0.2 % slow at fixed codes and the worst period
-    # error rose by up to half a percent at the corners.
+    # KLU is about a third faster than the default solver here. Only what
+    # wrdata writes is saved, because every node at every point took 1.3 GB
+    # and a few percent of the run. The 1 ns ceiling only binds while the
+    # ring sleeps, and it stays because at 4 ns the regulator's recovery
+    # between bursts moved the second burst's lock point by 6 ps at the same
+    # codes. The truncation-error control sets about 45 points a nanosecond
+    # while the ring runs. Note that ngspice lowers trtol from 7 to 1 in
+    # any deck with XSPICE devices. We keep 1, because at 2 (set xtrtol=2)
+    # the tt ring ran 0.2 % slow at fixed codes and the worst period error
+    # rose by up to half a percent at the corners.
     append text ".control
 set num_threads=1
 option klu
+save clk_out run xtop.out locked [top::msb c 7] [top::msb f 9]
 tran 1n $stop
 let clock = v(clk_out)
 let run = v(run)
