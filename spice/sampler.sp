@@ -2,22 +2,24 @@
 
 .subckt sampler vreg vss fclk win clr repa repb repy early
 
-* replica of the phase generator's run drivers (xmx1, xmx3)
-* run rises two gate delays after win in the phase generator, so the ring starts that much
-* after win. The same two stages here put that delay on the stop edge too.
-xrd1n wn win vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ phase generator pre-driver
-xrd1p wn win vreg vreg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phase generator pre-driver
-xrd2n repa wn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ phase generator run driver
-xrd2p repa wn vreg vreg sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1 $ phase generator run driver
-xrdln vss repa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ the start switches' gates on run
-xrdlp vreg repa vreg vreg sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.11 as=1.11 pd=8.32 ps=8.32 nf=1 $ the start switches' gates on run
-cw_wr repa vss 4f $ wire, as run's
-xcr repa vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ the ring's start compensation capacitor on run
-
-* complement of the window for the replica's second half
-xwbn repb repa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ edge as sharp as a ring stage output
-xwbp repb repa vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ twice the NMOS
+* replica drivers
+* At the start both inputs of stage 1 move together, so repa and repb must switch together
+* too. When repb followed repa through an inverter, the replica's first half switched 110 ps
+* early and its crowbar current through the latch raised the shared source node, which
+* slowed the second half by a share of the stage delay (a lock point 45 ps late at 375 MHz).
+xrd1n wn win vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ slow enough to line the replica's edge up with the flop's sampling instant
+xrd1p wn win vreg vreg sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 $ as the NMOS
+xrd2n wa wn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ repb rises 10 ps before repa falls, as inb1 leads ina1 at the start
+xrd2p wa wn vreg vreg sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ twice the NMOS
+xrd3n wn vreg wb vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ always on, a delay just over the inverter's
+xrd3p wn vss wb vreg sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ always on, as the NMOS
+xwan repa wb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ edge as slow as stage 1's inputs at the start
+xwap repa wb vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ twice the NMOS
+xwbn repb wa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1 $ as xwan
+xwbp repb wa vreg vreg sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 nf=1 $ as xwap
 cw_win win vss 2f $ wire
+cw_wa wa vss 2f $ wire
+cw_wb wb vss 2f $ wire
 
 * The replica's start switches, ring stage and p0 buffer sit in the ring cell (ports repa,
 * repb and repy), drawn beside the real stages so that extraction slows both alike.
