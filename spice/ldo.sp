@@ -12,11 +12,13 @@ xm2 o1 vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 p
 xma a a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              ; mirror load, L 0.5 for gain
 xmb o1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; matches xma
 
-* lag-lead from o1 to vdd
-* o1 is referenced to vdd here because xm3 senses it against vdd. A network to vss
-* would put the full rail ripple on the gate drive at 10 MHz.
-xrz o1 z vss sky130_fd_pr__res_high_po_0p35 l=220                                                    ; 200 kOhm sets the mid-band gain of the first stage
-xcz z vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3                                            ; 5.5 pF puts the zero near 150 kHz
+* first-stage gain
+* A resistor from o1 to the mirror's diode node sets the gain without an offset, since both
+* sit at the same level when the loop is balanced. vreg then lies on a load line of about
+* 30 ohm below the crossover, so every run starts from the same vreg whatever N is. The
+* lag-lead network to vdd that this replaces settled over microseconds after every change
+* of the average load.
+xrz o1 a vss sky130_fd_pr__res_high_po_0p35 l=330                                                    ; 300 kOhm, the most gain that keeps 57 degrees at full load at ss_hot
 
 * second stage
 xm3 d3 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; same L as xmb, so o1 idles near node a
