@@ -18,7 +18,7 @@ xmb o1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 * 30 ohm below the crossover, so every run starts from the same vreg whatever N is. The
 * lag-lead network to vdd that this replaces settled over microseconds after every change
 * of the average load.
-xrz o1 a vss sky130_fd_pr__res_high_po_0p35 l=330                                                    ; 300 kOhm, the most gain that keeps 57 degrees at full load at ss_hot
+xrz o1 a vss sky130_fd_pr__res_high_po_0p35 l=300                                                    ; 270 kOhm, 62 degrees at full load at ss_hot; 300 kOhm left the top without an operating point at ff_cold
 
 * second stage
 xm3 d3 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; same L as xmb, so o1 idles near node a
