@@ -32,9 +32,10 @@ proc code_sources {level} {
 }
 
 # Tuning curve: DAC output current by .dc at every coarse code and every
-# 32nd fine code, then the ring frequency at a few coarse codes by
-# transients, with the DAC, LDO and bias as transistors and the ring loaded
-# as in dac_ring.
+# 32nd fine code, then the ring frequency by transients at coarse 0 and
+# fine 0 (the lowest DAC current, so the curve never extrapolates below it)
+# and at a few coarse codes with the fine code at mid-scale, with the DAC,
+# LDO and bias as transistors and the ring loaded as in dac_ring.
 set fine_coarse 64
 
 proc tuning {marks} {
@@ -82,24 +83,27 @@ alter vfine dc = 511
 op
 let fine_end = i(vidac)
 print fine_end
-alter vfine dc = 256
 "
     # Each run stops after eight edges at 3 MHz per uA of DAC current, below
     # the ring's gain at every code and corner (5 to 14 MHz per uA on the
-    # extracted ring), and at 80 ns at the latest. A slow or misordered code still gives its span,
-    # because the stop follows the current measured at that code.
-    foreach code $marks {
-        append text "alter vcoarse dc = $code
+    # extracted ring), and at 150 ns at the latest. Coarse 0 and fine 0 run
+    # near 33 MHz at tt (2.2 uA), so that run may take 600 ns, with a longer
+    # largest step. A slow or misordered code still gives its span, because
+    # the stop follows the current measured at that code.
+    foreach mark [concat {{low 0 0 600e-9 80p}} [lmap code $marks {list $code $code 256 150e-9 20p}]] {
+        lassign $mark name coarse fine longest step
+        append text "alter vcoarse dc = $coarse
+alter vfine dc = $fine
 op
-let mark_current_$code = i(vidac)
-print mark_current_$code
-let stop = 2e-9 + 8.5 / (3e12 * abs(mark_current_$code) + 1e6)
-if stop > 80e-9
-let stop = 80e-9
+let mark_current_$name = i(vidac)
+print mark_current_$name
+let stop = 2e-9 + 8.5 / (3e12 * abs(mark_current_$name) + 1e6)
+if stop > $longest
+let stop = $longest
 end
-tran 4p \$&stop 0 20p
-meas tran span_$code trig v(out) val=[expr {$vreg / 2}] rise=3 targ v(out) val=[expr {$vreg / 2}] rise=8
-print span_$code
+tran 4p \$&stop 0 $step
+meas tran span_$name trig v(out) val=[expr {$vreg / 2}] rise=3 targ v(out) val=[expr {$vreg / 2}] rise=8
+print span_$name
 "
     }
     append text "rusage everything
@@ -119,20 +123,34 @@ print span_$code
     if {[llength $coarse] != 128 || [llength $fine] != 17} {
         error "tuning sweeps gave [llength $coarse] coarse and [llength $fine] fine points"
     }
-    # frequency against current, in order of current whatever the codes' order
+    set spans {}
+    foreach name [concat low $marks] {
+        lappend spans [top::value $output mark_current_$name] [top::value $output span_$name]
+    }
+    return [dict merge [dict create coarse_codes $coarse_codes coarse_current_a $coarse \
+        fine_codes $fine_codes fine_current_a $fine fine_coarse $fine_coarse] [ring_curve $spans]]
+}
+
+# Frequency against DAC current from {current span ...}, a span being five
+# ring periods, in order of current whatever the codes' order. The lowest
+# current (coarse 0, fine 0) must come first once sorted.
+proc ring_curve {spans} {
     set pairs {}
-    foreach code $marks {
-        lappend pairs [list [top::value $output mark_current_$code] [expr {5.0 / [top::value $output span_$code]}]]
+    foreach {current span} $spans {
+        if {![string is double -strict $current] || ![string is double -strict $span] || $span <= 0} {
+            error "ring transient gave current '$current' and span '$span'"
+        }
+        lappend pairs [list $current [expr {5.0 / $span}]]
     }
-    set currents {}
-    set rates {}
-    foreach pair [lsort -real -index 0 $pairs] {
-        lappend currents [lindex $pair 0]
-        lappend rates [lindex $pair 1]
+    if {[llength $pairs] < 3} {
+        error "ring curve from [llength $pairs] transients, fewer than three"
     }
-    return [dict create coarse_codes $coarse_codes coarse_current_a $coarse \
-        fine_codes $fine_codes fine_current_a $fine \
-        fine_coarse $fine_coarse ring_current_a $currents ring_hz $rates]
+    set lowest [lindex $pairs 0 0]
+    set pairs [lsort -real -index 0 $pairs]
+    if {[lindex $pairs 0 0] != $lowest} {
+        error "a ring transient drew less current than coarse 0, fine 0"
+    }
+    return [dict create ring_current_a [lmap pair $pairs {lindex $pair 0}] ring_hz [lmap pair $pairs {lindex $pair 1}]]
 }
 
 # Hold-capacitor voltages with PRESET high at fixed codes, DAC and ring alone
@@ -265,7 +283,7 @@ proc flop_boundary {points} {
 # Each burst is {t n coarse fine}: t is the REF rising edge that opens its
 # preset cycle and n the REF periods since the one before. The hold
 # capacitors start at hold, their preset voltages for the first codes.
-proc burst_deck {bursts last hold} {
+proc burst_deck {bursts last hold {table bursts}} {
     global header netlist vdd root folder ref_period
     set delay 0.3e-9
     set edge 100e-12
@@ -335,7 +353,7 @@ let win = v(xtop.win)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata [file join $folder bursts.txt] ref ring fclk replica win count early
+wrdata [file join $folder $table.txt] ref ring fclk replica win count early
 rusage everything
 .endc
 .end"
@@ -414,7 +432,29 @@ proc burst_edges {table bursts fcw} {
 # Settled frequency of a burst from edges 4 to FCW, past the start-up error
 proc settled_frequency {burst fcw} {
     set edges [dict get $burst edges]
+    if {[llength $edges] <= $fcw || $fcw < 6} {
+        error "a burst with [llength $edges] ring edges has no settled frequency to edge $fcw"
+    }
     return [expr {($fcw - 4) / ([lindex $edges $fcw] - [lindex $edges 4])}]
+}
+
+# Largest difference (%) between a burst from the third on and the mean of
+# the last two, over at least seven bursts at fixed codes
+proc settling_error {frequencies} {
+    if {[llength $frequencies] < 7} {
+        error "settling needs seven or more bursts, not [llength $frequencies]"
+    }
+    foreach value $frequencies {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "burst frequency '$value' is no positive number"
+        }
+    }
+    set settled [expr {([lindex $frequencies end-1] + [lindex $frequencies end]) / 2.0}]
+    set worst 0.0
+    foreach value [lrange $frequencies 2 end] {
+        set worst [expr {max($worst, abs($value / $settled - 1) * 100)}]
+    }
+    return $worst
 }
 
 # Lock-point offset of one burst: edge FCW less edge 0 less one REF period at
@@ -495,103 +535,165 @@ proc python_model {args} {
     return $output
 }
 
-# Block measurements at this corner, written as the model's parameter file
-proc measure_params {fcw {short 0}} {
-    global folder corner ref_period argv
+# Parameters that the bursts below replace, so the lock codes can be found
+# from the tuning curve alone
+proc base_params {marks} {
+    global corner ref_period argv
     set params [dict create corner $corner \
         generated_by "tclsh benches/model.tcl [lindex $argv 0] (signoff sim signoff/kapwake.toml [lindex $argv 0] --corner $corner)" \
         ref_hz [expr {1.0 / $ref_period}]]
-    # The compare bench runs near lock only, so three transients serve it.
-    set params [dict merge $params [tuning [expr {$short ? {32 64 96} : {0 32 64 96 127}}]]]
-
-    # placeholders that the bursts below replace, so the lock codes can be found
-    set path [file join $folder params.json]
-    set params [dict merge $params [dict create burst_scale 1 share_n2 1 share_n3 1 droop_per_s 0 \
-        edge0_delay_s 0 count_close_s 0 startup_deviation {} lock_offset_s 0 \
+    set params [dict merge $params [tuning $marks]]
+    return [dict merge $params [dict create burst_scale 1 share_n2 1 share_n3 1 droop_per_s 0 \
+        edge0_delay_s 0 count_close_s 0 startup_deviation {} lock_offset_15_s 0 lock_offset_24_s 0 \
+        settling_size_15 0 settling_size_24 0 settling_tau_s 1e-6 \
         jitter [dict create period_s 0 burst_frequency 0 edge0_s 0]]]
-    write_params $path $params
-    lassign [python_model codes $path $fcw] coarse fine
-    puts "note: lock codes at FCW = $fcw from the tuning curve: coarse $coarse, fine $fine"
+}
 
-    # Seven bursts: a first one, the same codes at N = 4, N = 16 and N = 4
-    # again for the droop, a step of 64 fine codes at N = 2, and the step
-    # back at N = 4. The regulator and bias drift by 0.1 to 0.25 % over the
-    # first microsecond after the operating point, as much as the droop, so
-    # the N = 16 burst is judged against the two N = 4 bursts around it,
-    # interpolated to its time. The short set for the compare bench has
-    # three bursts at N = 4. The flop is armed on edge 20, so that its clock
-    # comes in every burst whatever the frequency; the offset does not
-    # depend on which edge clocks it.
-    set armed 20
-    set low [expr {max(0, $fine - 32)}]
-    set high [expr {min(511, $fine + 32)}]
-    set t0 [expr {3 * $ref_period}]
-    if {$short} {
-        set plan [list \
-            [list $t0 4 $coarse $low] \
-            [list [expr {$t0 + 4 * $ref_period}] 4 $coarse $high] \
-            [list [expr {$t0 + 8 * $ref_period}] 4 $coarse $high]]
-    } else {
-        set plan [list \
-            [list $t0 2 $coarse $low] \
-            [list [expr {$t0 + 4 * $ref_period}] 4 $coarse $low] \
-            [list [expr {$t0 + 20 * $ref_period}] 16 $coarse $low] \
-            [list [expr {$t0 + 24 * $ref_period}] 4 $coarse $low] \
-            [list [expr {$t0 + 26 * $ref_period}] 2 $coarse $high] \
-            [list [expr {$t0 + 28 * $ref_period}] 2 $coarse $high] \
-            [list [expr {$t0 + 32 * $ref_period}] 4 $coarse $low]]
+# Open-loop bursts {t n coarse fine} from t0 on, one for each {n coarse
+# fine}, each n REF periods after the one before
+proc burst_plan {t0 steps} {
+    global ref_period
+    set plan {}
+    set t $t0
+    foreach step $steps {
+        lassign $step n coarse fine
+        if {[llength $plan] > 0} {
+            set t [expr {$t + $n * $ref_period}]
+        }
+        lappend plan [list $t $n $coarse $fine]
     }
-    top::ngspice $folder bursts [burst_deck $plan [expr {$armed - 1}] [preset_point $coarse $low]]
-    set found [burst_edges [burst::read_table [file join $folder bursts.txt]] $plan $armed]
-    set f [lmap burst $found {settled_frequency $burst $armed}]
-    foreach burst $found item $plan value $f {
-        puts [format "note: open-loop burst at %.0f ns, N = %d, coarse %d, fine %d: %.4f MHz, count %d, edge 0 after %.1f ps" \
-            [expr {[lindex $item 0] * 1e9}] [lindex $item 1] [lindex $item 2] [lindex $item 3] [expr {$value / 1e6}] \
+    return $plan
+}
+
+# One open-loop run. The flop is armed on an edge that comes in every burst
+# whatever the frequency (the offset does not depend on which edge clocks
+# it), and each burst's frequency is taken from edge 4 to edge last.
+proc open_loop {name plan armed last} {
+    global folder
+    lassign [lindex $plan 0] t n coarse fine
+    top::ngspice $folder $name [burst_deck $plan [expr {$armed - 1}] [preset_point $coarse $fine] $name]
+    set found [burst_edges [burst::read_table [file join $folder $name.txt]] $plan $armed]
+    set frequencies {}
+    foreach burst $found item $plan {
+        set value [settled_frequency $burst $last]
+        lappend frequencies $value
+        puts [format "note: %s burst at %.0f ns, N = %d, coarse %d, fine %d: %.4f MHz, count %d, edge 0 after %.1f ps" \
+            $name [expr {[lindex $item 0] * 1e9}] [lindex $item 1] [lindex $item 2] [lindex $item 3] [expr {$value / 1e6}] \
             [dict get $burst count] [expr {([lindex [dict get $burst edges] 0] - [dict get $burst start]) * 1e12}]]
     }
+    return [list $found $frequencies]
+}
 
-    if {$short} {
-        # the share at N = 2 and the droop are not measured; the model at N = 4 barely uses them
-        lassign $f f1 f2 f3
-        set droop_per_s 0.0
-        set share_n3 [step_share $f1 $f2 $f3]
-        set share_n2 $share_n3
-        set settled_low $f1
-        puts "note: short measurements at N = 4: no droop, share at N = 2 set to the one at N = 4"
-    } else {
-        # PRESET is low for N - 3 REF periods before a burst, so N = 4 and
-        # N = 16 at the same codes differ by 12 periods of droop. Both shares
-        # are taken net of droop.
-        lassign $f f1 f2 f3 f4 f5 f6 f7
-        set reference [expr {$f2 + ($f4 - $f2) * 16 / 20.0}]
-        set droop_per_s [droop $reference $f3 [expr {12 * $ref_period}]]
-        set d4 [expr {1 + $droop_per_s * $ref_period}]
-        set settled_low [expr {$f4 / $d4}]
-        set share_n2 [step_share $settled_low $f5 $f6]
-        set share_n3 [step_share $f6 [expr {$f7 / $d4}] $settled_low]
+# Start edges of bursts from the first one's
+proc since_first {found} {
+    set first [dict get [lindex $found 0] start]
+    return [lmap burst $found {expr {[dict get $burst start] - $first}}]
+}
+
+# Regulator settling after enable, one shared time constant: returns tau
+# and {settled size} for each run of {times frequencies}
+proc regulator_fit {runs} {
+    global folder
+    set items {}
+    foreach run $runs {
+        lassign $run times frequencies
+        lappend items [json::write object times_s [json_numbers $times] hz [json_numbers $frequencies]]
     }
+    set path [file join $folder settling.json]
+    set handle [open $path w]
+    puts $handle [json::write array {*}$items]
+    close $handle
+    set output [python_model settling $path]
+    set fits {}
+    for {set k 0} {$k < [llength $runs]} {incr k} {
+        lappend fits [list [top::value $output settled_hz_$k] [top::value $output size_$k]]
+    }
+    return [list [top::value $output tau_s] $fits]
+}
 
-    # the whole top against the tuning curve at the low codes
-    set curve [python_model frequency $path $coarse $low]
-    set burst_scale [expr {$settled_low / $curve}]
-
-    set aperture [aperture {*}[preset_point $coarse $fine]]
-    puts [format "note: flop aperture %.1f ps after its clock buffer" [expr {$aperture * 1e12}]]
-    set offsets [lmap burst $found {lock_offset $burst $armed $aperture}]
+# Edge-0 delay, window close and start-up deviation, averaged over bursts
+proc edge_params {found last} {
+    global ref_period
     set delays [lmap burst $found {expr {[lindex [dict get $burst edges] 0] - [dict get $burst start]}}]
     set closes [lmap burst $found {expr {[dict get $burst close] - [lindex [dict get $burst edges] 0] - $ref_period}}]
-    set deviations [lmap burst $found {startup_deviation $burst $armed 6}]
+    set deviations [lmap burst $found {startup_deviation $burst $last 6}]
     set startup {}
     for {set k 0} {$k < 6} {incr k} {
         lappend startup [burst::mean [lmap row $deviations {lindex $row $k}]]
     }
-    set params [dict merge $params [dict create burst_scale $burst_scale share_n2 $share_n2 share_n3 $share_n3 \
-        droop_per_s $droop_per_s edge0_delay_s [burst::mean $delays] count_close_s [burst::mean $closes] \
-        startup_deviation $startup \
-        lock_offset_s [burst::mean $offsets]]]
+    return [dict create edge0_delay_s [burst::mean $delays] count_close_s [burst::mean $closes] startup_deviation $startup]
+}
+
+# A fine step of 64 codes, downwards where the top would pass 511
+proc stepped {fine size} {
+    return [expr {$fine + $size <= 511 ? $fine + $size : $fine - $size}]
+}
+
+# Block measurements of the model bench, written as the model's parameter
+# file. Two open-loop runs of the whole top start from the operating point,
+# one at the lock codes of each end of the FCW range. Each has seven bursts
+# at N = 4 at its codes (the regulator's settling, the lock-point offset
+# and the start-up error). The run at FCW = 24 goes on with a step of 64
+# fine codes at N = 2, a second burst there (settled at N = 2), two bursts
+# at N = 16 (the first gives the droop over one long sleep, the second the
+# settled frequency at N = 16), and the step back at N = 4.
+proc measure_params {} {
+    global folder ref_period
+    set params [base_params {0 16 32 64 96 127}]
+    set path [file join $folder params.json]
     write_params $path $params
-    lassign [python_model codes $path $fcw] coarse fine
-    return [dict merge $params [dict create lock_coarse $coarse lock_fine $fine]]
+    lassign [python_model codes $path 24] coarse fine
+    lassign [python_model codes $path 15] coarse15 fine15
+    puts "note: lock codes from the tuning curve: coarse $coarse, fine $fine at FCW = 24, coarse $coarse15, fine $fine15 at FCW = 15"
+
+    set high [stepped $fine 64]
+    set steps [lrepeat 7 [list 4 $coarse $fine]]
+    lappend steps [list 2 $coarse $high] [list 2 $coarse $high] [list 16 $coarse $high] [list 16 $coarse $high] \
+        [list 4 $coarse $fine]
+    lassign [open_loop bursts_24 [burst_plan [expr {3 * $ref_period}] $steps] 20 23] found f
+    lassign [open_loop bursts_15 [burst_plan [expr {3 * $ref_period}] [lrepeat 7 [list 4 $coarse15 $fine15]]] 12 14] \
+        found15 f15
+
+    # settling at fixed codes and N = 4, and the regulator behind it
+    set settling_24 [settling_error [lrange $f 0 6]]
+    set settling_15 [settling_error $f15]
+    lassign [regulator_fit [list [list [since_first [lrange $found 0 6]] [lrange $f 0 6]] \
+        [list [since_first $found15] $f15]]] tau fits
+    lassign $fits fit24 fit15
+
+    # N = 2 against N = 16 at the stepped codes; the droop is the first
+    # long sleep's change
+    lassign [lrange $f 6 11] f7 f8 f9 f10 f11 f12
+    set droop_per_s [droop $f9 $f10 [expr {13 * $ref_period}]]
+    set droop_16 [expr {$droop_per_s * 13 * $ref_period}]
+    set settling_n [expr {abs($f11 / $f9 - 1) * 100}]
+    set d4 [expr {1 + $droop_per_s * $ref_period}]
+    set share_n2 [step_share [expr {$f7 / $d4}] $f8 $f9]
+    set share_n3 [step_share [expr {$f11 / (1 + $droop_16)}] [expr {$f12 / $d4}] [expr {$f7 / $d4}]]
+
+    # the whole top against the tuning curve, settled at N = 4
+    set curve [python_model frequency $path $coarse $fine]
+    set burst_scale [expr {[lindex $fit24 0] / $d4 / $curve}]
+
+    # The flop's aperture is measured at the FCW = 24 codes and used at both
+    # ends. At tt it read -98.1 ps there and -95.0 ps at the FCW = 15 codes,
+    # and at ss_hot the replica's edge at the FCW = 15 codes falls outside
+    # the aperture deck's clock sweep.
+    set aperture [aperture {*}[preset_point $coarse $fine]]
+    puts [format "note: flop aperture %.1f ps after its clock buffer" [expr {$aperture * 1e12}]]
+    set offset24 [burst::mean [lmap burst [lrange $found 2 6] {lock_offset $burst 20 $aperture}]]
+    set offset15 [burst::mean [lmap burst [lrange $found15 2 end] {lock_offset $burst 12 $aperture}]]
+
+    set params [dict merge $params [edge_params [lrange $found 0 6] 23] [dict create \
+        burst_scale $burst_scale share_n2 $share_n2 share_n3 $share_n3 droop_per_s $droop_per_s \
+        lock_offset_15_s $offset15 lock_offset_24_s $offset24 \
+        settling_size_15 [lindex $fit15 1] settling_size_24 [lindex $fit24 1] settling_tau_s $tau]]
+    write_params $path $params
+    lassign [python_model codes $path 24] lock_coarse lock_fine
+    return [dict merge $params [dict create lock_coarse $lock_coarse lock_fine $lock_fine \
+        settling_pct [expr {max($settling_24, $settling_15)}] settling_24_pct $settling_24 settling_15_pct $settling_15 \
+        settling_n_pct $settling_n droop_16_pct [expr {$droop_16 * 100}] \
+        settled_n_net_pct [expr {(($f11 / $f9) / (1 + $droop_16) - 1) * 100}]]]
 }
 
 # Jitter estimate at the lock codes: the ring's own noise accumulates period
@@ -650,20 +752,37 @@ proc model_bench {} {
     global folder
     set fcw 24
     set failed ""
-    set params [measure_params $fcw]
+    set params [measure_params]
     if {[catch {jitter_params [dict get $params lock_coarse] [dict get $params lock_fine] $fcw} jitter]} {
         set failed $jitter
         set jitter [list "" [dict create period_s 0 burst_frequency 0 edge0_s 0] 0.0 ""]
     }
     lassign $jitter jitter_ps jitter_fields jitter_seconds jitter_output
     dict set params jitter $jitter_fields
+    set figures [dict create]
+    foreach key {lock_coarse lock_fine settling_pct settling_24_pct settling_15_pct settling_n_pct droop_16_pct
+                 settled_n_net_pct} {
+        dict set figures $key [dict get $params $key]
+        dict unset params $key
+    }
     set path [file join $folder params.json]
     write_params $path $params
     puts "note: parameters in $path"
-    foreach key {burst_scale share_n2 share_n3 droop_per_s edge0_delay_s count_close_s lock_offset_s} {
+    foreach key {burst_scale share_n2 share_n3 droop_per_s edge0_delay_s count_close_s lock_offset_15_s lock_offset_24_s
+                 settling_size_15 settling_size_24 settling_tau_s} {
         puts [format "note: %s %.6g" $key [dict get $params $key]]
     }
-    puts [format "lock_offset_ps = %.2f" [expr {[dict get $params lock_offset_s] * 1e12}]]
+    puts [format "note: settling at fixed codes %.4f %% at FCW = 24, %.4f %% at FCW = 15" \
+        [dict get $figures settling_24_pct] [dict get $figures settling_15_pct]]
+    puts [format "note: N = 16 against N = 2 net of the droop %+.4f %%" [dict get $figures settled_n_net_pct]]
+    puts [format "settling_pct = %.4f" [dict get $figures settling_pct]]
+    puts [format "settling_n_pct = %.4f" [dict get $figures settling_n_pct]]
+    puts [format "droop_16_pct = %.4f" [dict get $figures droop_16_pct]]
+    puts [format "regulator_size_24_pct = %.4f" [expr {100 * [dict get $params settling_size_24]}]]
+    puts [format "regulator_size_15_pct = %.4f" [expr {100 * [dict get $params settling_size_15]}]]
+    puts [format "regulator_tau_ns = %.1f" [expr {1e9 * [dict get $params settling_tau_s]}]]
+    puts [format "lock_offset_15_ps = %.2f" [expr {[dict get $params lock_offset_15_s] * 1e12}]]
+    puts [format "lock_offset_24_ps = %.2f" [expr {[dict get $params lock_offset_24_s] * 1e12}]]
     puts [format "share_n2_pct = %.2f" [expr {100 * [dict get $params share_n2]}]]
     puts [format "share_n3_pct = %.2f" [expr {100 * [dict get $params share_n3]}]]
     foreach line [split $jitter_output \n] {
@@ -673,6 +792,7 @@ proc model_bench {} {
     }
 
     puts [python_model run $path]
+    puts [locked_figure [python_model locked $path]]
     if {$failed ne ""} {
         puts stderr "jitter estimate: $failed"
     }
@@ -691,23 +811,54 @@ proc model_bench {} {
     }
 }
 
-# Worst burst's difference between model and transistors, in % of 25 MHz
-proc step_error {transistor model} {
-    global ref_period
-    if {[llength $transistor] != [llength $model] || [llength $model] == 0} {
-        error "[llength $transistor] transistor bursts against [llength $model] model bursts"
+# The output of python -m model locked, with exactly one locked_bursts line
+# holding a whole number of bursts
+proc locked_figure {output} {
+    set lines [regexp -all -inline -line {^locked_bursts\s*=.*$} $output]
+    if {[llength $lines] != 1} {
+        error "python -m model locked printed [llength $lines] locked_bursts lines, not one"
     }
-    set worst 0.0
-    foreach a $transistor b $model {
-        if {![string is double -strict $a] || ![string is double -strict $b]} {
-            error "burst frequency '$a' or '$b' is no number"
+    if {![regexp {^locked_bursts\s*=\s*(\d+)\s*$} [lindex $lines 0] -> bursts]} {
+        error "python -m model locked printed '[lindex $lines 0]'"
+    }
+    return [string trim $output]
+}
+
+# Change of each burst after the step from the mean of the bursts before
+# it, transistors against model, worst burst in % of 25 MHz
+proc step_error {transistor model before} {
+    global ref_period
+    if {[llength $transistor] != [llength $model] || [llength $model] <= $before || $before < 1} {
+        error "[llength $transistor] transistor bursts against [llength $model] model bursts, $before before the step"
+    }
+    foreach value [concat $transistor $model] {
+        if {![string is double -strict $value]} {
+            error "burst frequency '$value' is no number"
         }
-        set worst [expr {max($worst, abs($a - $b) * $ref_period * 100)}]
+    }
+    set base_t [burst::mean [lrange $transistor 0 [expr {$before - 1}]]]
+    set base_m [burst::mean [lrange $model 0 [expr {$before - 1}]]]
+    set worst 0.0
+    foreach a [lrange $transistor $before end] b [lrange $model $before end] {
+        set worst [expr {max($worst, abs(($a - $base_t) - ($b - $base_m)) * $ref_period * 100)}]
     }
     return $worst
 }
 
-# Writes of the compare run: locked at FCW = 23 from the model's lock codes
+# Fine code that puts a burst at target from a burst at fine, with gain in
+# Hz a fine code; the coarse code stays
+proc fine_for {fine frequency gain target} {
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "fine gain '$gain' is not a positive number of Hz a code"
+    }
+    set code [expr {round($fine + ($target - $frequency) / $gain)}]
+    if {$code < 0 || $code > 511} {
+        error "[format %.3f [expr {$target / 1e6}]] MHz needs fine code $code, outside 0 to 511"
+    }
+    return $code
+}
+
+# Writes of the compare run: locked at FCW = 23 from the given codes
 # (manual codes, restart gain 1/8, manual left), then the gains back and,
 # step_time after the next REF falling edge, FCW = 24.
 proc compare_writes {coarse fine n step_time} {
@@ -723,38 +874,61 @@ proc compare_writes {coarse fine n step_time} {
     return [list $writes $time]
 }
 
-# The compare bench: short block measurements, then the whole transistor loop
-# through an FCW step from 23 to 24, burst by burst against the model
-proc compare_bench {} {
-    global folder header netlist vdd root ref_period vreg
-    set n 4
-    set params [measure_params 24 1]
-    dict set params jitter [dict create period_s 0 burst_frequency 0 edge0_s 0]
+# Block measurements of the compare bench at the model's lock codes for
+# FCW = 23: the tuning curve near lock, and five open-loop bursts at N = 4,
+# three at those codes and two 32 fine codes away. They give the share of a
+# step, the regulator's settling, the lock-point offset (used at both ends
+# of the FCW range) and the fine gain on the whole top.
+proc compare_params {} {
+    global folder ref_period
+    set params [base_params {32 64 96}]
     set path [file join $folder params.json]
     write_params $path $params
     lassign [python_model codes $path 23] coarse fine
-    puts "note: model lock codes at FCW = 23: coarse $coarse, fine $fine"
+    puts "note: lock codes at FCW = 23 from the tuning curve: coarse $coarse, fine $fine"
 
-    # The transistor run keeps one burst at 23, the step burst and two more.
-    # The model settles later than that, but the largest differences come in
-    # the first bursts after the step, and each further burst costs about a
-    # CPU-minute.
-    set before 1
-    set after 2
-    set model_run [python_model step $path $coarse $fine --before 0 --after 12]
-    set model_f [split [string trim $model_run] \n]
-    set settled 0
-    for {set k 0} {$k < [llength $model_f]} {incr k} {
-        if {abs([lindex $model_f $k] / (24 / $ref_period) - 1) > 0.0025} {
-            set settled [expr {$k + 1}]
-        }
-    }
-    puts "note: model settles within 0.25 % after burst $settled; the transistor run keeps $after bursts after the step"
+    set moved [stepped $fine 32]
+    set steps [concat [lrepeat 3 [list 4 $coarse $fine]] [lrepeat 2 [list 4 $coarse $moved]]]
+    lassign [open_loop bursts_23 [burst_plan [expr {3 * $ref_period}] $steps] 20 22] found f
+    lassign $f f1 f2 f3 f4 f5
+    set share [step_share $f3 $f4 $f5]
+    lassign [regulator_fit [list [list [since_first [lrange $found 0 2]] [lrange $f 0 2]]]] tau fits
+    set fit [lindex $fits 0]
+    set curve [python_model frequency $path $coarse $fine]
+    set aperture [aperture {*}[preset_point $coarse $fine]]
+    set offset [burst::mean [lmap burst [lrange $found 0 2] {lock_offset $burst 20 $aperture}]]
+    set params [dict merge $params [edge_params [lrange $found 0 2] 22] [dict create \
+        burst_scale [expr {[lindex $fit 0] / $curve}] share_n2 $share share_n3 $share droop_per_s 0 \
+        lock_offset_15_s $offset lock_offset_24_s $offset \
+        settling_size_15 [lindex $fit 1] settling_size_24 [lindex $fit 1] settling_tau_s $tau]]
+    write_params $path $params
+    puts "note: no droop and no offset at FCW = 15 in the compare bench; the share at N = 2 is the one at N = 4"
+
+    set gain [expr {($f5 - $f3) / ($moved - $fine)}]
+    set target [expr {23 / $ref_period}]
+    set code [fine_for $fine $f3 $gain $target]
+    puts [format "note: fine gain %.4f MHz a code on the whole top; transistor codes coarse %d, fine %d" \
+        [expr {$gain / 1e6}] $coarse $code]
+    return [list $params $coarse $code [expr {abs($gain)}]]
+}
+
+# The compare bench: short block measurements, then the whole transistor loop
+# through an FCW step from 23 to 24, burst by burst against the model, each
+# side from its own lock codes
+proc compare_bench {} {
+    global folder header netlist vdd root ref_period vreg
+    set n 4
+    set before 2
+    set after 5
+    lassign [compare_params] params coarse fine gain
+    set path [file join $folder params.json]
+    lassign [python_model codes $path 23] model_coarse model_fine
+    puts "note: model lock codes at FCW = 23: coarse $model_coarse, fine $model_fine"
 
     set logic [file join $root build rtl kapwake_logic.vvp]
     file delete [file join $folder logic.vvp]
     file link -symbolic [file join $folder logic.vvp] $logic
-    lassign [compare_writes $coarse $fine $n 0] writes enabled
+    lassign [compare_writes $coarse $fine $n [expr {($before - 1) * $n * $ref_period}]] writes enabled
     set stop [expr {$enabled + ($before + $after) * $n * $ref_period + 3 * $ref_period}]
     lassign [preset_point $coarse $fine] vn vp
     set table [file join $folder compare.txt]
@@ -772,10 +946,8 @@ proc compare_bench {} {
         }
     }
 
-    # Align on the first burst at FCW = 24 (24 output cycles). The bursts
-    # are taken from the last setup write on. The first of them opens on the
-    # manual codes, but manual mode is left before its capture, as in the
-    # model, and the step to 24 is written during it.
+    # the first burst at FCW = 24 (24 output cycles) must follow exactly
+    # the bursts before the step
     set first ""
     for {set k 0} {$k < [llength $found]} {incr k} {
         if {[dict get [lindex $found $k] cycles] == 24} {
@@ -783,20 +955,39 @@ proc compare_bench {} {
             break
         }
     }
-    if {$first eq "" || $first < 1} {
-        error "no burst at FCW = 23 followed by one at 24 in the transistor run"
+    if {$first ne $before || [llength $found] < $before + $after} {
+        error "the transistor run has [llength $found] bursts with the first at FCW = 24 at index '$first', not $before"
     }
-    set model_run [python_model step $path $coarse $fine --before [expr {$first - 1}] --after [expr {[llength $found] - $first + 1}]]
-    set model_f [split [string trim $model_run] \n]
+    set found [lrange $found 0 [expr {$before + $after - 1}]]
+    # The model takes an FCW write at the end of the burst during which it
+    # comes, as the logic does, so it is written one burst ahead.
+    set model_f [split [string trim [python_model step $path $model_coarse $model_fine \
+        --before [expr {$before - 1}] --after [expr {$after + 1}]]] \n]
     set transistor_f [lmap burst $found {dict get $burst frequency}]
     foreach burst $found model $model_f {
         puts [format "note: burst at %.0f ns, %d cycles, coarse %d fine %d: transistors %.3f MHz, model %.3f MHz" \
             [expr {[dict get $burst start] * 1e9}] [dict get $burst cycles] [dict get $burst coarse] [dict get $burst fine] \
             [expr {[dict get $burst frequency] / 1e6}] [expr {$model / 1e6}]]
     }
-    set worst [step_error $transistor_f $model_f]
+
+    # each side's frequency before the step against 575 MHz, and the model's
+    # tuning error, its bursts at the transistors' codes against theirs
+    set target [expr {23 / $ref_period}]
+    set before_t [burst::mean [lrange $transistor_f 0 [expr {$before - 1}]]]
+    set before_m [burst::mean [lrange $model_f 0 [expr {$before - 1}]]]
+    set error_before [expr {($before_t / $target - 1) * 100}]
+    set same [split [string trim [python_model step $path $coarse $fine --before $before --after 0]] \n]
+    set tuning [expr {([burst::mean $same] / $before_t - 1) * 100}]
+    puts [format "note: transistors before the step %.2f fine codes from 575 MHz, model %+.4f %%" \
+        [expr {($before_t - $target) / $gain}] [expr {($before_m / $target - 1) * 100}]]
+    puts [format "error_before_pct = %.4f" $error_before]
+    puts [format "tuning_error_pct = %.4f" $tuning]
     puts [format "analysis_minutes = %.2f" [expr {$top::analysis_seconds / 60}]]
-    puts [format "step_error_pct = %.3f" $worst]
+    puts [format "step_error_pct = %.3f" [step_error $transistor_f $model_f $before]]
+    if {abs($error_before) > 0.1} {
+        puts stderr [format "the transistors ran %+.3f %% from 575 MHz before the step, more than 0.1 %%" $error_before]
+        exit 1
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

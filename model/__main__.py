@@ -1,6 +1,7 @@
-"""Command line of the model bench: python -m model codes|run|step PARAMS ..."""
+"""Command line of the model bench: python -m model codes|run|step|settling ..."""
 
 import argparse
+import json
 import sys
 
 import numpy as np
@@ -61,6 +62,24 @@ def step(args):
         print(f"{value:.6f}")
 
 
+def settling(args):
+    with open(args.bursts) as handle:
+        try:
+            runs = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise analog.ParameterError(f"{args.bursts}: {error}") from error
+    if not isinstance(runs, list):
+        raise analog.ParameterError(f"{args.bursts} must hold a list of runs")
+    try:
+        tau, fits = analog.fit_settling([(run["times_s"], run["hz"]) for run in runs])
+    except (KeyError, TypeError, ValueError) as error:
+        raise analog.ParameterError(f"{args.bursts}: {error}") from error
+    print(f"tau_s = {tau:.6g}")
+    for index, (settled, size) in enumerate(fits):
+        print(f"settled_hz_{index} = {settled:.9g}")
+        print(f"size_{index} = {size:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,6 +103,9 @@ def main(argv=None):
     command.add_argument("--before", type=int, default=2)
     command.add_argument("--after", type=int, default=8)
     command.set_defaults(handler=step)
+    command = commands.add_parser("settling", help="regulator settling fitted to open-loop bursts at fixed codes")
+    command.add_argument("bursts", help="JSON list of runs, each with times_s and hz")
+    command.set_defaults(handler=settling)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

@@ -34,7 +34,11 @@ def made_up(**changes):
         "edge0_delay_s": 0.0,
         "count_close_s": 0.0,
         "startup_deviation": [],
-        "lock_offset_s": 0.0,
+        "lock_offset_15_s": 0.0,
+        "lock_offset_24_s": 0.0,
+        "settling_size_15": 0.0,
+        "settling_size_24": 0.0,
+        "settling_tau_s": 1e-6,
         "jitter": {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0},
     }
     params.update(changes)
@@ -65,6 +69,28 @@ def test_tuning_interpolation():
 def test_burst_scale():
     ring = analog.Analog(made_up(burst_scale=0.98))
     assert ring.frequency(50, 256) == pytest.approx(0.98 * 600e6)
+
+
+def test_ring_curve_never_extrapolates_below_its_lowest_point():
+    # the curve's first point is the DAC's lowest current, 8.4 uA at coarse 0 and
+    # fine 0; a pchip through these points would go negative below it
+    params = made_up(ring_current_a=[8.4e-6, 9e-6, 40e-6], ring_hz=[150e6, 300e6, 1200e6])
+    ring = analog.Analog(params)
+    assert ring.frequency(0, 0) == pytest.approx(150e6)
+    ring.lowest_current = 9e-6
+    assert ring.frequency(0, 0) == pytest.approx(300e6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_committed_case_at_code_0_fine_0(corner):
+    params = analog.load_params(f"tests/cases/model_{corner}.json")
+    ring = analog.Analog(params)
+    lowest = ring.frequency(0, 0)
+    # the slowest ring transient, at coarse 0 and fine 0, and no code below it
+    assert lowest == pytest.approx(params["ring_hz"][0] * params["burst_scale"], rel=1e-9)
+    assert 10e6 < lowest < ring.frequency(0, 256) < ring.frequency(1, 256)
+    every = ring.frequency(np.repeat(np.arange(128), 512), np.tile(np.arange(512), 128))
+    assert every.min() == pytest.approx(lowest, rel=1e-9)
 
 
 def test_tuning_between_sampled_codes():
@@ -106,10 +132,32 @@ def test_edge_fcw_never_comes_reads_late():
 
 def test_lock_offset_sign():
     # with a -21 ps offset, edge 24 at T - 15 ps is late and at T - 25 ps is early
-    late = ring_at(24 / (T - 15e-12), lock_offset_s=-21e-12)
-    early = ring_at(24 / (T - 25e-12), lock_offset_s=-21e-12)
+    late = ring_at(24 / (T - 15e-12), lock_offset_24_s=-21e-12)
+    early = ring_at(24 / (T - 25e-12), lock_offset_24_s=-21e-12)
     assert late.burst(50, 256, 23, 4) == (24, 0)
     assert early.burst(50, 256, 23, 4) == (24, 1)
+
+
+@pytest.mark.parametrize("low, high", [(-60e-12, 20e-12), (20e-12, -60e-12)])
+def test_lock_offset_follows_the_period(low, high):
+    ring = analog.Analog(made_up(lock_offset_15_s=low, lock_offset_24_s=high))
+    assert ring.lock_offset(600e6) == pytest.approx(high)
+    assert ring.lock_offset(375e6) == pytest.approx(low)
+    # halfway in period between 1/600 MHz and 1/375 MHz
+    middle = 2 / (1 / 600e6 + 1 / 375e6)
+    assert ring.lock_offset(middle) == pytest.approx((low + high) / 2)
+    # held at the ends outside the band
+    assert ring.lock_offset(900e6) == pytest.approx(high)
+    assert ring.lock_offset(200e6) == pytest.approx(low)
+
+
+def test_lock_offset_at_fcw_15():
+    # -50 ps at FCW = 15 and +30 ps at 24: edge 15 at T - 45 ps is late, at T - 55 ps early
+    changes = dict(lock_offset_15_s=-50e-12, lock_offset_24_s=30e-12)
+    assert ring_at(15 / (T - 45e-12), **changes).burst(50, 256, 14, 4) == (15, 0)
+    assert ring_at(15 / (T - 55e-12), **changes).burst(50, 256, 14, 4) == (15, 1)
+    # and at FCW = 24 the other end's offset holds: T + 25 ps is early
+    assert ring_at(24 / (T + 25e-12), **changes).burst(50, 256, 23, 4) == (24, 1)
 
 
 def test_edge0_delay_cancels():
@@ -156,6 +204,76 @@ def test_next_burst_share_and_droop():
     assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(before * (1 - 520e-9 * 1e3))
 
 
+@pytest.mark.parametrize("size", [0.01, -0.004])
+def test_regulator_settling_after_enable(size):
+    ring = ring_at(600e6, settling_size_24=size, settling_tau_s=400e-9)
+    frequencies = []
+    for n in (4, 4, 4, 16, 4):
+        ring.burst(50, 256, 23, n)
+        frequencies.append(1 / (ring.edges[5] - ring.edges[4]))
+    since = np.array([0, 4, 8, 24, 28]) * T
+    assert np.array(frequencies) == pytest.approx(600e6 * (1 - size * np.exp(-since / 400e-9)), rel=1e-9)
+    # a gap longer than N = 16 is a new enable
+    ring.burst(50, 256, 23, 40)
+    assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(600e6 * (1 - size), rel=1e-9)
+
+
+def test_regulator_settling_follows_the_period():
+    ring = analog.Analog(made_up(settling_size_15=0.002, settling_size_24=0.008))
+    assert ring.settling(600e6, 4) == pytest.approx(-0.008)
+    ring = analog.Analog(made_up(settling_size_15=0.002, settling_size_24=0.008))
+    assert ring.settling(375e6, 4) == pytest.approx(-0.002)
+
+
+@pytest.mark.parametrize("sizes", [(0.008, -0.003), (-0.003, 0.008)])
+def test_fit_settling_known_answer(sizes):
+    times = np.arange(7) * 4 * T
+    runs = [(times, settled * (1 - size * np.exp(-times / 300e-9))) for settled, size in zip((600e6, 375e6), sizes)]
+    tau, fits = analog.fit_settling(runs)
+    assert tau == pytest.approx(300e-9, rel=0.02)
+    assert fits[0][0] == pytest.approx(600e6, rel=1e-5)
+    assert fits[1][0] == pytest.approx(375e6, rel=1e-5)
+    assert fits[0][1] == pytest.approx(sizes[0], rel=0.02)
+    assert fits[1][1] == pytest.approx(sizes[1], rel=0.02)
+
+
+def test_fit_settling_flat_runs():
+    times = np.arange(7) * 4 * T
+    tau, fits = analog.fit_settling([(times, np.full(7, 600e6))])
+    assert fits[0][0] == pytest.approx(600e6)
+    assert abs(fits[0][1]) < 1e-9
+
+
+@pytest.mark.parametrize("runs", [
+    [],
+    [([0, 1e-7], [6e8, 6e8])],
+    [([0, 2e-7, 1e-7], [6e8, 6e8, 6e8])],
+    [([0, 1e-7, 2e-7], [6e8, float("nan"), 6e8])],
+    [([0, 1e-7, 2e-7], [6e8, -6e8, 6e8])],
+    [([0, 1e-7, 2e-7], [6e8, 6e8])],
+])
+def test_fit_settling_garbled(runs):
+    with pytest.raises(ValueError):
+        analog.fit_settling(runs)
+
+
+def test_settling_command(tmp_path, capsys):
+    from model.__main__ import main
+    times = list(np.arange(7) * 4 * T)
+    path = tmp_path / "runs.json"
+    path.write_text(json.dumps([{"times_s": times, "hz": [600e6 * (1 - 0.01 * np.exp(-t / 500e-9)) for t in times]}]))
+    assert main(["settling", str(path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(lines["tau_s"]) == pytest.approx(500e-9, rel=0.02)
+    assert float(lines["size_0"]) == pytest.approx(0.01, rel=0.02)
+    path.write_text('[{"times_s": [0, 1e-7, 2e-7], "hz": [6e8, "x", 6e8]}]')
+    assert main(["settling", str(path)]) == 1
+    path.write_text('[{"times_s": [0, 1e-7, 2e-7]}]')
+    assert main(["settling", str(path)]) == 1
+    path.write_text('[{"times_s": [0, 1e-7')
+    assert main(["settling", str(path)]) == 1
+
+
 def test_noise_is_seeded():
     params = made_up(jitter={"period_s": 2e-12, "burst_frequency": 1e-4, "edge0_s": 1e-12})
     first = analog.Analog(params, seed=3)
@@ -185,7 +303,8 @@ def test_parameter_file_round_trip(tmp_path):
     assert analog.load_params(path)["corner"] == "made_up"
 
 
-@pytest.mark.parametrize("key", ["lock_offset_s", "count_close_s", "jitter", "ring_hz", "fine_codes", "share_n2"])
+@pytest.mark.parametrize("key", ["lock_offset_15_s", "lock_offset_24_s", "settling_size_15", "settling_tau_s",
+                                 "count_close_s", "jitter", "ring_hz", "fine_codes", "share_n2"])
 def test_parameter_file_missing_key(tmp_path, key):
     params = made_up()
     del params[key]
@@ -196,7 +315,10 @@ def test_parameter_file_missing_key(tmp_path, key):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("lock_offset_s", "-21e-12"),
+    ("lock_offset_24_s", "-21e-12"),
+    ("lock_offset_15_s", 5e-9),
+    ("settling_size_24", 0.5),
+    ("settling_tau_s", 0.0),
     ("ring_hz", [150e6, "nan", 1200e6]),
     ("ring_current_a", [5e-6, 40e-6, 20e-6]),
     ("coarse_codes", [0, 126]),
@@ -308,7 +430,8 @@ def test_coarse_walk_restarts_at_twice_the_restart_step():
 
 def test_band_search_finds_code_in_seven_bursts():
     # target 600 MHz at coarse 77 and fine mid-scale plus 16 codes: the search keeps 77
-    params = made_up(coarse_current_a=[20e-6 - 77.5 * 0.2e-6, 20e-6 + 49.5 * 0.2e-6])
+    params = made_up(coarse_current_a=[20e-6 - 77.5 * 0.2e-6, 20e-6 + 49.5 * 0.2e-6],
+                     ring_current_a=[2.5e-6, 20e-6, 40e-6], ring_hz=[75e6, 600e6, 1200e6])
     ring = analog.Analog(params)
     assert ring.frequency(77, 256) < 600e6 < ring.frequency(78, 256)
     chip = Logic()

@@ -175,24 +175,68 @@ fails "jitter garbled" {jitter_split "jitter_ps = 20\njitter_ring_ps = nan" 24} 
 fails "jitter no total" {jitter_split "jitter_ring_ps = 12" 24} "*no jitter_ps*"
 fails "jitter no sources" {jitter_split "jitter_ps = 12" 24} "*no source*"
 
-# compare: worst burst in % of 25 MHz, either order, and unequal lists fail
-check "step error" {[near [step_error {575e6 590e6 600e6} {575e6 595e6 600.5e6}] 20.0 1e-9]}
-check "step error order" {[near [step_error {600e6 590e6} {600.5e6 595e6}] 20.0 1e-9]}
-check "step error sign" {[near [step_error {595e6} {590e6}] 20.0 1e-9]}
-fails "step error short model" {step_error {575e6 590e6} {575e6}} "*against*"
-fails "step error garbled" {step_error {575e6 x} {575e6 590e6}} "*no number*"
+# compare: each side's change from its own bursts before the step, worst
+# burst in % of 25 MHz. Transistors from 575.1 MHz, model from 574.1 MHz:
+# changes 23.9 and 24.9 against 22.9 and 25.4 differ by 1.0 and 0.5 MHz.
+set t_side {575.0e6 575.2e6 599.0e6 600.0e6}
+set m_side {574.0e6 574.2e6 597.0e6 599.5e6}
+check "step error" {[near [step_error $t_side $m_side 2] 4.0 1e-6]}
+check "step error later burst worst" {[near [step_error {575.0e6 575.2e6 600.0e6 599.0e6} {574.0e6 574.2e6 599.5e6 597.0e6} 2] 4.0 1e-6]}
+check "step error offset cancels" {[near [step_error {580e6 605e6} {575e6 600e6} 1] 0.0 1e-9]}
+check "step error sign" {[near [step_error {575e6 580e6} {575e6 570e6} 1] 40.0 1e-9]}
+fails "step error short model" {step_error {575e6 590e6} {575e6} 1} "*against*"
+fails "step error no burst before" {step_error {575e6 590e6} {575e6 590e6} 0} "*before the step*"
+fails "step error no burst after" {step_error {575e6 590e6} {575e6 590e6} 2} "*before the step*"
+fails "step error garbled" {step_error {575e6 x} {575e6 590e6} 1} "*no number*"
+
+# transistor codes: 0.36 MHz a code, 1.8 MHz low needs 5 codes up
+check "fine for target" {[fine_for 250 573.2e6 0.36e6 575e6] == 255}
+check "fine for target above" {[fine_for 250 576.8e6 0.36e6 575e6] == 245}
+fails "fine for negative gain" {fine_for 250 573.2e6 -0.36e6 575e6} "*positive*"
+fails "fine for out of range" {fine_for 500 560e6 0.36e6 575e6} "*outside 0 to 511*"
+
+# settling: burst 3 on against the mean of the last two, worst either way
+check "settling error" {[near [settling_error {590e6 595e6 603e6 600e6 600e6 601e6 599e6}] 0.5 1e-9]}
+check "settling error low" {[near [settling_error {590e6 595e6 597e6 600e6 600e6 601e6 599e6}] 0.5 1e-9]}
+check "settling error reversed" {[near [settling_error {590e6 595e6 600e6 600e6 603e6 601e6 599e6}] 0.5 1e-9]}
+check "settling error skips two" {[near [settling_error {500e6 500e6 600e6 600e6 600e6 600e6 600e6}] 0.0 1e-9]}
+fails "settling error six bursts" {settling_error {600e6 600e6 600e6 600e6 600e6 600e6}} "*seven or more*"
+fails "settling error garbled" {settling_error {600e6 600e6 x 600e6 600e6 600e6 600e6}} "*no positive number*"
+
+# a burst too short for its frequency
+fails "settled frequency short burst" {settled_frequency [dict create edges {1 2 3 4 5 6}] 14} "*no settled frequency*"
+
+# ring curve from {current span}: sorted by current, the lowest first
+set curve [ring_curve {4e-6 40e-9 20e-6 10e-9 10e-6 20e-9}]
+check "ring curve order" {[dict get $curve ring_current_a] eq {4e-6 10e-6 20e-6}}
+check "ring curve frequency" {[near [lindex [dict get $curve ring_hz] 0] 125e6 1] && [near [lindex [dict get $curve ring_hz] 2] 500e6 1]}
+fails "ring curve lowest not first" {ring_curve {10e-6 20e-9 4e-6 40e-9 20e-6 10e-9}} "*less current*"
+fails "ring curve two points" {ring_curve {4e-6 40e-9 20e-6 10e-9}} "*fewer than three*"
+fails "ring curve garbled" {ring_curve {4e-6 40e-9 20e-6 0 10e-6 20e-9}} "*span*"
+
+# the locked_bursts line passed through, exactly one whole number
+check "locked figure" {[locked_figure "note: worst at FCW = 15\nlocked_bursts = 27\n"] eq "note: worst at FCW = 15\nlocked_bursts = 27"}
+fails "locked figure missing" {locked_figure "note: nothing"} "*0 locked_bursts lines*"
+fails "locked figure twice" {locked_figure "locked_bursts = 27\nlocked_bursts = 28"} "*2 locked_bursts lines*"
+fails "locked figure garbled" {locked_figure "locked_bursts = x"} "*printed*"
+
+# burst plans, steps and times
+check "burst plan" {[burst_plan 1.2e-7 {{4 40 250} {2 40 314} {16 40 314}}] eq {{1.2e-7 4 40 250} {2e-7 2 40 314} {8.4e-7 16 40 314}}}
+check "step up" {[stepped 250 64] == 314}
+check "step down at the top" {[stepped 480 64] == 416}
+check "since first" {[since_first [list [dict create start 1e-7] [dict create start 2.6e-7]]] eq {0.0 1.6e-7}}
 
 # parameter file round trip
 set params_path [file join [pwd] build model_test_params.json]
 write_params $params_path [dict create corner tt generated_by "a test" ref_hz 25e6 ring_hz {1e8 2e8 3e8} \
-    startup_deviation {} lock_offset_s -21e-12 jitter [dict create period_s 1e-12 burst_frequency 0 edge0_s 0]]
+    startup_deviation {} lock_offset_24_s -21e-12 jitter [dict create period_s 1e-12 burst_frequency 0 edge0_s 0]]
 set handle [open $params_path r]
 set read [json::json2dict [read $handle]]
 close $handle
 check "params corner" {[dict get $read corner] eq "tt"}
 check "params list" {[llength [dict get $read ring_hz]] == 3}
 check "params empty list" {[dict get $read startup_deviation] eq ""}
-check "params number" {[near [dict get $read lock_offset_s] -21e-12 1e-20]}
+check "params number" {[near [dict get $read lock_offset_24_s] -21e-12 1e-20]}
 check "params jitter" {[near [dict get $read jitter period_s] 1e-12 1e-20]}
 
 file delete $path $params_path
