@@ -73,7 +73,7 @@ logic: rtl venv
 # Shortest bench of every block at the crossings of benches/crossings.toml,
 # outside CI. A run takes about an hour of CPU.
 CROSSINGS := ss_cold ff_hot_low ss_lowrc_hot ss_lowrc_cold ff_highrc_cold ff_highrc_hot
-crossings:
+crossings: layout
 	for bench in $(BENCH) nextburst; do \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
