@@ -50,7 +50,7 @@ check-loop: check-corner
 # run as their stand-ins in benches/behavioural
 loop: check-loop rtl
 	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
-	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)
+	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)
 
 # block benches at one corner, one output folder each
 bench: check-corner
@@ -59,8 +59,8 @@ bench: check-corner
 	done
 
 # ripple bench with each path's share, and the model benches, at one corner
-ripple: check-corner
-	KAPWAKE_RIPPLE_SHARE_PHASES=4 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)
+ripple: check-loop
+	KAPWAKE_FCW=$(FCW) KAPWAKE_RIPPLE_SHARE_PHASES=4 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)-$(FCW)
 
 model: check-corner rtl venv
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model-$(CORNER)

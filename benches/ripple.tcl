@@ -211,7 +211,7 @@ if {[info script] ne $::argv0} {
     return
 }
 
-set fcw 24
+set fcw [top::setting KAPWAKE_FCW 24]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)

@@ -690,3 +690,142 @@ Latch ring too tall (difftap.3, licon.1 to 3)
     A single-finger PMOS latch of w 1.68 made its guard ring 0.84 um taller
     and the a and b latch rings came within 0.2 um. The latch is drawn as
     two 0.84 fingers on a shared drain, at the old height.
+
+Settling to the burst load
+--------------------------
+
+These come from open-loop bursts of the whole top at fixed codes on the
+extracted ring at tt, from scratch runs of the LDO and bias with burst-shaped
+loads, and from a loop-gain deck broken at the first stage's input.
+
+Lag-lead network settled over microseconds
+    The LDO's 200 kohm and 5.5 pF from the first stage's output to vdd left
+    a slow doublet, so vreg rose 6.8 mV with a 1.2 us time constant after
+    every change of the average load and the ring ran 0.8 % faster over its
+    first 4 us of bursts. The network is gone. A 270 kohm resistor from the
+    first stage's output to the mirror's diode node sets a fixed gain, and
+    vreg now lies on a load line of about 30 ohm with no slow pole.
+
+An integrating loop holds the average, not the run
+    With the lag capacitor cut to 0.45 pF the regulator settled from the
+    second burst, but at N = 2 the run window sat 2.9 mV (0.33 %) above
+    N = 16, because an integrator holds vreg's average at its target and
+    the run at N = 2 sees half a droop more. A fixed-gain first stage,
+    whose vreg follows the load line, replaced it.
+
+Smaller lag capacitors and a copied load line
+    At 0.1 to 0.2 pF the N = 2 against N = 16 difference crossed zero but
+    the phase margin fell to 21 to 42 degrees. A load line made by feeding a
+    copy of the pass current into the divider formed a fast second loop
+    that bypassed the output capacitor (33 degrees at full load, about 0 in
+    the first try). A 1:25 pass mirror with a 50 kohm lag resistor dropped
+    the crossover to 3.5 to 7 MHz and opened an 8.4 mV gap between N values.
+
+First-stage resistor chosen by sweep
+    200 kohm left a 0.72 mV gap between N = 2 and N = 16, 400 kohm gave
+    49 degrees at full load and 600 kohm 33 degrees. At 300 kohm the
+    ripple bench's operating point failed at ff_cold (gmin, source stepping
+    and the transient operating point), so the resistor is 270 kohm, with
+    66 degrees at full load at tt, 62 at ss_hot and 69 at ff_cold.
+
+A nodeset did not stop gmin stepping
+    A .nodeset in the LDO let the LDO alone converge by Newton iteration,
+    but dac_ring's DC sweep still stepped gmin at every point, and at two
+    codes fell back to a transient operating point. Under ngspice's HSPICE
+    compatibility, which signoff's start-up file sets, .dc runs the whole
+    operating-point ladder at every sweep point, and the extracted ring
+    alone forces gmin stepping with vreg from a source. The nodeset was
+    removed; the cost stays in the CPU table.
+
+Lock point over the band
+------------------------
+
+Replica halves switched 110 ps apart
+    repb followed repa through an inverter, so the replica stage's first
+    half switched about 110 ps before its second, while the start switches
+    move stage 1's two inputs within about 10 ps. The replica then slowed
+    by a share of the stage delay (183 against 161 ps a stage at 600 MHz,
+    259 against 213 ps at 384 MHz), which put the lock point 23 to 46 ps
+    late at the FCW = 15 codes and within 10 ps at FCW = 24. One
+    pre-driver now feeds both halves through an inverter and an always-on
+    transmission gate, as the phase generator drives run and runb.
+
+Halves matched but the edge early
+    With both halves switched together and no trim, the offset was -14 ps
+    at 600 MHz and -10 ps at 382 MHz at tt, the slope gone but rina still
+    14 ps ahead of rinb. Matching the inputs to stage 1's within 1 ps then
+    read a flat -34 ps, because the flop samples about 80 ps after its
+    clock pin and the old run-load copy had covered that gap. A slower
+    pre-driver and a 1.1 um gate put the replica's edge back on the
+    sampling instant.
+
+Model and loop benches
+----------------------
+
+Too few points on the ring curve
+    The tuning curve had no point between coarse 0, fine 0 (33 MHz at tt)
+    and coarse 32 (556 MHz), so the FCW = 15 lock codes ran at 389 MHz
+    instead of 375. Transients at coarse 0 and 16 were added.
+
+Coarse 0, fine 0 transient too short
+    The ring runs near 33 MHz there, and the transient stopped at 150 ns
+    before its eighth edge. That point now runs up to 600 ns with an 80 ps
+    largest step.
+
+Summed DAC current below zero
+    Adding the coarse sweep at fine 256 to the fine sweep's change at
+    coarse 64 gives -2.6 uA at coarse 0, fine 0, where the DAC gives 2.2 uA.
+    The model holds any lower sum at the measured point instead of
+    extrapolating the ring curve below it.
+
+Aperture at the FCW = 15 codes
+    At ss_hot the flop never changed its decision over the aperture deck's
+    clock sweep at the FCW = 15 codes, because the replica's edge fell
+    outside it. The aperture is measured at the FCW = 24 codes and used at
+    both ends (-98.1 against -95.0 ps at tt).
+
+Regulator fit at its bound
+    With the lag-lead LDO the FCW = 24 bursts at ss_hot showed a first-burst
+    jump and then a steady rise, which one exponential cannot fit, and the
+    fit sat at its 10 ns lower bound.
+
+Loop bench ran one burst too many
+    The stop was (bursts x N + 3) REF periods after the last write, and the
+    first start comes 1.5 periods after it, so the run held 12 bursts and
+    judged 9 to 12. It now stops (bursts - 1) x N + 3 periods after the last
+    write, which saves about 8 % of the loop's CPU.
+
+Cheaper preset search moved the loop
+    Extrapolating the coarse bracket halved the search's time, but its
+    shorter probe moved the hold voltages that become the loop's .ic by
+    about 1 mV, vreg's DC solution by 5.7 mV, and the judged lock point by
+    78 ps. It was reverted.
+
+Time-step levers that moved the lock point
+    A raised-cosine REF with no breakpoints cost 5 % more iterations and
+    moved a lock point 5.5 ps. A 4 ns step ceiling during the sleep saved
+    3.4 % of iterations but moved burst 2's lock point 6.5 ps, because the
+    regulator's recovery between bursts needs the 1 ns ceiling. Nodesets
+    for the loop's operating point, device bypass and looser abstol and
+    vntol saved nothing. Only saving the written vectors was kept.
+
+Lock report
+-----------
+
+Strict alternation locked late
+    Four bursts with the early/late bit alternating each time, at a fine
+    step of a code or less, gave a worst of 61 bursts in the model from
+    cold start, and locked never rose in 16 of 450 runs at tt. At the lock
+    point the bit is close to random, so four alternating bits can take
+    tens of bursts. The rule now allows two steps the same way but never
+    three.
+
+Walk case drifted faster than tracking
+    A first logic-bench case drifted the ring a code a burst from 4 or 8
+    codes slow. The loop caught up, halved its gain, fell behind, and
+    rightly reported lock at -0.34 %. The case now starts 30 codes fast
+    with no drift and checks that locked stays low through the walk.
+
+Handover burst counted toward lock
+    A first draft let a fine-end handover burst count toward the four. It
+    now restarts the count before locked is updated.
