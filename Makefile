@@ -59,6 +59,7 @@ bench: check-corner
 	done
 
 # ripple bench with each path's share, and the model benches, at one corner
+ripple: FCW = 15
 ripple: check-loop
 	KAPWAKE_FCW=$(FCW) KAPWAKE_RIPPLE_SHARE_PHASES=4 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)-$(FCW)
 

@@ -211,7 +211,9 @@ if {[info script] ne $::argv0} {
     return
 }
 
-set fcw [top::setting KAPWAKE_FCW 24]
+# The last edge moves most at the low end of the band (21.8 ps at FCW = 15
+# against 18.5 ps at FCW = 24 at tt), so the row is judged there.
+set fcw [top::setting KAPWAKE_FCW 15]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
@@ -224,7 +226,7 @@ set vreg 1.5
 set target [expr {$fcw / $ref_period}]
 cd $folder
 
-# Codes near 600 MHz: the DAC and ring alone, on the LDO and bias, started as
+# Codes near FCW x REF: the DAC and ring alone, on the LDO and bias, started as
 # in a burst, with the coarse code nearest FCW x REF at fine mid-scale and the
 # rest taken up by the fine code at 20 fine steps a coarse step.
 proc ring_frequency {coarse} {
