@@ -320,6 +320,34 @@ rows read. Every final run meets the specification's rows. The plan's
 800 MHz at the slowest crossing and its 130 MHz ceiling on the fine range
 are missed, which signoff/pending lists (band-margin).
 
+The ring has since been drawn, and every bench that uses it simulates the
+netlist that signoff extracts from its layout. The LDO then lost its
+lag-lead network. On that design dac_ring ran once at each corner and
+crossing: the corners and the slowest and fastest crossings in the CI run
+of signoff/kapwake.toml, the four passives crossings from
+benches/crossings.toml (``make crossings``, with the ring's layout key)
+without mismatch samples.
+
+==============  ==============  =====  =====  =========  ======  =========================
+run             crossing        low    high   max step   fine    result
+==============  ==============  =====  =====  =========  ======  =========================
+tt                              209.5  863.2  13.5       185.8   pass, fine above 130
+ss_hot                          187.2  789.4  12.9       142.5   pass, fine above 130
+ff_cold                         245.6  965.7  15.0       242.2   pass, fine above 130
+ss_cold         slowest         n/a    693.5  11.9       82.3    pass
+ff_hot_low      fastest         318.6  n/a    15.8       296.6   pass, fine above 130
+ss_lowrc_hot    passives        250.7  861.0  16.0       225.7   pass, fine above 130
+ss_lowrc_cold   passives        188.2  763.5  15.0       144.3   pass, fine above 130
+ff_highrc_cold  passives        176.4  870.6  11.2       162.6   pass, fine above 130
+ff_highrc_hot   passives        237.7  950.3  12.9       202.5   pass, fine above 130
+==============  ==============  =====  =====  =========  ======  =========================
+
+For the drawn ring the plan asks that the band still covers 375 to
+600 MHz with a fine range of at least 70 MHz. Every run meets the
+specification's rows and that plan. The smallest coarse step of the
+nominal runs is 0.23 MHz (ss_lowrc_cold), so the bank stays monotonic
+there too. A passives run takes 1.5 to 3.2 CPU-minutes.
+
 nextburst (share in the next burst, %)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

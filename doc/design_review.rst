@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked concrete cases through it. A second review of the
 plan later added the cases S1 to S4, and the review of the first closed loop
-and of the plan for the remaining parts added L1 to L6 and P1 to P6. The
+and of the plan for the remaining parts added L1 to L6 and P1 to P6, and
+the review of the drawn ring added D1 to D9. The
 table keeps every failing case, how
 the design answers it, and the test or run that shows the answer. Where that
 test belongs to a part that is not built yet, the row says so, and the part
@@ -269,3 +270,100 @@ stands in signoff/pending.
      - ripple.edge_pp_ps is the larger of the measured peak-to-peak and
        twice the fitted amplitude.
      - tests/ripple_test.tcl, with a response clipped in its trough.
+   * - D1
+     - serious
+     - At fixed codes the extracted ring ran 0.8 % faster over its first
+       4 us of bursts, because vreg rose 6.8 mV with the 1.2 us time
+       constant of the LDO's lag-lead network, so the loop bench judged
+       bursts that were still walking (0.198 % and -67 ps at tt) and the
+       logic's locked output never rose in its 11 bursts.
+     - The lag-lead network is gone. A 270 kohm resistor from the first
+       stage's output to its mirror's diode node sets a fixed gain, so vreg
+       sits on a load line of about 30 ohm and settles within a burst at
+       every N (66, 62 and 69 degrees of phase margin at full load at tt,
+       ss_hot and ff_cold). The model bench fits the regulator's settling
+       and the model carries it into cold start and the logic bench. The
+       loop bench prints the burst at which locked rose.
+     - Project rows settling_model and lock_offset_loop. In the CI run the
+       loop reads 0.037, 0.021 and 0.032 % and -2.9, -11.0 and -6.6 ps at
+       tt, ss_hot and ff_cold, with locked up at burst 7, 7 and 8. The
+       model bench's settling reads 0.040, 0.016 and 0.052 %: the miss at
+       ff_cold is burst-to-burst scatter at the FCW = 15 codes, listed in
+       signoff/pending with the N = 2 against N = 16 figure (settling-n).
+   * - D2
+     - serious
+     - The settled loop at FCW = 15 locked 72 ps late at tt while FCW = 24
+       held within 8 ps.
+     - The replica stage's two inputs switched 110 ps apart, so its first
+       half's crossing current slowed its second half by a share of the
+       stage delay. One pre-driver now drives both halves through an
+       inverter and an always-on transmission gate, as the phase generator
+       drives run and runb. The model bench measures the offset at both
+       ends and the model interpolates it with the ring's period.
+     - Project rows lock_offset_15 and lock_offset_24: +1.95 and +3.30 ps
+       at tt, +0.33 and +0.81 at ss_hot, -6.20 and +0.87 at ff_cold in the
+       CI run. The loop at FCW = 15 at tt is in the README.
+   * - D3
+     - serious
+     - The compare bench started the transistors at the model's lock codes,
+       0.9 % off 575 MHz, so its figure measured the model's tuning error
+       at one code (23.6 % at tt).
+     - Each side starts at its own lock codes. The transistors' fine code
+       comes from the bench's own open-loop bursts and the measured fine
+       gain, the figure compares each side's change from its own frequency
+       before the step, and the run fails where the transistors are more
+       than 0.1 % off before it.
+     - agreement met again: 6.4, 6.9 and 10.0 % at tt, ss_hot and ff_cold,
+       with the transistors 0.050, 0.076 and -0.016 % off before the step.
+   * - D4
+     - serious
+     - .ci/run took 256 CPU-minutes of user time, and the README counted
+       176 of analysis time.
+     - The loop bench runs exactly its 11 bursts and saves only the vectors
+       it writes. The LDO change did not stop gmin stepping, because
+       ngspice's HSPICE compatibility solves every .dc point from a cold
+       start.
+     - Not met: 374.9 CPU-minutes of user time in the CI run, mostly the
+       model bench's 19 open-loop bursts and the compare bench's search
+       that D1 to D3 add (signoff/pending, cpu-budget).
+   * - D5
+     - moderate
+     - The logic bench's parameter files came from the schematic ring, and
+       the model's ring curve read -10.9 MHz at code 0, fine 0.
+     - The ring curve is measured down to coarse 0, fine 0, and the model
+       holds any lower DAC current at that point. The files are the CI
+       run's params.json at each corner, with their generator named.
+     - tests/model_test.py at code 0, fine 0 on each file; the logic bench
+       on the new files (0 failures).
+   * - D6
+     - moderate
+     - spec/values.csv labels every row of kapwake.toml schematic.
+     - The datasheet will take each figure's source from the
+       configuration.
+     - Belongs to the datasheet, not built (signoff/pending, datasheet).
+   * - D7
+     - minor
+     - The quadrature figure is the signed worst spacing of each sample,
+       whose choice flips between samples.
+     - The figure of one named spacing, then the design fix of the start
+       switch's fixed error.
+     - Belongs to the quadrature stretch row, not changed yet
+       (signoff/pending, quadrature-stretch).
+   * - D8
+     - serious
+     - The plan's 150 CPU-minutes cannot close at 1.45 CPU-minutes a
+       transistor burst.
+     - The budget is 200 CPU-minutes of user time. Of the levers on a
+       burst's cost, only saving fewer vectors kept the loop's figures
+       within 3 ps and 0.01 % (doc/design_failures.rst).
+     - Not met, with D4.
+   * - D9
+     - serious
+     - The logic reported lock only at the tracking gain, first at burst 33
+       in the worst case of the model's cold starts.
+     - Lock rises after four bursts in the dead band with fine steps of a
+       code or less and no three steps in a row the same way. Strict
+       alternation locked as late as burst 61 in the model.
+     - Project row locked_report: 24, 24 and 26 bursts at tt, ss_hot and
+       ff_cold in the CI run. The logic bench checks the rule burst by
+       burst and has a walk case in which locked must stay low.

@@ -69,6 +69,12 @@ async def locked_at(bench, corner, fcw, n):
     await bench.hold(4)
 
 
+async def write_manual(bench, coarse, fine):
+    await bench.write(MCOARSE, coarse)
+    await bench.write(MFINE_LO, fine & 0xFF)
+    await bench.write(MFINE_HI, fine >> 8)
+
+
 def next_run_edge(bench, burst):
     """ARM's falling edge in the burst after this one, inside the run."""
     return burst.start + PERIOD * bench.n + HIGH
@@ -157,9 +163,7 @@ async def manual(bench):
     coarse, fine = burst.after["coarse"], burst.after["fine"]
     offset = 40 if fine < 256 else -40
     first, second = fine + offset, fine + offset // 2
-    await bench.write(MCOARSE, coarse)
-    await bench.write(MFINE_LO, first & 0xFF)
-    await bench.write(MFINE_HI, first >> 8)
+    await write_manual(bench, coarse, first)
     burst = await bench.next_burst()
 
     # manual mode from a burst end
@@ -214,9 +218,7 @@ async def fine_end(bench, corner, top):
     start = 487 if top else 24
     target = fcw * 25e6
     coarse = min(range(128), key=lambda code: abs(ring.frequency(code, start) - target))
-    await bench.write(MCOARSE, coarse)
-    await bench.write(MFINE_LO, start & 0xFF)
-    await bench.write(MFINE_HI, start >> 8)
+    await write_manual(bench, coarse, start)
     await bench.start(fcw, 2, manual=True)
     await bench.run(3)
     await bench.write(CTRL, ENABLE)
@@ -268,9 +270,7 @@ async def walk(bench, corner):
     fine = min(range(512), key=lambda code: abs(ring.frequency(coarse, code) - target))
     start = min(511, fine + 30)
     await bench.write(GAIN, 0x39)
-    await bench.write(MCOARSE, coarse)
-    await bench.write(MFINE_LO, start & 0xFF)
-    await bench.write(MFINE_HI, start >> 8)
+    await write_manual(bench, coarse, start)
     await bench.start(fcw, 4, manual=True)
     await bench.run(2)
     await bench.write(CTRL, ENABLE)

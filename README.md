@@ -61,66 +61,76 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| lowest frequency, coarse 0 | at most 375 MHz | 208.5 | 185.9 | 244.3 | dac_ring, extracted ring |
-| highest frequency, coarse 127 | at least 600 MHz | 864.3 | 787.8 | 969.9 | dac_ring, extracted ring |
-| largest coarse step | at most 20 MHz | 13.40 | 12.75 | 14.77 | dac_ring, extracted ring |
-| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.56 | | | dac_ring, extracted ring, mismatch |
-| fine range | at least 60 MHz | 185.7 | 142.6 | 244.4 | dac_ring, extracted ring |
+| lowest frequency, coarse 0 | at most 375 MHz | 209.5 | 187.2 | 245.6 | dac_ring, extracted ring |
+| highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.4 | 965.7 | dac_ring, extracted ring |
+| largest coarse step | at most 20 MHz | 13.49 | 12.88 | 15.00 | dac_ring, extracted ring |
+| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.38 | | | dac_ring, extracted ring, mismatch |
+| fine range | at least 60 MHz | 185.8 | 142.5 | 242.2 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
-| last-edge movement under 30 mV of 10 MHz ripple | at most 60 ps | 22.4 | 26.8 | 17.0 | ripple, extracted ring |
+| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | RIPPLE_TT | RIPPLE_SS | RIPPLE_FF | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
-| average burst frequency error | at most 0.25 % | 0.198 | 0.098 | 0.016 | loop, extracted ring |
-| period error from the fourth cycle | at most 2 % | 0.92 | 0.86 | 0.82 | loop, extracted ring |
-| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.4 | 23.8 | 26.7 | model, estimate from benches on the extracted ring |
-| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 19 | 19 | 20 | model, from benches on the extracted ring |
-| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.025 | 0.034 | 0.035 | model, from benches on the extracted ring |
-| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | **23.6** | 5.9 | 13.2 | compare, model and extracted ring |
-| quadrature spacing error, 3 sigma about the mean of 20 samples | stretch, within 2 deg | **-49.9 to +66.4** | | | quadrature, extracted ring, mismatch |
+| average burst frequency error | at most 0.25 % | 0.037 | 0.021 | 0.032 | loop, extracted ring |
+| period error from the fourth cycle | at most 2 % | 0.89 | 0.58 | 0.87 | loop, extracted ring |
+| lock point of the settled loop (project row) | within 40 ps | -2.9 | -11.0 | -6.6 | loop, extracted ring |
+| burst at which the logic's locked output rose | | 7 | 7 | 8 | loop, extracted ring |
+| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.7 | 24.4 | 26.7 | model, estimate from benches on the extracted ring |
+| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 21 | 21 | 24 | model, from benches on the extracted ring |
+| locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.034 | 0.033 | 0.024 | model, from benches on the extracted ring |
+| settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.040 | 0.016 | **0.052** | model bench, open-loop bursts of the extracted top |
+| open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
+| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 10.0 | compare, model and extracted ring |
+| transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.050 | 0.076 | -0.016 | compare, extracted ring |
+| quadrature spacing error, 3 sigma about the mean of 20 samples | stretch, within 2 deg | **-50.3 to +66.6** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
-| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.8 | 115.9 | 108.6 | nextburst, extracted ring |
+| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.6 | 113.8 | 109.3 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
-| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 701.1 | | dac_ring, extracted ring |
-| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.14, 85.2 | | dac_ring, extracted ring |
-| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 316.6 | dac_ring, extracted ring |
-| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.70, 294.3 | dac_ring, extracted ring |
+| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.5 | | dac_ring, extracted ring |
+| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.93, 82.3 | | dac_ring, extracted ring |
+| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
+| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
-The power and flow rows have no bench yet. The compare row misses at tt: at coarse 35 and fine 250 the transistor loop ran at 580.3 MHz and the model at 574.4 MHz, an offset of 1 % in the model's tuning curve against the top at that code, where the schematic ring read 9.8 % of the step. The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and puts a fixed error of about 11 degrees on two of the four spacings. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The power and flow rows have no bench yet. The settling row misses at ff_cold by 0.002 %: at the FCW = 15 codes the seven bursts scatter by about 0.035 % from one to the next with no trend, where the regulator's fitted step is -0.03 %. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and puts a fixed error of about 11 degrees on two of the four spacings. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
-The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts. Its lock point (ring edge FCW against edge 0, less one REF period) read -67.0, -44.6 and -2.4 ps at tt, ss_hot and ff_cold, against 40 ps in the architecture's budget. The model bench's open-loop bursts at fixed codes read +0.8, +1.8 and -6.1 ps for the same offset, so the replica in the ring cell matches the start path (P1). The loop's figure carries the regulator and bias drift after the operating point: at fixed codes the ring drifts up by 0.23 % over the first 1.3 us at tt, and the loop follows it a code every two bursts behind.
+The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
+
+### Settling to the burst load
+
+The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run), each burst from the third after enable stays within 0.040, 0.016 and 0.052 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. N = 16 against N = 2 at the same codes reads 0.137, 0.026 and 0.027 %, of which the first long sleep gives 0.140, 0.023 and 0.021 %. The bench takes that as the hold capacitors' droop, but it cannot tell the droop from a shift of the regulator with N, so the budget's 0.1 % net of droop stays open (signoff/pending, settling-n). In a scratch run of the LDO and bias with burst loads, vreg differs by 0.15 mV (about 0.02 %) between N = 2 and N = 16. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.1, 14.6 and 11.9 mV of droop and 40.5, 42.9 and 33.7 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck).
 
 ### Other runs
 
-These were made by hand with `signoff sim` on the schematic ring of the landing before the ring was drawn, outside CI, and have not been rerun on the extracted ring. The loop runs used the logic before a second coarse step in a row restarted the fine loop at 8 codes a burst, which a warm start 8 fine codes off does not reach.
+These were made by hand with `signoff sim` outside CI on the design of this landing, extracted ring, unless a row says otherwise.
 
 | run | result |
 |---|---|
-| `make loop N=2` at tt | locked, 0.032 % frequency error, 0.96 % period error, lock point -6.4 ps, 11.6 CPU-minutes |
-| `make loop N=16` at tt | locked, 0.064 % frequency error, 0.93 % period error, lock point -18.0 ps, 18.0 CPU-minutes |
-| loop at FCW = 15, ss, 1.71 V, -40 C (L3), on the design before the bias-noise change | locked, 0.096 % frequency error; the preset search now reaches code 0 there (about 100 MHz) |
-| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine, whose total read 18.9 ps (18.0 ps in the CI run) | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
-| every block's shortest bench at the six crossings | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
+| `make loop FCW=15` at tt | LOOP15 |
+| `make loop N=2` at tt | LOOP2 |
+| `make loop N=16` at tt | LOOP16 |
+| ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15 (21.8 ps at tt in a hand run with KAPWAKE_FCW=15) |
+| dac_ring at the four passives crossings (`make crossings`) | every row met (doc/crossings.rst) |
+| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
+| every block's shortest bench at the six crossings, schematic ring | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
 
 ### Simulation time
 
-ngspice's own analysis time, summed over the logs of the CI run of this landing on a clean clone, on 8 cores with eight benches at once. The counter deck prints no analysis time and the logic bench runs no ngspice, so their wall time stands in.
+.ci/run took 374.9 CPU-minutes of user time on a clean clone (`/usr/bin/time -v`, everything counted), and 64.7 minutes on 8 cores while other runs shared the machine. That is over the 200 CPU-minutes that keep CI within 120 minutes on two cores, so a two-core run would take about 190 minutes; it was not made. The per-bench figures below are the sums of each ngspice log's elapsed time in that run, so they include set-up, operating points and gmin stepping but run a little high where more than eight simulations shared the cores.
 
-| bench | runs | CPU-minutes | architecture's budget |
+| bench | runs | CPU-minutes | architecture's plan |
 |---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 36.0 | 24 |
-| nextburst | 3 | 8.6 | 5 |
-| counter | 4 | 2.5 (wall time) | 5 |
-| loop | 3 | 34.9 | 24 |
-| model | 3 | 36.7 | 12 |
-| compare | 3 | 29.1 | 21 |
-| ripple | 3 | 19.5 | 12 |
-| quadrature | 20 mismatch samples | 1.9 | 6 |
-| logic bench and reset test | 1 | 0.2 (wall time) | 2 |
-| faults: coarse_step (dac_ring at 3 corners) and logic bench | 4 | 4.5 | 18 |
-| signoff/ring.toml: ring_start at 3 corners and the circuit fault | 6 | 2.4 | 4 |
-| total | | 176.3 | 150 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 67.2 | 12 |
+| nextburst | 3 | 16.2 | 10 |
+| loop | 3 | 50.4 | 42 |
+| model | 3 | 109.2 | 42 |
+| compare | 3 | 69.4 | 27 |
+| ripple | 3 | 36.9 | 24 |
+| quadrature | 20 mismatch samples | 3.2 | 3 |
+| faults: coarse_step (dac_ring at 3 corners) | 3 | 7.9 | 8 |
+| the rest (counter, logic bench, reset test, ring configuration, build and tests), by difference | | about 14 | 17 |
+| total, user time of .ci/run | | 374.9 | 200 |
 
-The run is over its 150 CPU-minutes, and the whole .ci/run took 28.7 minutes on 8 cores. Half of dac_ring's time, and 1.5 to 2.3 minutes of each model and compare run, go to DC sweeps of the DAC codes on the LDO: the LDO's three-stage loop never converges by plain Newton iteration, even between two sweep points with the same code, so ngspice falls back to gmin stepping at every point (68 s of an 80 s dac_ring run at tt; 0.8 s with vreg from a source in a scratch deck). In scratch runs of the LDO and bias alone this happens under the HSPICE compatibility of signoff's start-up file (ngbehavior=hsa, and hs alone) and not under ngbehavior=a, which points at the next fix. The extracted ring and the replica stage double the cost of each step. The model bench's seven open-loop bursts of the whole top take 5 to 6 minutes a corner, and the loop 10 to 13 over 11 bursts. This stands in signoff/pending as cpu-budget.
+The model bench's 19 open-loop bursts of the whole top (seven at each end of the band for the settling and the lock point, N = 2 and N = 16, the step share) and the compare bench's own search for its lock codes cost about 1.5 CPU-minutes a burst. Every DC point of the DAC sweeps still runs gmin stepping, because under ngspice's HSPICE compatibility (signoff's start-up file sets ngbehavior=hsa) .dc solves each point from a cold start, not from the point before. The levers tried on the cost of a burst are in doc/design_failures.rst. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
@@ -147,16 +157,16 @@ Device area from the netlists (`tclsh benches/area.tcl`): a MOS device counts W 
 
 | block | silicon (um2) | MIM (um2) | footprint (um2) |
 |---|---|---|---|
-| ldo | 61545 | 60400 | 61545 |
+| ldo | 61573 | 57700 | 61573 |
 | bias | 722 | 4500 | 4500 |
 | dac | 7719 | 125 | 7719 |
 | ring, drawn cell (devices 665, MIM 733) | | | 6319 |
 | phasegen | 80 | 0 | 80 |
 | counter | 195 | 0 | 195 |
-| sampler | 44 | 9 | 44 |
+| sampler | 41 | 0 | 41 |
 | outbuf | 30 | 0 | 30 |
 | lsup (x7) | 21 | 0 | 21 |
-| total | | | 80452 |
+| total | | | 80477 |
 
 The IP takes about 0.080 mm2 against the architecture's 0.1 mm2, with the ring as drawn and the other blocks as device estimates. VREG's decoupling is 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate, where the first cut spent 0.3 mm2 on 600 pF of MIM (L5). Its gate area is 0.0576 mm2, but with the diffusion ends that the estimate adds the MOS capacitor counts 0.061 mm2, just over the 0.06 mm2 aimed at. The ripple row and the LDO bench's droop and rejection still hold with it.
 

@@ -67,7 +67,7 @@ Writes to 0x9 to 0xC, 0xE and 0xF are refused. Unused bits read 0. FCW, N and th
 
 Enable with manual at 0 starts a cold start. The band search sets the seven coarse bits in seven bursts, most significant first, with the fine code at 256. Each burst tries the code found so far with the next bit set and clears that bit again if the ring was fast, that is if the count was above FCW, or equal to FCW with early set. The search uses early because the count alone only knows the frequency to within a count (25 MHz). It ends on the highest code whose ring is not fast, within one coarse step below FCW x 25 MHz, so the fine loop starts well inside its range. With the ring model of the unit test (4.7 MHz a coarse step) and FCW = 24 the trials are 64, 96, 80, 72, 68, 66 and 67, and the search ends on 66 at 597.8 MHz.
 
-After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocks in 24 to 32 bursts on the logic bench. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
+After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocked in 24 to 32 bursts on the logic bench, with the parameter files of the schematic ring. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
 
 An FCW change that the loop takes at a capture is handled by its size. One count moves the coarse code by CPC (up for a higher FCW, saturating at 0 and 127) and restarts the fine loop at the restart gain. A larger change, or any change during a search, reruns the search. The count of that burst is dropped, because it was measured against the old FCW.
 
