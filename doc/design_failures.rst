@@ -737,6 +737,13 @@ A nodeset did not stop gmin stepping
     alone forces gmin stepping with vreg from a source. The nodeset was
     removed; the cost stays in the CPU table.
 
+Nodesets from one operating point
+    A scratch copy of dac_ring's coarse sweep at tt with a .nodeset on every
+    node from the operating point at code 0 needed gmin stepping at 3 of the
+    first 21 points (27 s down to 10.5 s) and read the same currents within
+    4 ppm, but the whole 128-point sweep only went from 129 to 117 s,
+    because points far from code 0 still step gmin. It was not taken.
+
 Lock point over the band
 ------------------------
 

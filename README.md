@@ -105,9 +105,9 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 | run | result |
 |---|---|
-| `make loop FCW=15` at tt | LOOP15 |
-| `make loop N=2` at tt | LOOP2 |
-| `make loop N=16` at tt | LOOP16 |
+| `make loop FCW=15` at tt | locked at coarse 13 and fine 256 to 257, 0.009 % frequency error, 0.74 % period error, lock point -2.3 ps (72 ps late before the replica fix), locked output up at burst 7, 14.6 CPU-minutes |
+| `make loop N=2` at tt | locked at coarse 38 and fine 249 to 250, 0.008 % frequency error, 0.77 % period error, lock point +5.6 ps (0.217 % before the LDO fix), locked output up at burst 7, 16.4 CPU-minutes |
+| `make loop N=16` at tt | locked at coarse 38 and fine 248 to 249, 0.012 % frequency error, 0.96 % period error, lock point +13.4 ps, locked output up at burst 7, 23.5 CPU-minutes |
 | ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15 (21.8 ps at tt in a hand run with KAPWAKE_FCW=15) |
 | dac_ring at the four passives crossings (`make crossings`) | every row met (doc/crossings.rst) |
 | ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
