@@ -211,8 +211,8 @@ if {[info script] ne $::argv0} {
     return
 }
 
-# The last edge moves most at the low end of the band (21.8 ps at FCW = 15
-# against 18.5 ps at FCW = 24 at tt), so the row is judged there.
+# At tt the last edge moves most at the low end of the band (21.8 ps at
+# FCW = 15 against 18.5 ps at FCW = 24), so the row is judged there.
 set fcw [top::setting KAPWAKE_FCW 15]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)

@@ -67,7 +67,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.38 | | | dac_ring, extracted ring, mismatch |
 | fine range | at least 60 MHz | 185.8 | 142.5 | 242.2 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
-| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | RIPPLE_TT | RIPPLE_SS | RIPPLE_FF | ripple, extracted ring |
+| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 21.8 | 18.3 | 18.0 | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
 | average burst frequency error | at most 0.25 % | 0.037 | 0.021 | 0.032 | loop, extracted ring |
 | period error from the fourth cycle | at most 2 % | 0.89 | 0.58 | 0.87 | loop, extracted ring |
@@ -108,7 +108,7 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 | `make loop FCW=15` at tt | locked at coarse 13 and fine 256 to 257, 0.009 % frequency error, 0.74 % period error, lock point -2.3 ps (72 ps late before the replica fix), locked output up at burst 7, 14.6 CPU-minutes |
 | `make loop N=2` at tt | locked at coarse 38 and fine 249 to 250, 0.008 % frequency error, 0.77 % period error, lock point +5.6 ps (0.217 % before the LDO fix), locked output up at burst 7, 16.4 CPU-minutes |
 | `make loop N=16` at tt | locked at coarse 38 and fine 248 to 249, 0.012 % frequency error, 0.96 % period error, lock point +13.4 ps, locked output up at burst 7, 23.5 CPU-minutes |
-| ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15 (21.8 ps at tt in a hand run with KAPWAKE_FCW=15) |
+| ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15. At tt the FCW = 15 codes are worse (21.8 ps), at ss_hot and ff_cold the FCW = 24 codes, so the row does not yet judge the worse end at every corner (signoff/pending, ripple-band) |
 | dac_ring at the four passives crossings (`make crossings`) | every row met (doc/crossings.rst) |
 | ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
 | every block's shortest bench at the six crossings, schematic ring | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
