@@ -109,7 +109,7 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 | `make loop N=2` at tt | locked at coarse 38 and fine 249 to 250, 0.008 % frequency error, 0.77 % period error, lock point +5.6 ps (0.217 % before the LDO fix), locked output up at burst 7, 16.4 CPU-minutes |
 | `make loop N=16` at tt | locked at coarse 38 and fine 248 to 249, 0.012 % frequency error, 0.96 % period error, lock point +13.4 ps, locked output up at burst 7, 23.5 CPU-minutes |
 | ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15. At tt the FCW = 15 codes are worse (21.8 ps), at ss_hot and ff_cold the FCW = 24 codes, so the row does not yet judge the worse end at every corner (signoff/pending, ripple-band) |
-| dac_ring at the four passives crossings (`make crossings`) | every row met (doc/crossings.rst) |
+| dac_ring at the four passives crossings (its runs of `make crossings`, without mismatch samples) | every row met (doc/crossings.rst) |
 | ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
 | every block's shortest bench at the six crossings, schematic ring | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
 
@@ -183,7 +183,7 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | `make test` | unit tests of the logic, the measurement scripts and the model |
 | `make loop CORNER=tt FCW=24 N=4` | the closed loop on transistors at one corner |
 | `make bench CORNER=ss_hot` | the block benches at one corner (`BENCH=dac_ring` picks one) |
-| `make ripple CORNER=tt` | the ripple bench with each path's share |
+| `make ripple CORNER=tt` | the ripple bench with each path's share, at the codes of FCW = 15 unless FCW is given |
 | `make model CORNER=tt` | the model bench and the compare bench at one corner |
 | `make logic` | the logic bench and the reset test |
 | `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
