@@ -323,7 +323,7 @@ stands in signoff/pending.
        it writes. The LDO change did not stop gmin stepping, because
        ngspice's HSPICE compatibility solves every .dc point from a cold
        start.
-     - Not met: 374.9 CPU-minutes of user time in the CI run, mostly the
+     - Not met: 383.4 CPU-minutes of user time in the CI run, mostly the
        model bench's 19 open-loop bursts and the compare bench's search
        that D1 to D3 add (signoff/pending, cpu-budget).
    * - D5

@@ -115,22 +115,22 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 ### Simulation time
 
-.ci/run took 374.9 CPU-minutes of user time on a clean clone (`/usr/bin/time -v`, everything counted), and 64.7 minutes on 8 cores while other runs shared the machine. That is over the 200 CPU-minutes that keep CI within 120 minutes on two cores, so a two-core run would take about 190 minutes; it was not made. The per-bench figures below are the sums of each ngspice log's elapsed time in that run, so they include set-up, operating points and gmin stepping but run a little high where more than eight simulations shared the cores.
+The last clean-clone run of .ci/run took 383.4 CPU-minutes of user time (`/usr/bin/time -v`, everything counted) and 66.1 minutes on 8 cores, while hand runs shared the machine for its first 20 minutes. The run before it, on the same design with the ripple row still at FCW = 24, took 374.9 and 64.7. That is far over the 200 CPU-minutes that keep CI within 120 minutes on two cores, so a two-core run would take about 190 minutes; it was not made. The per-bench figures below are the sums of each ngspice log's elapsed time in the last run. They include set-up, operating points and gmin stepping, but they run high where more than eight simulations shared the cores, so together they come to slightly more than the run's user time.
 
 | bench | runs | CPU-minutes | architecture's plan |
 |---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 67.2 | 12 |
-| nextburst | 3 | 16.2 | 10 |
-| loop | 3 | 50.4 | 42 |
-| model | 3 | 109.2 | 42 |
-| compare | 3 | 69.4 | 27 |
-| ripple | 3 | 36.9 | 24 |
-| quadrature | 20 mismatch samples | 3.2 | 3 |
-| faults: coarse_step (dac_ring at 3 corners) | 3 | 7.9 | 8 |
-| the rest (counter, logic bench, reset test, ring configuration, build and tests), by difference | | about 14 | 17 |
-| total, user time of .ci/run | | 374.9 | 200 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 80.6 | 12 |
+| nextburst | 3 | 15.4 | 10 |
+| loop | 3 | 53.8 | 42 |
+| model | 3 | 113.2 | 42 |
+| compare | 3 | 72.0 | 27 |
+| ripple | 3 | 38.4 | 24 |
+| quadrature | 20 mismatch samples | 4.3 | 3 |
+| faults: coarse_step (dac_ring at 3 corners) | 3 | 6.3 | 8 |
+| counter, logic bench, reset test, ring configuration, build and tests | | not counted apart | 17 |
+| total, user time of .ci/run | | 383.4 | 200 |
 
-The model bench's 19 open-loop bursts of the whole top (seven at each end of the band for the settling and the lock point, N = 2 and N = 16, the step share) and the compare bench's own search for its lock codes cost about 1.5 CPU-minutes a burst. Every DC point of the DAC sweeps still runs gmin stepping, because under ngspice's HSPICE compatibility (signoff's start-up file sets ngbehavior=hsa) .dc solves each point from a cold start, not from the point before. The levers tried on the cost of a burst are in doc/design_failures.rst. This stands in signoff/pending as cpu-budget.
+The model bench's 19 open-loop bursts of the whole top (seven at each end of the band for the settling and the lock point, N = 2 and N = 16, the step share) and the compare bench's own search for its lock codes cost about 1.5 CPU-minutes a burst. Every DC point of the DAC sweeps still runs gmin stepping, because under ngspice's HSPICE compatibility (signoff's start-up file sets ngbehavior=hsa) .dc solves each point from a cold start, not from the point before. The levers tried on the cost of a burst and of the DC sweeps are in doc/design_failures.rst. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
