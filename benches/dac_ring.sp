@@ -19,8 +19,23 @@ vrunb runbs 0 pwl(0 1.5 0.2n 1.5 0.3n 0)
 rrunb runbs runb 1k
 
 * codes: vcode and vfine set the bits
-vcode code 0 0
+vcode codedc 0 0
 vfine fine 0 256
+bcode code 0 v = v(codedc) + v(count)
+
+* The coarse sweep is a transient staircase, code k from k x 200 ns: a
+* binary count of pulse sources, switched on by vsweep. Under the kit's
+* HSPICE compatibility ngspice starts every point of a .dc sweep cold, and
+* this circuit then needs gmin stepping at each one (two thirds of a run).
+vsweep sweep 0 1
+vs0 s0 0 pulse(0 1 199.95n 0.1n 0.1n 199.9n 400n)
+vs1 s1 0 pulse(0 1 399.95n 0.1n 0.1n 399.9n 800n)
+vs2 s2 0 pulse(0 1 799.95n 0.1n 0.1n 799.9n 1600n)
+vs3 s3 0 pulse(0 1 1599.95n 0.1n 0.1n 1599.9n 3200n)
+vs4 s4 0 pulse(0 1 3199.95n 0.1n 0.1n 3199.9n 6400n)
+vs5 s5 0 pulse(0 1 6399.95n 0.1n 0.1n 6399.9n 12800n)
+vs6 s6 0 pulse(0 1 12799.95n 0.1n 0.1n 12799.9n 25600n)
+bcount count 0 v = v(sweep)*(v(s0) + 2*v(s1) + 4*v(s2) + 8*v(s3) + 16*v(s4) + 32*v(s5) + 64*v(s6))
 bc0 c0s 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 bc1 c1s 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
 bc2 c2s 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
@@ -71,10 +86,25 @@ set num_threads=1
 option klu
 save v(out) i(viout)
 
-* DAC sweep: output current at every coarse code, fine at mid-scale
-dc vcode 0 127 1
-let coarse = i(viout)
+* DAC sweep: output current at every coarse code, fine at mid-scale, with
+* the ring stopped. Each code holds 200 ns and is read 0.2 ns before the
+* next; at 5 ns steps the codes read within 1.2e-4 of a .dc sweep at tt,
+* each step within 18 nA (at 20 ns steps 2e-3 and 190 nA).
+alter @vrun[pwl] = [ 0 0 ]
+alter @vrunb[pwl] = [ 0 1.5 ]
+tran 1n 25.6u 0 5n
+let coarse = vector(128)
+let c = 0
+dowhile c < 128
+  let tread = (c + 1)*200n - 0.2n
+  meas tran amps find i(viout) at=$&tread
+  let coarse[c] = amps
+  let c = c + 1
+end
 set sweep = $curplot
+alter vsweep dc = 0
+alter @vrun[pwl] = [ 0 0 0.2e-9 0 0.3e-9 1.5 ]
+alter @vrunb[pwl] = [ 0 1.5 0.2e-9 1.5 0.3e-9 0 ]
 
 * ring transients at chosen coarse codes with the DAC driving it
 * Each run is as long as nine periods of the one before, and the first 100 ns,

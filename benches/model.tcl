@@ -31,8 +31,24 @@ proc code_sources {level} {
     return [join $lines \n]
 }
 
-# Tuning curve: DAC output current by .dc at every coarse code and every
-# 32nd fine code, then the ring frequency by transients at coarse 0 and
+# Pulse sources that count the coarse code up from 0, one code each 200 ns,
+# while v(sweep) is 1: bit k has a period of 2^(k+1) x 200 ns
+proc count_sources {} {
+    set lines {}
+    set terms {}
+    for {set k 0} {$k < 7} {incr k} {
+        set half [expr {(1 << $k) * 200}]
+        lappend lines "vs$k s$k 0 pulse(0 1 [expr {$half - 0.05}]n 0.1n 0.1n [expr {$half - 0.1}]n [expr {2 * $half}]n)"
+        lappend terms "[expr {1 << $k}]*v(s$k)"
+    }
+    lappend lines "bcount count 0 v = v(sweep)*([join $terms { + }])"
+    return [join $lines \n]
+}
+
+# Tuning curve: DAC output current at every coarse code, from a transient
+# staircase with the ring stopped (under the kit's HSPICE compatibility a
+# .dc sweep starts each point cold, with gmin stepping at every one), and by
+# .dc at every 32nd fine code, then the ring frequency by transients at coarse 0 and
 # fine 0 (the lowest DAC current, so the curve never extrapolates below it)
 # and at a few coarse codes with the fine code at mid-scale, with the DAC,
 # LDO and bias as transistors and the ring loaded as in dac_ring.
@@ -46,9 +62,13 @@ proc tuning {marks} {
 vdd vdd 0 {vdd}
 xbias vdd 0 vref ib_ldo ib_dac bias
 xldo vdd 0 vref ib_ldo vreg ldo
-vcoarse coarse 0 0
+vcoarse coarsedc 0 0
 vfine fine 0 256
+bcoarse coarse 0 v = v(coarsedc) + v(count)
 [code_sources $vdd]
+* the coarse sweep's staircase, as in dac_ring: code k from k x 200 ns
+vsweep sweep 0 1
+[count_sources]
 xdac vreg 0 ib_dac presets c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8 idac dac
 vidac idac iin 0
 xring vreg 0 iin pre preb run runb vn vp out p1 p2 p3 outb p5 p6 p7 0 vreg repy ring
@@ -72,9 +92,26 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-dc vcoarse 0 127 1
-let current = i(vidac)
+alter @vrun\[pwl\] = \[ 0 0 \]
+alter @vrunb\[pwl\] = \[ 0 $vreg \]
+tran 1n 25.6u 0 5n
+let current = vector(128)
+let c = 0
+dowhile c < 128
+  let tread = (c + 1)*200n - 0.2n
+  meas tran amps find i(vidac) at=\$&tread
+  let current\[c\] = amps
+  let c = c + 1
+end
+set staircase = \$curplot
+setplot new
+let code = vector(128)
+let current = {\$staircase}.current
+setscale code
 wrdata [file join $folder coarse.txt] current
+alter vsweep dc = 0
+alter @vrun\[pwl\] = \[ 0 0 0.2e-9 0 0.3e-9 $vreg \]
+alter @vrunb\[pwl\] = \[ 0 $vreg 0.2e-9 $vreg 0.3e-9 0 \]
 alter vcoarse dc = $fine_coarse
 dc vfine 0 480 32
 let current = i(vidac)
@@ -116,7 +153,7 @@ print span_$name
     # interpolates linearly between them.
     set coarse_table [burst::read_table [file join $folder coarse.txt]]
     set fine_table [burst::read_table [file join $folder fine.txt]]
-    set coarse_codes [lmap code [burst::column $coarse_table v-sweep] {expr {round($code)}}]
+    set coarse_codes [lmap code [burst::column $coarse_table code] {expr {round($code)}}]
     set fine_codes [concat [lmap code [burst::column $fine_table v-sweep] {expr {round($code)}}] 511]
     set coarse [burst::column $coarse_table current]
     set fine [concat [burst::column $fine_table current] [top::value $output fine_end]]

@@ -44,16 +44,16 @@ proc quadrature::spacings {rises0 rises2 rises4 rises6 from cycles} {
     return [lmap sum $sums {expr {$sum / $cycles}}]
 }
 
-# The spacing error, measured less 90 degrees, of largest magnitude, with its sign.
-proc quadrature::worst {spacings} {
-    set worst 0.0
-    foreach spacing $spacings {
-        set error [expr {$spacing - 90.0}]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
+# Error of the p2 to p4 spacing, less 90 degrees. That spacing runs through
+# stage 4 and the start switch into stage 1, and so carries the switch's
+# fixed error, which p6 to p0 repeats on the other half. A signed worst over
+# all four would flip between those two from sample to sample, and its
+# spread would then measure the flipping rather than the mismatch.
+proc quadrature::switch_error {spacings} {
+    if {[llength $spacings] != 4} {
+        error "[llength $spacings] spacings, not 4"
     }
-    return $worst
+    return [expr {[lindex $spacings 1] - 90.0}]
 }
 
 # Rising crossings at half the mean rail over the judged time. Columns: time,
@@ -79,7 +79,7 @@ proc quadrature::measure {table} {
     set spacings [spacings {*}$rises $settle $cycles]
     set starts [burst::between [lindex $rises 0] $settle [lindex $times end]]
     set period [expr {([lindex $starts $cycles] - [lindex $starts 0]) / $cycles}]
-    return [dict create spacings $spacings error [worst $spacings] freq_mhz [expr {1e-6 / $period}]]
+    return [dict create spacings $spacings error [switch_error $spacings] freq_mhz [expr {1e-6 / $period}]]
 }
 
 proc quadrature::report {path} {

@@ -27,22 +27,18 @@ proc phases {offsets {count 20} {start 1e-9}} {
 # exact quadrature
 set s [quadrature::spacings {*}[phases {90 180 270}] 5e-9 10]
 check exact_spacings {[near [lindex $s 0] 90] && [near [lindex $s 1] 90] && [near [lindex $s 2] 90] && [near [lindex $s 3] 90]}
-check exact_error {[near [quadrature::worst $s] 0.0]}
+check exact_error {[near [quadrature::switch_error $s] 0.0]}
 
-# p2 3 degrees late and p4 1 late: the pairs read 93, 88, 89 and 90, and the figure +3
+# p2 3 degrees late and p4 1 late: the pairs read 93, 88, 89 and 90, and the figure, p2 to p4, -2
 set s [quadrature::spacings {*}[phases {93 181 270}] 5e-9 10]
 check late_spacings {[near [lindex $s 0] 93] && [near [lindex $s 1] 88] && [near [lindex $s 2] 89] && [near [lindex $s 3] 90]}
-check late_error {[near [quadrature::worst $s] 3.0]}
+check late_error {[near [quadrature::switch_error $s] -2.0]}
 
-# the largest error by magnitude keeps its sign, in either order
-set s [quadrature::spacings {*}[phases {92 177 270}] 5e-9 10]
-check negative_last {[near [quadrature::worst $s] -5.0]}
-set s [quadrature::spacings {*}[phases {85 177 267}] 5e-9 10]
-check negative_first {[near [quadrature::worst $s] -5.0]}
-set s [quadrature::spacings {*}[phases {88 183 270}] 5e-9 10]
-check positive_last {[near [quadrature::worst $s] 5.0]}
-set s [quadrature::spacings {*}[phases {95 183 273}] 5e-9 10]
-check positive_first {[near [quadrature::worst $s] 5.0]}
+# the figure keeps its sign, and a larger error on another spacing does not take its place
+check long_switch {[near [quadrature::switch_error [quadrature::spacings {*}[phases {90 185 270}] 5e-9 10]] 5.0]}
+check short_switch {[near [quadrature::switch_error [quadrature::spacings {*}[phases {90 175 270}] 5e-9 10]] -5.0]}
+check larger_elsewhere {[near [quadrature::switch_error [quadrature::spacings {*}[phases {97 182 270}] 5e-9 10]] -5.0]}
+check three_spacings_fail {[catch {quadrature::switch_error {90 90 90}}]}
 
 # the mean over cycles: p2 alternating 2 degrees late and on time reads 91
 lassign [phases {90 180 270}] p0 p2 p4 p6
@@ -56,8 +52,8 @@ check mean_of_cycles {[near [lindex $s 0] 91.0]}
 # cycles before from are not judged
 set early [phases {90 180 270}]
 lset early 1 0 [expr {[lindex $early 1 0] + 20.0 / 360 * $period}]
-check settle_skipped {[near [quadrature::worst [quadrature::spacings {*}$early 3e-9 10]] 0.0]}
-check settle_judged {![near [quadrature::worst [quadrature::spacings {*}$early 0.0 10]] 0.0 0.1]}
+check settle_skipped {[near [quadrature::switch_error [quadrature::spacings {*}$early 3e-9 10]] 0.0]}
+check settle_judged {![near [lindex [quadrature::spacings {*}$early 0.0 10] 0] 90.0 0.1]}
 
 # too few cycles, a missing phase edge and phases out of order fail
 check few_fails {[catch {quadrature::spacings {*}[phases {90 180 270} 8] 5e-9 10}]}
@@ -66,7 +62,7 @@ check missing_edge_fails {[catch {quadrature::spacings $p0 [lreplace $p2 8 8] $p
 check swapped_fails {[catch {quadrature::spacings {*}[phases {180 90 270}] 5e-9 10}]}
 
 # A table as the deck writes it, with 40 ps edges on a 1.5 V rail, p2 3 degrees
-# late and p4 1 late: the figure reads +3 from the crossings at half the rail.
+# late and p4 1 late: the figure reads -2 from the crossings at half the rail.
 set folder [file join [pwd] build test_quadrature]
 file mkdir $folder
 proc table {path offsets {rail 1.5}} {
@@ -105,7 +101,7 @@ proc table {path offsets {rail 1.5}} {
 }
 table $folder/late.txt {93 181 270}
 set f [quadrature::measure [burst::read_table $folder/late.txt]]
-check table_error {[near [dict get $f error] 3.0 1e-3]}
+check table_error {[near [dict get $f error] -2.0 1e-3]}
 check table_freq {[near [dict get $f freq_mhz] 600.0 0.01]}
 
 # a missing file, a garbled line and a table without a rail must fail
