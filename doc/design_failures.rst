@@ -463,7 +463,12 @@ Droop estimate at noise level
 DC sweeps fall back to gmin stepping
     Under the signoff setup 144 of the 145 points of the tuning sweep start
     dynamic gmin stepping, 38 s against 1.6 s for the same deck without it.
-    The cause is not found.
+    The cause is the kit's start-up file, which sets ngbehavior=hsa: under
+    HSPICE compatibility ngspice solves every .dc point from a cold start
+    instead of from the point before. A two-transistor deck took 6
+    iterations a point with it and 2 without, and setting ngbehavior in the
+    control section does not change it. The coarse sweeps of dac_ring and
+    of the model's tuning curve are now transient staircases (below).
 
 Simulation time
 ---------------
@@ -736,6 +741,27 @@ A nodeset did not stop gmin stepping
     operating-point ladder at every sweep point, and the extracted ring
     alone forces gmin stepping with vreg from a source. The nodeset was
     removed; the cost stays in the CPU table.
+
+Coarse sweeps as transient staircases
+    dac_ring's 128 coarse codes took 92 to 113 s of a 170 s run at tt as a
+    .dc sweep, 600 iterations a point. A transient in which pulse sources
+    count the code up every 200 ns, with the ring stopped, reads every code
+    within 1.2e-4 of the .dc values and every step within 18 nA at a 5 ns
+    largest step, in 42 s. At a 20 ns step the codes read 2e-3 off and a
+    step 190 nA off, and at 100 ns a code the DAC had not settled (a 0.1 %
+    tail after each step lasts about a microsecond). The .dc values
+    themselves move by 2e-4 from one cold start to another at the default
+    reltol. coarse_step_min at tt read 0.8524 against 0.8536 MHz, and the
+    mismatch row 0.3807 against 0.3822 MHz.
+
+Looser tolerances for a burst
+    On the model bench's first open-loop burst of the whole top at the
+    FCW = 15 codes at tt, ten periods read 376.007 MHz at the project's
+    settings. An iteration limit of 20 or 40 instead of 10 changed nothing,
+    because every rejected point is rejected on truncation error. reltol
+    2e-3 took 28 % fewer points and read 375.751 MHz, 17 ps on the burst's
+    last edge. chgtol 1e-13 took 57 % fewer points and ran the ring 3.3 %
+    fast. abstol 1e-11 with vntol 1e-5 saved nothing. None was taken.
 
 Nodesets from one operating point
     A scratch copy of dac_ring's coarse sweep at tt with a .nodeset on every
