@@ -754,6 +754,18 @@ Coarse sweeps as transient staircases
     reltol. coarse_step_min at tt read 0.8524 against 0.8536 MHz, and the
     mismatch row 0.3807 against 0.3822 MHz.
 
+One transient for dac_ring's ring runs
+    After the staircase, a dac_ring run at tt takes about 46 s on a quiet
+    machine: 23 s of staircase, about 3 s for the coarse 0 run, 1.5 to
+    1.8 s for each other ring run and 0.5 to 0.7 s for each of its 13
+    operating points. Taking all ring runs from one transient with a 20 ns
+    largest step ran the marks up to 3 % off, because ngspice sets the
+    largest step once for a whole transient. Even one stop and resume in a
+    run restarts the step control and moved coarse_step_min from 0.852 to
+    as much as 0.899 MHz, and four 3 us settles for the fine ends cost more
+    than their operating points, because the DAC current was still 1.6e-4
+    off after 3 us. The deck keeps one transient for each ring run.
+
 Looser tolerances for a burst
     On the model bench's first open-loop burst of the whole top at the
     FCW = 15 codes at tt, ten periods read 376.007 MHz at the project's

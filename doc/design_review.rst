@@ -345,9 +345,13 @@ stands in signoff/pending.
      - minor
      - The quadrature figure is the signed worst spacing of each sample,
        whose choice flips between samples.
-     - The figure of one named spacing, then the design fix of the start
-       switch's fixed error.
-     - Belongs to the quadrature stretch row, not changed yet
+     - The figure is the error of the p2 to p4 spacing, which runs through
+       stage 4 and the start switch into stage 1, so that three sigma
+       measures mismatch. The design fix of the switch's fixed error comes
+       later.
+     - Quadrature stretch row: 15.1 to 21.8 deg, three sigma about the mean
+       of 20 samples at tt (sigma 1.1 deg), against -50.3 to +66.6 for the
+       signed worst spacing. The fixed error of about 18 deg remains
        (signoff/pending, quadrature-stretch).
    * - D8
      - serious
