@@ -30,16 +30,20 @@ The first two are reached from the configured corners with ``signoff sim``
 and ``--at``, which sets supply and temperature but not the passives (give
 ``--at`` once for each name, because a comma makes a sweep). The passives
 against the transistors need a corner with its own ``res`` and ``cap``, so
-they run from a temporary configuration under build/ that holds the cells
-and block benches of signoff/kapwake.toml and one ``[[corner]]`` entry for
-each crossing above. It must never be placed in signoff/, because CI runs
-every configuration there. A run looks like this::
+they run from benches/crossings.toml, which holds the cells and block
+benches of signoff/kapwake.toml and one ``[[corner]]`` entry for each
+crossing above. It must never be placed in signoff/, because CI runs every
+configuration there. Its ring entry carries the ring's layout key, so a
+bench that holds the ring simulates the netlist extracted from the drawn
+ring. A run looks like this::
 
-    signoff sim build/crossings/crossings.toml counter --corner ss_lowrc_hot -j 1 --out build/signoff/crossings-counter
+    signoff sim benches/crossings.toml ldo --corner ss_lowrc_hot --samples 0 --out build/signoff/crossings-ldo-ss_lowrc_hot
 
-The runs below all came from that configuration, ss_cold and ff_hot_low
-included. Its ss_cold corner gives the same figures as ``--corner ss_hot
---at vdd=1.71 --at temp=-40`` (checked on the level shifter). For the
+and ``make crossings`` runs the given benches at all six. Every crossing in
+the block tables came from such a configuration, ss_cold and ff_hot_low
+included (the first runs from a copy under build/ that held the ring's
+schematic). Its ss_cold corner gives the same figures as ``--corner ss_hot --at vdd=1.71
+--at temp=-40`` (checked on the level shifter). For the
 passives against the transistors we take both temperature ends at 1.71 V,
 and ff with high passives also at 1.89 V and -40 C, where the bias
 currents are lowest. Only the benches of the LDO and bias, the output
@@ -52,11 +56,21 @@ temperature of another run and give the same figures.
 Results
 -------
 
-Every figure below is from the schematic (junction areas and estimated
-wire loads) through ``signoff sim``, one run for each corner and crossing.
-The three corners come from signoff/kapwake.toml and are listed first for
-comparison. The budgets are those of the architecture, in its "Blocks" and
-"Budgets" sections.
+Every figure below comes from ``signoff sim``, one run for each corner and
+crossing. The three corners come from signoff/kapwake.toml and are listed
+first for comparison. The budgets are those of the architecture, in its
+"Blocks" and "Budgets" sections.
+
+The tables of the early/late flop, LDO, bias and nextburst are from the
+present design and were run without mismatch samples (``--samples 0``).
+Where the bench holds the ring (flop and nextburst), the ring is the netlist
+extracted from its layout, and the other blocks are schematics. The
+counter, phase generator, output buffer and level shifter were not rerun.
+Their circuits and benches have not changed since their tables were made,
+and none of their benches holds the ring, so their tables stand as they
+are, on the schematic (junction areas and estimated wire loads). dac_ring
+was not rerun either, because its runs on the present design are already
+listed below.
 
 Counter (benches/counter.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -134,19 +148,31 @@ pins, at which the flop changes its answer, taken after the REF edge that
 closes the window. It contains the phase generator's window delay and the
 replica path and is printed for reference only.
 
+The rows are from the present design, in which one pre-driver drives both
+replica halves, through an inverter to one and an always-on transmission
+gate to the other. The LDO has its 270 kohm first-stage resistor and the
+ring is extracted.
+
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
 run             process  VDD     temp   passives  resolve (ps)  capture hold (ps)  clear (ps)  cleared before start (ns)  sequence  switch point (ps)  result
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
-tt              tt       1.8 V   27 C   typical   536           1668               240         14.7                       1         816                pass
-ss_hot          ss       1.71 V  105 C  high      721           1941               292         14.6                       1         915                pass
-ff_cold         ff       1.89 V  -40 C  low       662           1445               199         14.8                       1         749                pass
-ss_cold         ss       1.71 V  -40 C  high      1050          2131               296         14.4                       1         1038               pass
-ff_hot_low      ff       1.71 V  105 C  low       484           1343               196         15.0                       1         691                pass
-ss_lowrc_hot    ss       1.71 V  105 C  low       600           1861               285         14.6                       1         842                pass
-ss_lowrc_cold   ss       1.71 V  -40 C  low       657           2039               285         14.5                       1         936                pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      711           1509               208         14.8                       1         792                pass
-ff_highrc_hot   ff       1.71 V  105 C  high      544           1407               203         14.9                       1         756                pass
+tt              tt       1.8 V   27 C   typical   538           1672               236         14.7                       1         904                pass
+ss_hot          ss       1.71 V  105 C  high      707           1943               291         14.6                       1         1020               pass
+ff_cold         ff       1.89 V  -40 C  low       667           1458               196         14.8                       1         818                pass
+ss_cold         ss       1.71 V  -40 C  high      852           2191               308         14.3                       1         1153               pass
+ff_hot_low      ff       1.71 V  105 C  low       500           1348               197         15.0                       1         779                pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       594           1871               285         14.6                       1         952                pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       848           2089               292         14.4                       1         1076               pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      457           1522               203         14.8                       1         828                pass
+ff_highrc_hot   ff       1.71 V  105 C  high      547           1410               204         14.9                       1         831                pass
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
+
+Every run passes. The longest resolve time is 852 ps (ss_cold), far inside
+the 10 ns. The switch point lies 36 to 140 ps later than on the former
+replica drivers with the schematic ring. The new pre-driver is slower on
+purpose, to put the replica's edge on the flop's sampling instant, and the
+replica stage is now extracted with the ring. A flop run takes 1.7 to 2.5
+CPU-minutes.
 
 Phase generator (benches/phasegen.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -221,31 +247,57 @@ rejection at 10 MHz for VDD from 1.68 to 1.74 V, a droop of at most 15 mV
 from the fourth cycle and a quiescent current of at most 60 uA. The bench
 includes the bias, so vreg follows its reference.
 
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
-run             process  VDD     temp   passives  vreg (V)  vreg at 1.68 V (V)  rejection, 1.68 to 1.74 V (dB)  droop (mV)  quiescent (uA)  result
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
-tt              tt       1.8 V   27 C   typical   1.501     1.491               46.7                            10.5        31.6            pass
-ss_hot          ss       1.71 V  105 C  high      1.520     1.515               45.2                            11.8        31.4            pass
-ff_cold         ff       1.89 V  -40 C  low       1.496     1.482               37.3                            9.5         32.0            pass
-ss_cold         ss       1.71 V  -40 C  high      1.534     1.529               43.6                            9.8         29.2            pass
-ff_hot_low      ff       1.71 V  105 C  low       1.481     1.476               42.5                            12.8        36.8            pass
-ss_lowrc_hot    ss       1.71 V  105 C  low       1.561     1.556               33.7                            12.7        41.0            pass
-ss_lowrc_cold   ss       1.71 V  -40 C  low       1.564     1.560               35.9                            10.2        37.3            pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      1.466     1.452               42.2                            9.2         24.5            pass
-ff_highrc_hot   ff       1.71 V  105 C  high      1.441     1.436               47.6                            12.0        28.1            pass
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+The rows are from the present design, in which a 270 kohm resistor from the
+first stage's output to the mirror's diode node sets the first stage's gain
+in place of the lag-lead network. vreg therefore lies on a load line, and
+from the sleep load at the run's own supply to full load at 1.68 V it falls
+by 14 to 26 mV, against 4 to 14 mV with the lag-lead network.
 
-Every budget holds. The rejection at ss with low passives and 105 C
-(33.7 dB) is the closest, because vreg sits at 1.56 V there and leaves
-only 124 mV across the pass device at 1.68 V. Note that vreg spans 1.44 to
-1.56 V over the crossings against 1.50 to 1.52 V over the corners, because
-vref moves with the resistors' spread. The DAC's currents are V/R of vreg,
-so the band runs at the crossings see that spread as well.
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+run             process  VDD     temp   passives  vreg (V)  vreg at 1.68 V (V)  rejection, 1.68 to 1.74 V (dB)  droop (mV)  quiescent (uA)  result
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+tt              tt       1.8 V   27 C   typical   1.508     1.488               40.5                            13.1        31.7            pass
+ss_hot          ss       1.71 V  105 C  high      1.529     1.514               42.9                            14.6        31.6            pass
+ff_cold         ff       1.89 V  -40 C  low       1.502     1.476               33.7                            11.9        32.1            pass
+ss_cold         ss       1.71 V  -40 C  high      1.535     1.521               38.8                            12.5        29.2            pass
+ff_hot_low      ff       1.71 V  105 C  low       1.493     1.478               38.6                            15.5        37.0            fail, droop
+ss_lowrc_hot    ss       1.71 V  105 C  low       1.573     1.557               31.4                            15.5        41.2            fail, rejection, droop
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1.568     1.553               33.4                            13.3        37.4            pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      1.470     1.445               37.1                            11.3        24.6            pass
+ff_highrc_hot   ff       1.71 V  105 C  high      1.451     1.436               44.7                            14.6        28.2            pass
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+
+vreg holds at 1.68 V and full load in every run, with the pass device's gate
+between 0.63 and 1.02 V, and the quiescent current stays far inside its
+budget. Two crossings miss.
+
+At ss, 1.71 V and 105 C with low passives the rejection is 31.4 dB, 1.6 dB
+short. vreg sits at 1.557 V at 1.68 V there and leaves 123 mV across the
+pass device, and the same run gives 40.9 dB at 1.74 V, so the loss is at
+the ripple trough. The lag-lead network held 33.7 dB at about the same
+headroom (vreg 1.556 V), so the resistive first stage leaves less loop gain
+at 10 MHz than the network did.
+
+The droop is 15.5 mV at both 105 C crossings with low passives (ff_hot_low
+and ss_lowrc_hot), 0.5 mV over its budget. It grows with temperature and is
+largest with low passives, where the resistor that sets the first stage's
+gain is at its low end. The 105 C runs with high passives read 14.6 mV.
+
+The rejection is also close to its budget at ff_cold (33.7 dB) and at ss
+with low passives and -40 C (33.4 dB). Note that vreg spans 1.45 to 1.57 V
+over the crossings against 1.50 to 1.53 V over the corners, because vref
+moves with the resistors' spread. The DAC's currents are V/R of vreg, so
+the band runs at the crossings see that spread as well. An LDO run takes
+about 0.2 CPU-minutes.
 
 Bias (benches/bias.sp)
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The budget is a start at every corner and at most 30 uA from VDD.
+
+The rows were rerun on the present design. Neither the bias nor its bench
+has changed since the first runs, and every figure came out as before. A
+bias run takes a few CPU-seconds.
 
 ==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
 run             process  VDD     temp   passives  supply current (uA)  each output (uA)  vref (V)  started  result
@@ -351,37 +403,37 @@ there too. A passives run takes 1.5 to 3.2 CPU-minutes.
 nextburst (share in the next burst, %)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============  ======  ========  ========  =========  =========  =====  ======
-run             design  up 1      down 1    up 64      down 64    min    result
-==============  ======  ========  ========  =========  =========  =====  ======
-tt              second  96.3      102.4     99.4       97.9       96.3   pass
-ss_hot          second  98.4      100.0     96.7       96.4       96.4   pass
-ff_cold         second  110.6     107.1     100.6      100.5      100.5  pass
-ss_cold         second  90.8      101.7     99.5       99.4       90.8   pass
-ff_hot_low      second  99.0      103.6     99.3       98.3       98.3   pass
-ss_lowrc_hot    second  95.7      101.4     99.0       98.0       95.7   pass
-ff_highrc_cold  second  115.3     113.8     100.3      100.0      100.0  pass
-tt              final                                              97.2   pass
-ss_hot          final                                              94.0   pass
-ff_cold         final                                              98.7   pass
-ss_cold         final                                              98.6   pass
-ss_lowrc_hot    final   96.2      98.9      96.5       96.3       96.2   pass
-ff_highrc_cold  final   102.0     104.9     99.9       101.4      99.9   pass
-==============  ======  ========  ========  =========  =========  =====  ======
+The rows are from the present design, with the ring extracted from its
+layout and the LDO's 270 kohm first-stage resistor, on the deck that runs
+both copies on one fixed 50 ps grid at the default reltol. The corners are
+from the last CI run of signoff/kapwake.toml, and all six crossings from
+benches/crossings.toml. The last column but one is the frequency change of
+a one-code step.
 
-On the first cut a version of the bench with a single copy read 15.6,
--61.0, 26.7 and 17.5 % at tt. A single copy cannot separate the regulator's
-ringing from the step, so those figures show only that the first cut fell
-far short; the fit on the first loop had given 55 % (review of the first
-loop, L1). A one-code share carries a few percent of
-numerical uncertainty: at reltol 1e-3 the up-1 share moved by 8 %. The
-final fastest crossing was not rerun on nextburst.
+==============  ======  ======  =======  =======  ======  ===============  ======
+run             up 1    down 1  up 64    down 64  min     one code (MHz)   result
+==============  ======  ======  =======  =======  ======  ===============  ======
+tt              117.4   115.6   116.4    117.4    115.6   0.414            pass
+ss_hot          113.8   120.0   118.2    120.9    113.8   0.366            pass
+ff_cold         111.6   112.4   109.3    109.8    109.3   0.298            pass
+ss_cold         111.6   119.9   114.1    115.1    111.6   0.279            pass
+ff_hot_low      114.6   115.3   114.0    114.5    114.0   0.355            pass
+ss_lowrc_hot    106.4   116.8   112.9    114.5    106.4   0.261            pass
+ss_lowrc_cold   105.7   106.7   105.1    104.3    104.3   0.398            pass
+ff_highrc_cold  119.8   120.4   119.3    120.5    119.3   0.302            pass
+ff_highrc_hot   113.3   111.8   116.6    116.1    111.8   0.351            pass
+==============  ======  ======  =======  =======  ======  ===============  ======
 
-Every run in the table used the deck at reltol 1e-4. The bench now runs
-both copies on one fixed 50 ps grid at the default reltol, which costs
-about a third as much (doc/design_failures.rst, Simulation time). On that
-deck the CI run reads a smallest share of 97.6, 94.0 and 92.2 % at tt,
-ss_hot and ff_cold; the one at ff_cold is a one-code share, which moves by
-3 to 6 points between 50 ps and 25 ps grids (97.8 % on 25 ps in a hand
-run at ff_cold). The
-crossings were not rerun on the new deck.
+Every run meets the budget, and the smallest share is 104.3 %
+(ss_lowrc_cold). Every share is now above 100 %, which means the first
+burst after a step moves 4 to 21 % further than the second. The budget is a
+floor, so this passes, but the loop sees a fine step up to a fifth larger
+in the burst that follows it. On the schematic ring with the lag-lead
+network the smallest shares were 90.8 to 100.5 % at the corners and
+crossings (deck at reltol 1e-4) and 92.2 to 97.6 % at the corners on the
+present deck. The overshoot came with the extracted ring and the new LDO
+first stage together, and these runs do not separate the two.
+
+A one-code share carries a few percent of numerical uncertainty. It moved
+by 3 to 6 points between 50 ps and 25 ps grids at ff_cold on the former
+design. A nextburst run takes 3.7 to 3.8 CPU-minutes.
