@@ -275,13 +275,15 @@ At ss, 1.71 V and 105 C with low passives the rejection is 31.4 dB, 1.6 dB
 short. vreg sits at 1.557 V at 1.68 V there and leaves 123 mV across the
 pass device, and the same run gives 40.9 dB at 1.74 V, so the loss is at
 the ripple trough. The lag-lead network held 33.7 dB at about the same
-headroom (vreg 1.556 V), so the resistive first stage leaves less loop gain
-at 10 MHz than the network did.
+headroom (vreg 1.556 V), so we read the miss as less loop gain at 10 MHz
+from the resistive first stage than from the network.
 
 The droop is 15.5 mV at both 105 C crossings with low passives (ff_hot_low
-and ss_lowrc_hot), 0.5 mV over its budget. It grows with temperature and is
-largest with low passives, where the resistor that sets the first stage's
-gain is at its low end. The 105 C runs with high passives read 14.6 mV.
+and ss_lowrc_hot), 0.5 mV over its budget. It grows by 2 to 4 mV from
+-40 to 105 C and by 0.6 to 0.9 mV from high to low passives, where the
+resistor that sets the first stage's gain and the MIM part of the output
+capacitor are both at their low ends. The 105 C runs with high passives
+read 14.6 mV.
 
 The rejection is also close to its budget at ff_cold (33.7 dB) and at ss
 with low passives and -40 C (33.4 dB). Note that vreg spans 1.45 to 1.57 V
