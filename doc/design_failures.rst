@@ -55,6 +55,16 @@ Reference line regulation
     With an L 0.5 mirror, vreg fell 15 to 24 mV from the corner supply to
     1.68 V. An L 1 mirror holds that to 9 to 15 mV.
 
+Fixed-gain first stage at the hot crossings
+    With the 270 kohm resistor in place of the lag-lead network the LDO
+    bench reads 15.5 mV of droop at ff and at ss with low passives, both at
+    1.71 V and 105 C, against 15 mV, and 31.4 dB of rejection at 10 MHz at
+    the latter against 33 dB. There vreg is 1.557 V at the 1.68 V trough,
+    123 mV below it, and the lag-lead network had held 33.7 dB at the same
+    headroom, so the fixed-gain stage leaves less loop gain at 10 MHz. The
+    droop grows by 2 to 4 mV from -40 to 105 C and by 0.6 to 0.9 mV more
+    with low passives. Not mended (signoff/pending, crossings-ldo).
+
 Loop logic
 ----------
 
