@@ -776,6 +776,16 @@ One transient for dac_ring's ring runs
     than their operating points, because the DAC current was still 1.6e-4
     off after 3 us. The deck keeps one transient for each ring run.
 
+Settling row at ff_cold is the simulator's scatter
+    The model bench's seven bursts at the FCW = 15 codes at ff_cold read
+    376.30, 376.14, 376.38, 376.11, 376.18, 376.20 and 376.18 MHz, 0.052 %
+    against the 0.05 % row. A copy that probes vn, vp and vreg gives the
+    same frequencies and starts every burst with those nodes within 8 uV,
+    drifting smoothly, so nothing analog alternates. With a 20 ps largest
+    step the same bursts read 376.88 to 376.93 MHz and settle to 0.0032 %,
+    and with reltol 1e-4 to 0.0052 %, at 2.6 and 2.2 times the CPU. The
+    bench keeps the loop's step control, so the row stays open.
+
 Looser tolerances for a burst
     On the model bench's first open-loop burst of the whole top at the
     FCW = 15 codes at tt, ten periods read 376.007 MHz at the project's

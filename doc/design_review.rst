@@ -287,9 +287,11 @@ stands in signoff/pending.
      - Project rows settling_model and lock_offset_loop. In the CI run the
        loop reads 0.037, 0.021 and 0.032 % and -2.9, -11.0 and -6.6 ps at
        tt, ss_hot and ff_cold, with locked up at burst 7, 7 and 8. The
-       model bench's settling reads 0.040, 0.016 and 0.052 %: the miss at
-       ff_cold is burst-to-burst scatter at the FCW = 15 codes, listed in
-       signoff/pending with the N = 2 against N = 16 figure (settling-n).
+       model bench's settling reads 0.040, 0.016 and 0.052 %. The miss at
+       ff_cold is the simulator's scatter at the FCW = 15 codes: vn, vp and
+       vreg start every burst within 8 uV, and a 20 ps largest step
+       settles the same bursts to 0.0032 %. Listed in signoff/pending after
+       three attempts, with the N = 2 against N = 16 figure (settling-n).
    * - D2
      - serious
      - The settled loop at FCW = 15 locked 72 ps late at tt while FCW = 24
@@ -320,12 +322,13 @@ stands in signoff/pending.
      - .ci/run took 256 CPU-minutes of user time, and the README counted
        176 of analysis time.
      - The loop bench runs exactly its 11 bursts and saves only the vectors
-       it writes. The LDO change did not stop gmin stepping, because
-       ngspice's HSPICE compatibility solves every .dc point from a cold
-       start.
-     - Not met: 383.4 CPU-minutes of user time in the CI run, mostly the
-       model bench's 19 open-loop bursts and the compare bench's search
-       that D1 to D3 add (signoff/pending, cpu-budget).
+       it writes. ngspice's HSPICE compatibility solves every .dc point from
+       a cold start, so the DAC's coarse sweeps in dac_ring and in the
+       model's tuning curve are transient staircases, which halved dac_ring.
+     - Not met: 305.9 CPU-minutes of user time and 55.3 minutes in the
+       8-core run of this landing (383.4 and 66.1 before). Under taskset -c
+       0,1: 248.0 CPU-minutes and 128.0 minutes, over CI's 120
+       (signoff/pending, cpu-budget).
    * - D5
      - moderate
      - The logic bench's parameter files came from the schematic ring, and
@@ -359,8 +362,13 @@ stands in signoff/pending.
        transistor burst.
      - The budget is 200 CPU-minutes of user time. Of the levers on a
        burst's cost, only saving fewer vectors kept the loop's figures
-       within 3 ps and 0.01 % (doc/design_failures.rst).
-     - Not met, with D4.
+       within 3 ps and 0.01 %. A looser reltol or chgtol cut the points by
+       28 and 57 % but moved the ring by 0.07 and 3.3 %, and a higher
+       iteration limit changed nothing, because every rejected point is
+       rejected on truncation error (doc/design_failures.rst).
+     - Not met, with D4. The rows at three corners need about 50 bursts of
+       the whole top a corner, 0.9 to 1.8 CPU-minutes each in the 8-core
+       run, about 210 CPU-minutes before anything else.
    * - D9
      - serious
      - The logic reported lock only at the tracking gain, first at burst 33

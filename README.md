@@ -81,7 +81,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
 | model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 10.0 | compare, model and extracted ring |
 | transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.050 | 0.076 | -0.016 | compare, extracted ring |
-| quadrature spacing error, 3 sigma about the mean of 20 samples | stretch, within 2 deg | **-50.3 to +66.6** | | | quadrature, extracted ring, mismatch |
+| error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.1 to 21.8** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
 | share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.6 | 113.8 | 109.3 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
@@ -91,7 +91,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
-The power and flow rows have no bench yet. The settling row misses at ff_cold by 0.002 %: at the FCW = 15 codes the seven bursts scatter by about 0.035 % from one to the next with no trend, where the regulator's fitted step is -0.03 %. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and puts a fixed error of about 11 degrees on two of the four spacings. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The power and flow rows have no bench yet. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
 
@@ -111,26 +111,28 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 | ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15. At tt the FCW = 15 codes are worse (21.8 ps), at ss_hot and ff_cold the FCW = 24 codes, so the row does not yet judge the worse end at every corner (signoff/pending, ripple-band) |
 | dac_ring at the four passives crossings (its runs of `make crossings`, without mismatch samples) | every row met (doc/crossings.rst) |
 | ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
-| every block's shortest bench at the six crossings, schematic ring | doc/crossings.rst: every row of the specification holds; the bias draws 30.8 uA against its 30 uA budget at ss, 1.71 V, 105 C with low passives |
+| the early/late flop, LDO, bias and nextburst benches at the six crossings (`make crossings`), present design | doc/crossings.rst: the flop and nextburst meet their budgets everywhere (smallest next-burst share 104.3 %). The LDO reads 15.5 mV of droop against 15 at ff and at ss with low passives, both at 1.71 V and 105 C, and 31.4 dB of rejection against 33 at the latter (signoff/pending, crossings-ldo). The bias draws 30.8 uA against 30 uA there (crossings-bias). The counter, phase generator, output buffer and level shifter are unchanged since their crossings runs |
 
 ### Simulation time
 
-The last clean-clone run of .ci/run took 383.4 CPU-minutes of user time (`/usr/bin/time -v`, everything counted) and 66.1 minutes on 8 cores, while hand runs shared the machine for its first 20 minutes. The run before it, on the same design with the ripple row still at FCW = 24, took 374.9 and 64.7. That is far over the 200 CPU-minutes that keep CI within 120 minutes on two cores, so a two-core run would take about 190 minutes; it was not made. The per-bench figures below are the sums of each ngspice log's elapsed time in the last run. They include set-up, operating points and gmin stepping, but they run high where more than eight simulations shared the cores, so together they come to slightly more than the run's user time.
+CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). Two clean-clone runs were made on this landing's design and benches. On 8 cores .ci/run took 305.9 CPU-minutes of user time and 55.3 minutes (383.4 and 66.1 on the landing before); hand runs of three block benches shared the machine for its first 14 minutes, and the two-core run below shared its last 14. Under `taskset -c 0,1` it took 248.0 CPU-minutes and 128.0 minutes, with the same verdicts (kapwake SIGNOFF OPEN, ring SIGNOFF PASS) and every figure the same, but over CI's 120 minutes and the 110 that CI is held to on two cores. The 8-core run's last 14 minutes and up to two scratch simulations shared the other six cores during the two-core run's first hour.
 
-| bench | runs | CPU-minutes | architecture's plan |
-|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 80.6 | 12 |
-| nextburst | 3 | 15.4 | 10 |
-| loop | 3 | 53.8 | 42 |
-| model | 3 | 113.2 | 42 |
-| compare | 3 | 72.0 | 27 |
-| ripple | 3 | 38.4 | 24 |
-| quadrature | 20 mismatch samples | 4.3 | 3 |
-| faults: coarse_step (dac_ring at 3 corners) | 3 | 6.3 | 8 |
-| counter, logic bench, reset test, ring configuration, build and tests | | not counted apart | 17 |
-| total, user time of .ci/run | | 383.4 | 200 |
+A simulation runs slower the more of them share the machine. dac_ring at tt took 98.7 s of ngspice time in the 8-core run, 62.9 s in the two-core run and about 46 s alone, and the 8-core run's user time is about a quarter more than the same work on two cores. The per-bench figures below are the sums of each ngspice log's elapsed time in each run. They include set-up, operating points and gmin stepping.
 
-The model bench's 19 open-loop bursts of the whole top (seven at each end of the band for the settling and the lock point, N = 2 and N = 16, the step share) and the compare bench's own search for its lock codes cost about 1.5 CPU-minutes a burst. Every DC point of the DAC sweeps still runs gmin stepping, because under ngspice's HSPICE compatibility (signoff's start-up file sets ngbehavior=hsa) .dc solves each point from a cold start, not from the point before. The levers tried on the cost of a burst and of the DC sweeps are in doc/design_failures.rst. This stands in signoff/pending as cpu-budget.
+| bench | runs | 8 cores | 2 cores | architecture's plan |
+|---|---|---|---|---|
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 40.2 | 24.9 | 12 |
+| nextburst | 3 | 13.9 | 12.0 | 10 |
+| loop | 3 | 47.0 | 42.8 | 42 |
+| model | 3 | 102.1 | 75.6 | 42 |
+| compare | 3 | 65.2 | 45.5 | 27 |
+| ripple | 3 | 31.4 | 30.7 | 24 |
+| quadrature | 20 mismatch samples | 3.8 | 2.6 | 3 |
+| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 3.6 | 3.0 | 8 |
+| counter, logic bench, reset test, ring configuration, build and tests | | not counted apart | not counted apart | 17 |
+| total, user time of .ci/run | | 305.9 | 248.0 | 200 |
+
+The DAC's coarse sweeps in dac_ring and in the model's tuning curve are now transient staircases. Under ngspice's HSPICE compatibility, which the kit's start-up file sets, a .dc sweep solves every point from a cold start with gmin stepping, and that was two thirds of a dac_ring run (doc/design_failures.rst). That halved dac_ring. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, 355 of them in the counter, at about 30 time points a nanosecond while the ring runs and with 28 % of the points rejected on truncation error. A burst costs 0.9 to 1.8 CPU-minutes in the 8-core run. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 12, ripple 8) and nextburst's two copies, about 210 CPU-minutes at that load before anything else runs. On two cores about 40 CPU-minutes must go to come within 110 minutes, and the model and compare benches hold 121 of the 248. The tolerance changes that cut the points (reltol, chgtol) moved the ring by 0.07 to 3.3 % and were not taken. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
