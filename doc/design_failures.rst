@@ -761,12 +761,15 @@ Coarse sweeps as transient staircases
     step 190 nA off, and at 100 ns a code the DAC had not settled (a 0.1 %
     tail after each step lasts about a microsecond). The .dc values
     themselves move by 2e-4 from one cold start to another at the default
-    reltol. coarse_step_min at tt read 0.8524 against 0.8536 MHz, and the
-    mismatch row 0.3807 against 0.3822 MHz.
+    reltol. In dac_ring on the extracted ring (signoff sim at tt with its
+    20 mismatch samples, against the CI run of the .dc deck)
+    coarse_step_min read 0.8524 against 0.8536 MHz at tt, and the mismatch
+    row 0.3807 against 0.3822 MHz. The 1.2e-4 and 18 nA come from scratch
+    copies of the tt deck.
 
 One transient for dac_ring's ring runs
-    After the staircase, a dac_ring run at tt takes about 46 s on a quiet
-    machine: 23 s of staircase, about 3 s for the coarse 0 run, 1.5 to
+    After the staircase, a dac_ring run at tt on the extracted ring takes
+    about 46 s on a quiet machine (signoff sim, instrumented scratch copy): 23 s of staircase, about 3 s for the coarse 0 run, 1.5 to
     1.8 s for each other ring run and 0.5 to 0.7 s for each of its 13
     operating points. Taking all ring runs from one transient with a 20 ns
     largest step ran the marks up to 3 % off, because ngspice sets the
@@ -777,19 +780,21 @@ One transient for dac_ring's ring runs
     off after 3 us. The deck keeps one transient for each ring run.
 
 Settling row at ff_cold is the simulator's scatter
-    The model bench's seven bursts at the FCW = 15 codes at ff_cold read
+    The model bench's seven bursts at the FCW = 15 codes at ff_cold (CI
+    run, extracted ring) read
     376.30, 376.14, 376.38, 376.11, 376.18, 376.20 and 376.18 MHz, 0.052 %
     against the 0.05 % row. A copy that probes vn, vp and vreg gives the
-    same frequencies and starts every burst with those nodes within 8 uV,
+    same frequencies (scratch copy of that deck) and starts every burst
+    with those nodes within 8 uV,
     drifting smoothly, so nothing analog alternates. With a 20 ps largest
     step the same bursts read 376.88 to 376.93 MHz and settle to 0.0032 %,
     and with reltol 1e-4 to 0.0052 %, at 2.6 and 2.2 times the CPU. The
     bench keeps the loop's step control, so the row stays open.
 
 Looser tolerances for a burst
-    On the model bench's first open-loop burst of the whole top at the
-    FCW = 15 codes at tt, ten periods read 376.007 MHz at the project's
-    settings. An iteration limit of 20 or 40 instead of 10 changed nothing,
+    In a scratch copy of the CI run's model bench deck at tt (extracted
+    ring), cut to its first open-loop burst at the FCW = 15 codes, ten
+    periods read 376.007 MHz at the project's settings. An iteration limit of 20 or 40 instead of 10 changed nothing,
     because every rejected point is rejected on truncation error. reltol
     2e-3 took 28 % fewer points and read 375.751 MHz, 17 ps on the burst's
     last edge. chgtol 1e-13 took 57 % fewer points and ran the ring 3.3 %

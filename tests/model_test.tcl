@@ -239,6 +239,39 @@ check "params empty list" {[dict get $read startup_deviation] eq ""}
 check "params number" {[near [dict get $read lock_offset_24_s] -21e-12 1e-20]}
 check "params jitter" {[near [dict get $read jitter period_s] 1e-12 1e-20]}
 
+# The coarse staircase's pulse sources count one code each 200 ns: read at
+# the middle of every step, the weighted sum of the bits is the step number.
+proc pulse_value {spec t} {
+    lassign $spec low high delay rise fall width period
+    set x [expr {fmod($t - $delay, $period)}]
+    if {$t < $delay || $x >= $rise + $width} {
+        return $low
+    }
+    return $high
+}
+set bits {}
+set weights {}
+foreach line [split [count_sources] \n] {
+    if {[regexp {^vs(\d) s\d 0 pulse\((.*)\)$} $line -> bit body]} {
+        lappend bits [lmap field $body {expr {[string map {n e-9} $field]}}]
+    } elseif {[regexp {^bcount count 0 v = v\(sweep\)\*\((.*)\)$} $line -> sum]} {
+        set weights [lmap term [split [string map {" + " +} $sum] +] {lindex [split $term *] 0}]
+    }
+}
+check "staircase bits" {[llength $bits] == 7 && $weights eq {1 2 4 8 16 32 64}}
+set wrong {}
+for {set code 0} {$code < 128} {incr code} {
+    set t [expr {($code + 0.5) * 200e-9}]
+    set sum 0
+    foreach spec $bits weight $weights {
+        incr sum [expr {$weight * round([pulse_value $spec $t])}]
+    }
+    if {$sum != $code} {
+        lappend wrong $code
+    }
+}
+check "staircase counts" {[llength $wrong] == 0}
+
 file delete $path $params_path
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
