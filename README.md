@@ -129,7 +129,7 @@ A simulation runs slower the more of them share the machine. dac_ring at tt took
 | ripple | 3 | 31.4 | 30.7 | 24 |
 | quadrature | 20 mismatch samples | 3.8 | 2.6 | 3 |
 | faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 3.6 | 3.0 | 8 |
-| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | under 0 (the sums run high under load) | 10.8 | 17 |
+| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | not separable: the ngspice sums (307.2) exceed the user time under load | 10.8 | 17 |
 | total, user time of .ci/run | | 305.9 | 248.0 | 200 |
 
 The DAC's coarse sweeps in dac_ring and in the model's tuning curve are now transient staircases. Under ngspice's HSPICE compatibility, which the kit's start-up file sets, a .dc sweep solves every point from a cold start with gmin stepping, and that was two thirds of a dac_ring run (doc/design_failures.rst). That halved dac_ring. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, 355 of them in the counter, at about 30 time points a nanosecond while the ring runs and with 28 % of the points rejected on truncation error. A burst costs 0.9 to 1.8 CPU-minutes in the 8-core run. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 12, ripple 8) and nextburst's two copies, about 210 CPU-minutes at that load before anything else runs. On two cores about 40 CPU-minutes must go to come within 110 minutes, and the model and compare benches hold 121 of the 248. The largest items of the two-core run over three corners are the loop's run (41.0), the model bench's bursts at the FCW = 24 codes (35.9), the ripple runs (27.5), the compare bench's step (22.5), the model bench's bursts at the FCW = 15 codes (16.6), the compare bench's search (15.0), nextburst (12.0) and the jitter estimate's decks (11.9). The tolerance changes that cut the points (reltol, chgtol) moved the ring by 0.07 to 3.3 % and were not taken. This stands in signoff/pending as cpu-budget.
