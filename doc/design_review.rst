@@ -290,7 +290,8 @@ stands in signoff/pending.
        model bench's settling reads 0.040, 0.016 and 0.052 %. The miss at
        ff_cold is the simulator's scatter at the FCW = 15 codes: vn, vp and
        vreg start every burst within 8 uV, and a 20 ps largest step
-       settles the same bursts to 0.0032 %. Listed in signoff/pending after
+       settles the same bursts to 0.0032 % (scratch copies of the CI run's
+       ff_cold deck, extracted top). Listed in signoff/pending after
        three attempts, with the N = 2 against N = 16 figure (settling-n).
    * - D2
      - serious
@@ -353,7 +354,8 @@ stands in signoff/pending.
        measures mismatch. The design fix of the switch's fixed error comes
        later.
      - Quadrature stretch row: 15.1 to 21.8 deg, three sigma about the mean
-       of 20 samples at tt (sigma 1.1 deg), against -50.3 to +66.6 for the
+       of 20 samples at tt (sigma 1.1 deg; quadrature bench, extracted ring,
+       CI run), against -50.3 to +66.6 for the
        signed worst spacing. The fixed error of about 18 deg remains
        (signoff/pending, quadrature-stretch).
    * - D8
