@@ -326,8 +326,8 @@ stands in signoff/pending.
        it writes. ngspice's HSPICE compatibility solves every .dc point from
        a cold start, so the DAC's coarse sweeps in dac_ring and in the
        model's tuning curve are transient staircases, which halved dac_ring.
-     - Not met: 305.9 CPU-minutes of user time and 55.3 minutes in the
-       8-core run of this landing (383.4 and 66.1 before). Under taskset -c
+     - Not met: 286.9 CPU-minutes of user time and 51.0 minutes in the
+       last 8-core run of this landing (383.4 and 66.1 before). Under taskset -c
        0,1: 248.0 CPU-minutes and 128.0 minutes, over CI's 120
        (signoff/pending, cpu-budget).
    * - D5

@@ -115,24 +115,24 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 ### Simulation time
 
-CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). Two clean-clone runs were made on this landing's design and benches. On 8 cores .ci/run took 305.9 CPU-minutes of user time and 55.3 minutes (383.4 and 66.1 on the landing before); hand runs of three block benches shared the machine for its first 14 minutes, and the two-core run below shared its last 14. Under `taskset -c 0,1` it took 248.0 CPU-minutes and 128.0 minutes, with the same verdicts (kapwake SIGNOFF OPEN, ring SIGNOFF PASS) and every figure the same, but over CI's 120 minutes and the 110 that CI is held to on two cores. The 8-core run's last 14 minutes and up to two scratch simulations shared the other six cores during the two-core run's first hour.
+CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). Three clean-clone runs were made on this landing's design and benches, all with the same verdicts (kapwake SIGNOFF OPEN, ring SIGNOFF PASS) and every figure the same. The last, on the final code with the machine otherwise idle, took 286.9 CPU-minutes of user time and 51.0 minutes on 8 cores (383.4 and 66.1 on the landing before). Under `taskset -c 0,1` .ci/run took 248.0 CPU-minutes and 128.0 minutes, over CI's 120 minutes and the 110 that CI is held to on two cores; an 8-core run's tail and up to two scratch simulations shared the other six cores during its first hour. A first 8-core run, which hand runs shared, took 305.9 and 55.3.
 
-A simulation runs slower the more of them share the machine. dac_ring at tt took 98.7 s of ngspice time in the 8-core run, 62.9 s in the two-core run and about 46 s alone, and the 8-core run's user time is about a quarter more than the same work on two cores. The per-bench figures below are the sums of each ngspice log's elapsed time in each run. They include set-up, operating points and gmin stepping.
+A simulation runs slower the more of them share the machine. dac_ring at tt on the extracted ring took 56.6 s of ngspice time in the last 8-core run, 62.9 s in the two-core run, 98.7 s in the shared 8-core run and about 46 s alone. The per-bench figures below are the sums of each ngspice log's elapsed time in each run. They include set-up, operating points and gmin stepping.
 
 | bench | runs | 8 cores | 2 cores | architecture's plan |
 |---|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 40.2 | 24.9 | 12 |
-| nextburst | 3 | 13.9 | 12.0 | 10 |
-| loop | 3 | 47.0 | 42.8 | 42 |
-| model | 3 | 102.1 | 75.6 | 42 |
-| compare | 3 | 65.2 | 45.5 | 27 |
-| ripple | 3 | 31.4 | 30.7 | 24 |
-| quadrature | 20 mismatch samples | 3.8 | 2.6 | 3 |
-| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 3.6 | 3.0 | 8 |
-| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | not separable: the ngspice sums (307.2) exceed the user time under load | 10.8 | 17 |
-| total, user time of .ci/run | | 305.9 | 248.0 | 200 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 25.2 | 24.9 | 12 |
+| nextburst | 3 | 14.2 | 12.0 | 10 |
+| loop | 3 | 43.8 | 42.8 | 42 |
+| model | 3 | 95.1 | 75.6 | 42 |
+| compare | 3 | 59.4 | 45.5 | 27 |
+| ripple | 3 | 30.2 | 30.7 | 24 |
+| quadrature | 20 mismatch samples | 2.9 | 2.6 | 3 |
+| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 3.4 | 3.0 | 8 |
+| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | 12.7 | 10.8 | 17 |
+| total, user time of .ci/run | | 286.9 | 248.0 | 200 |
 
-The DAC's coarse sweeps in dac_ring and in the model's tuning curve are now transient staircases. Under ngspice's HSPICE compatibility, which the kit's start-up file sets, a .dc sweep solves every point from a cold start with gmin stepping, and that was two thirds of a dac_ring run (doc/design_failures.rst). That halved dac_ring. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, 355 of them in the counter, at about 30 time points a nanosecond while the ring runs and with 28 % of the points rejected on truncation error. A burst costs 0.9 to 1.8 CPU-minutes in the 8-core run. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 12, ripple 8) and nextburst's two copies, about 210 CPU-minutes at that load before anything else runs. On two cores about 40 CPU-minutes must go to come within 110 minutes, and the model and compare benches hold 121 of the 248. The largest items of the two-core run over three corners are the loop's run (41.0), the model bench's bursts at the FCW = 24 codes (35.9), the ripple runs (27.5), the compare bench's step (22.5), the model bench's bursts at the FCW = 15 codes (16.6), the compare bench's search (15.0), nextburst (12.0) and the jitter estimate's decks (11.9). The tolerance changes that cut the points (reltol, chgtol) moved the ring by 0.07 to 3.3 % and were not taken. This stands in signoff/pending as cpu-budget.
+The DAC's coarse sweeps in dac_ring and in the model's tuning curve are now transient staircases. Under ngspice's HSPICE compatibility, which the kit's start-up file sets, a .dc sweep solves every point from a cold start with gmin stepping, and that was two thirds of a dac_ring run (doc/design_failures.rst). dac_ring went from 80.6 to 25.2 CPU-minutes. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, 355 of them in the counter, at about 30 time points a nanosecond while the ring runs and with 28 % of the points rejected on truncation error. A burst cost 0.9 to 1.8 CPU-minutes in the shared 8-core run. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 12, ripple 8) and nextburst's two copies, about 210 CPU-minutes at that load before anything else runs. On two cores about 40 CPU-minutes must go to come within 110 minutes, and the model and compare benches hold 121 of the 248. The largest items of the two-core run over three corners are the loop's run (41.0), the model bench's bursts at the FCW = 24 codes (35.9), the ripple runs (27.5), the compare bench's step (22.5), the model bench's bursts at the FCW = 15 codes (16.6), the compare bench's search (15.0), nextburst (12.0) and the jitter estimate's decks (11.9). The tolerance changes that cut the points (reltol, chgtol) moved the ring by 0.07 to 3.3 % and were not taken. This stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
