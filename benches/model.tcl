@@ -94,7 +94,7 @@ set wr_vecnames
 option numdgt=10
 alter @vrun\[pwl\] = \[ 0 0 \]
 alter @vrunb\[pwl\] = \[ 0 $vreg \]
-tran 1n 25.6u 0 5n
+tran 1n 25.6u 0 10n
 let current = vector(128)
 let c = 0
 dowhile c < 128
@@ -121,27 +121,53 @@ op
 let fine_end = i(vidac)
 print fine_end
 "
-    # Each run stops after eight edges at 3 MHz per uA of DAC current, below
-    # the ring's gain at every code and corner (5 to 14 MHz per uA on the
-    # extracted ring), and at 150 ns at the latest. Coarse 0 and fine 0 run
-    # near 33 MHz at tt (2.2 uA), so that run may take 600 ns, with a longer
+    # The marks run from the highest code down, and coarse 0 with fine 0
+    # (the lowest current) last. Each run must see eight rising edges. The
+    # first stops at 3 MHz per uA of DAC current, below the ring's gain at
+    # every code and corner (5 to 14 MHz per uA on the extracted ring), and
+    # at 150 ns at the latest. Each later run stops after ten periods of the
+    # run before, stretched by the ratio of the currents where it draws
+    # less (the ring's frequency falls no faster than its current), or at
+    # the first rule's time if that is sooner. Coarse 0 and fine 0 run near
+    # 33 MHz at tt (2.2 uA), so that run may take 600 ns, with a longer
     # largest step. A slow or misordered code still gives its span, because
-    # the stop follows the current measured at that code.
-    foreach mark [concat {{low 0 0 600e-9 80p}} [lmap code $marks {list $code $code 256 150e-9 20p}]] {
+    # the stop follows the current measured at that code. The step control
+    # does not depend on the stop, so a shorter run gives the same span.
+    set order [concat [lmap code [lsort -integer -decreasing $marks] {list $code $code 256 150e-9 20p}] \
+        {{low 0 0 600e-9 80p}}]
+    set first 1
+    foreach mark $order {
         lassign $mark name coarse fine longest step
         append text "alter vcoarse dc = $coarse
 alter vfine dc = $fine
 op
 let mark_current_$name = i(vidac)
 print mark_current_$name
-let stop = 2e-9 + 8.5 / (3e12 * abs(mark_current_$name) + 1e6)
+let current_now = abs(mark_current_$name)
+let stop = 2e-9 + 8.5 / (3e12 * current_now + 1e6)
 if stop > $longest
 let stop = $longest
 end
+"
+        if {!$first} {
+            append text "let ratio = \$previous_current / current_now
+if ratio < 1
+let ratio = 1
+end
+let chained = 2e-9 + 10 * \$previous_period * ratio
+if chained < stop
+let stop = chained
+end
+"
+        }
+        append text "set previous_current = \"\$&current_now\"
 tran 4p \$&stop 0 $step
 meas tran span_$name trig v(out) val=[expr {$vreg / 2}] rise=3 targ v(out) val=[expr {$vreg / 2}] rise=8
 print span_$name
+let period = span_$name / 5
+set previous_period = \"\$&period\"
 "
+        set first 0
     }
     append text "rusage everything
 .endc
@@ -912,12 +938,17 @@ proc compare_writes {coarse fine n step_time} {
 }
 
 # Block measurements of the compare bench at the model's lock codes for
-# FCW = 23: the tuning curve near lock, and five open-loop bursts at N = 4,
-# three at those codes and two 32 fine codes away. They give the share of a
-# step, the regulator's settling, the lock-point offset (used at both ends
-# of the FCW range) and the fine gain on the whole top.
+# FCW = 23: the tuning curve near lock, and four open-loop bursts at N = 4,
+# two at those codes and two 32 fine codes away. They give the share of a
+# step, the first burst's shortfall after enable, the lock-point offset
+# (used at both ends of the FCW range) and the fine gain on the whole top.
+# Two bursts can't give the regulator's time constant, so the first burst's
+# shortfall decays in the model with a tenth of the burst spacing and the
+# second burst is taken as settled (the third of a five-burst search was
+# within 0.009, 0.002 and 0.022 % of the second at tt, ss_hot and ff_cold).
 proc compare_params {} {
     global folder ref_period
+    set n 4
     set params [base_params {32 64 96}]
     set path [file join $folder params.json]
     write_params $path $params
@@ -925,25 +956,25 @@ proc compare_params {} {
     puts "note: lock codes at FCW = 23 from the tuning curve: coarse $coarse, fine $fine"
 
     set moved [stepped $fine 32]
-    set steps [concat [lrepeat 3 [list 4 $coarse $fine]] [lrepeat 2 [list 4 $coarse $moved]]]
+    set steps [concat [lrepeat 2 [list $n $coarse $fine]] [lrepeat 2 [list $n $coarse $moved]]]
     lassign [open_loop bursts_23 [burst_plan [expr {3 * $ref_period}] $steps] 20 22] found f
-    lassign $f f1 f2 f3 f4 f5
-    set share [step_share $f3 $f4 $f5]
-    lassign [regulator_fit [list [list [since_first [lrange $found 0 2]] [lrange $f 0 2]]]] tau fits
-    set fit [lindex $fits 0]
+    lassign $f f1 f2 f3 f4
+    set share [step_share $f2 $f3 $f4]
+    set shortfall [expr {1 - $f1 / $f2}]
     set curve [python_model frequency $path $coarse $fine]
     set aperture [aperture {*}[preset_point $coarse $fine]]
-    set offset [burst::mean [lmap burst [lrange $found 0 2] {lock_offset $burst 20 $aperture}]]
-    set params [dict merge $params [edge_params [lrange $found 0 2] 22] [dict create \
-        burst_scale [expr {[lindex $fit 0] / $curve}] share_n2 $share share_n3 $share droop_per_s 0 \
+    set offset [burst::mean [lmap burst [lrange $found 0 1] {lock_offset $burst 20 $aperture}]]
+    set params [dict merge $params [edge_params [lrange $found 0 1] 22] [dict create \
+        burst_scale [expr {$f2 / $curve}] share_n2 $share share_n3 $share droop_per_s 0 \
         lock_offset_15_s $offset lock_offset_24_s $offset \
-        settling_size_15 [lindex $fit 1] settling_size_24 [lindex $fit 1] settling_tau_s $tau]]
+        settling_size_15 $shortfall settling_size_24 $shortfall settling_tau_s [expr {$n * $ref_period / 10}]]]
     write_params $path $params
     puts "note: no droop and no offset at FCW = 15 in the compare bench; the share at N = 2 is the one at N = 4"
+    puts [format "note: first burst after enable %+.4f %% from the second" [expr {-100 * $shortfall}]]
 
-    set gain [expr {($f5 - $f3) / ($moved - $fine)}]
+    set gain [expr {($f4 - $f2) / ($moved - $fine)}]
     set target [expr {23 / $ref_period}]
-    set code [fine_for $fine $f3 $gain $target]
+    set code [fine_for $fine $f2 $gain $target]
     puts [format "note: fine gain %.4f MHz a code on the whole top; transistor codes coarse %d, fine %d" \
         [expr {$gain / 1e6}] $coarse $code]
     return [list $params $coarse $code [expr {abs($gain)}]]
@@ -966,7 +997,10 @@ proc compare_bench {} {
     file delete [file join $folder logic.vvp]
     file link -symbolic [file join $folder logic.vvp] $logic
     lassign [compare_writes $coarse $fine $n [expr {($before - 1) * $n * $ref_period}]] writes enabled
-    set stop [expr {$enabled + ($before + $after) * $n * $ref_period + 3 * $ref_period}]
+    # The first judged burst starts within a REF period before enabled, and
+    # the run stops once the last judged burst's window has closed, before
+    # another burst starts.
+    set stop [expr {$enabled + (($before + $after - 1) * $n + 3) * $ref_period}]
     lassign [preset_point $coarse $fine] vn vp
     set table [file join $folder compare.txt]
     # same tightened truncation tolerance as the open-loop bursts
