@@ -396,6 +396,12 @@ ff_highrc_cold  passives        176.4  870.6  11.2       162.6   pass, fine abov
 ff_highrc_hot   passives        237.7  950.3  12.9       202.5   pass, fine above 130
 ==============  ==============  =====  =====  =========  ======  =========================
 
+The DAC staircase now takes a 10 ns largest step. In the two-core CI run
+of the final code the corners and the slowest and fastest crossings read
+within 0.33 MHz of the table (ss_hot: largest step 12.8, fine range
+142.2; slowest crossing: largest step 12.0, fine range 82.3); the
+passives crossings were not rerun.
+
 For the drawn ring the plan asks that the band still covers 375 to
 600 MHz with a fine range of at least 70 MHz. Every run meets the
 specification's rows and that plan. The smallest coarse step of the

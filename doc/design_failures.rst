@@ -807,6 +807,50 @@ Nodesets from one operating point
     4 ppm, but the whole 128-point sweep only went from 129 to 117 s,
     because points far from code 0 still step gmin. It was not taken.
 
+Aperture from twelve events
+    The model and compare benches each spend 70 to 75 s a corner on the
+    flop's aperture deck, 30 events of 6 ns at a 10 ps largest step. A
+    first run of every third clock delay and a second run of the two
+    delays between the pair where the decision turns took 58 % fewer
+    points (signoff sim of the model bench at tt, extracted ring), but read
+    -88.9 ps against -97.3 ps from the 30-event run. The gap between the
+    replica's edge and the clock at one delay moves by 0.6 to 0.8 ps with
+    each event before it in a run (at the 22nd delay step, -113.8 ps as
+    the run's 22nd event and -125.3 ps as its 8th), so events from two
+    runs do not lie on one grid, and the turn fell between an early point
+    of the first run and a late one of the second. It was not taken; the
+    30-event run stays.
+
+Newton iterations are not the tolerance's
+    In a scratch copy of the model bench's first open-loop burst at the
+    FCW = 15 codes at tt (extracted ring, ngspice's own counts), reltol
+    2e-3 with trtol halved to 0.5, which keeps the truncation control of
+    reltol 1e-3 and trtol 1, took 16300 transient iterations against
+    16525 and 4149 points against 4119, and read the burst 0.014 %
+    slower. The four iterations a point come from the circuit, not from
+    the convergence tolerance.
+
+Fourth attempt at the CPU budget
+    The compare bench now searches with four open-loop bursts instead of
+    five: two at the model's codes and two 32 fine codes away. The third
+    burst at the codes was within 0.009, 0.002 and 0.022 % of the second
+    at tt, ss_hot and ff_cold, so the first burst's shortfall stands for
+    the regulator's settling. Its transistor run stops once the last judged
+    burst's window has closed, a burst earlier than before. The tuning
+    curve's ring runs stop after ten periods of the run before (identical
+    spans at all three corners), and the DAC staircases take a 10 ns
+    largest step. CI's transient Newton iterations fell by 7.3 %, but the
+    clean-clone run under taskset -c 0,1 took 261.2 CPU-minutes and
+    135.5 minutes against 248.0 and 128.0 before, because the speed of a
+    run moves by up to 20 % with what else runs (the unchanged loop bench
+    took 35.5 CPU-minutes there against 42.8 in the run before). A second
+    copy of the counter on the same ring output raised the transient load
+    time of one open-loop burst at tt from 77 to 112 s with the same
+    points and iterations (scratch run, extracted ring): the counter costs
+    about 45 % of every burst of the whole top, and 78 of its 355 MOSFETs
+    decode the static last-count inputs l0 to l5 and never switch in a
+    burst. The budget stays open; a leaner counter is the next lever.
+
 Lock point over the band
 ------------------------
 

@@ -316,8 +316,10 @@ stands in signoff/pending.
        gain, the figure compares each side's change from its own frequency
        before the step, and the run fails where the transistors are more
        than 0.1 % off before it.
-     - agreement met again: 6.4, 6.9 and 10.0 % at tt, ss_hot and ff_cold,
-       with the transistors 0.050, 0.076 and -0.016 % off before the step.
+     - agreement met again: 6.4, 6.9 and 9.9 % at tt, ss_hot and ff_cold,
+       with the transistors 0.050, 0.076 and -0.016 % off before the step
+       (two-core CI run of the final code; the search now takes four
+       open-loop bursts).
    * - D4
      - serious
      - .ci/run took 256 CPU-minutes of user time, and the README counted
@@ -326,10 +328,13 @@ stands in signoff/pending.
        it writes. ngspice's HSPICE compatibility solves every .dc point from
        a cold start, so the DAC's coarse sweeps in dac_ring and in the
        model's tuning curve are transient staircases, which halved dac_ring.
-     - Not met: 286.9 CPU-minutes of user time and 51.0 minutes in the
-       last 8-core run of this landing (383.4 and 66.1 before). Under taskset -c
-       0,1: 248.0 CPU-minutes and 128.0 minutes, over CI's 120
-       (signoff/pending, cpu-budget).
+       The compare bench searches with four bursts and stops after its last
+       judged burst, and the tuning curve's ring runs stop after ten
+       periods of the run before: 7.3 % fewer Newton iterations in CI.
+     - Not met: under taskset -c 0,1 261.2 CPU-minutes of user time and
+       135.5 minutes, over CI's 120, on the final code (248.0 and 128.0 on
+       the code before, within the spread of run speed); on 8 cores 286.4
+       and 53.6 (signoff/pending, cpu-budget).
    * - D5
      - moderate
      - The logic bench's parameter files came from the schematic ring, and
@@ -370,7 +375,9 @@ stands in signoff/pending.
        rejected on truncation error (doc/design_failures.rst).
      - Not met, with D4. The rows at three corners need about 50 bursts of
        the whole top a corner, 0.9 to 1.8 CPU-minutes each in the 8-core
-       run, about 210 CPU-minutes before anything else.
+       run, about 210 CPU-minutes before anything else. A second copy of
+       the counter raised a burst's transient load time by 45 % (scratch
+       run at tt), so a leaner counter is the lever left.
    * - D9
      - serious
      - The logic reported lock only at the tracking gain, first at burst 33

@@ -63,9 +63,9 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 |---|---|---|---|---|---|
 | lowest frequency, coarse 0 | at most 375 MHz | 209.5 | 187.2 | 245.6 | dac_ring, extracted ring |
 | highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.4 | 965.7 | dac_ring, extracted ring |
-| largest coarse step | at most 20 MHz | 13.49 | 12.88 | 15.00 | dac_ring, extracted ring |
+| largest coarse step | at most 20 MHz | 13.49 | 12.81 | 15.00 | dac_ring, extracted ring |
 | smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.38 | | | dac_ring, extracted ring, mismatch |
-| fine range | at least 60 MHz | 185.8 | 142.5 | 242.2 | dac_ring, extracted ring |
+| fine range | at least 60 MHz | 185.9 | 142.2 | 242.2 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
 | last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 21.8 | 18.3 | 18.0 | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
@@ -76,10 +76,10 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.7 | 24.4 | 26.7 | model, estimate from benches on the extracted ring |
 | cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 21 | 21 | 24 | model, from benches on the extracted ring |
 | locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
-| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.034 | 0.033 | 0.024 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.034 | 0.033 | 0.023 | model, from benches on the extracted ring |
 | settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.040 | 0.016 | **0.052** | model bench, open-loop bursts of the extracted top |
 | open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
-| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 10.0 | compare, model and extracted ring |
+| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 9.9 | compare, model and extracted ring |
 | transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.050 | 0.076 | -0.016 | compare, extracted ring |
 | error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.1 to 21.8** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
@@ -87,7 +87,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
 | code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.5 | | dac_ring, extracted ring |
-| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.93, 82.3 | | dac_ring, extracted ring |
+| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.96, 82.3 | | dac_ring, extracted ring |
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
@@ -115,24 +115,24 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 ### Simulation time
 
-CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). Three clean-clone runs were made on this landing's design and benches, all with the same verdicts (kapwake SIGNOFF OPEN, ring SIGNOFF PASS) and every figure the same. The last, on the final code with the machine otherwise idle, took 286.9 CPU-minutes of user time and 51.0 minutes on 8 cores (383.4 and 66.1 on the landing before). Under `taskset -c 0,1` .ci/run took 248.0 CPU-minutes and 128.0 minutes, over CI's 120 minutes and the 110 that CI is held to on two cores; an 8-core run's tail and up to two scratch simulations shared the other six cores during its first hour. A first 8-core run, which hand runs shared, took 305.9 and 55.3.
+CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). This landing's final code ran twice from a clean clone, with the same verdicts as the landing before (kapwake SIGNOFF OPEN with every miss on the pending list, ring SIGNOFF PASS). Under `taskset -c 0,1`, with the machine otherwise idle but for four scratch runs of one to three minutes on the other six cores in its first quarter hour, it took 261.2 CPU-minutes of user time and 135.5 minutes, over CI's 120 minutes, the 110 that CI is held to on two cores and the 200 CPU-minutes. On 8 cores, alone on the machine, it took 286.4 CPU-minutes and 53.6 minutes, against the specification's aim of 30. The landing before took 248.0 and 128.0 on two cores and 286.9 and 51.0 on 8.
 
-A simulation runs slower the more of them share the machine. dac_ring at tt on the extracted ring took 56.6 s of ngspice time in the last 8-core run, 62.9 s in the two-core run, 98.7 s in the shared 8-core run and about 46 s alone. The per-bench figures below are the sums of each ngspice log's elapsed time in each run. They include set-up, operating points and gmin stepping.
+The changes of this landing cut the simulation work, and every row met before is met again, with the DAC rows within 0.33 MHz and the agreement row within 0.1 % of the step of the run before: the compare bench searches with four open-loop bursts instead of five and its transistor run stops once the last judged burst's window has closed; the ring runs of the tuning curve stop after ten periods of the run before (the same spans to the last digit at all three corners); and the DAC staircases take a 10 ns largest step. Counted in Newton iterations of the transients, which do not depend on the machine, CI does 7.3 % less work: compare 876 to 754 thousand, dac_ring 987 to 874, model 1954 to 1831, with loop (503), ripple (359), nextburst (140) and quadrature (103) unchanged. That is less than the spread of the timings. A simulation runs slower or faster with what shares the machine: the unchanged loop bench took 35.5 CPU-minutes in this two-core run, 42.8 in the landing before's and 43.8 in its 8-core run, and dac_ring at tt 79.0 s here against 62.9 s. The per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping.
 
 | bench | runs | 8 cores | 2 cores | architecture's plan |
 |---|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 25.2 | 24.9 | 12 |
-| nextburst | 3 | 14.2 | 12.0 | 10 |
-| loop | 3 | 43.8 | 42.8 | 42 |
-| model | 3 | 95.1 | 75.6 | 42 |
-| compare | 3 | 59.4 | 45.5 | 27 |
-| ripple | 3 | 30.2 | 30.7 | 24 |
-| quadrature | 20 mismatch samples | 2.9 | 2.6 | 3 |
-| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 3.4 | 3.0 | 8 |
-| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | 12.7 | 10.8 | 17 |
-| total, user time of .ci/run | | 286.9 | 248.0 | 200 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 26.5 | 26.3 | 12 |
+| nextburst | 3 | 13.5 | 13.3 | 10 |
+| loop | 3 | 43.3 | 35.5 | 42 |
+| model | 3 | 95.8 | 85.6 | 42 |
+| compare | 3 | 54.3 | 52.1 | 27 |
+| ripple | 3 | 30.7 | 29.3 | 24 |
+| quadrature | 20 mismatch samples | 3.3 | 3.1 | 3 |
+| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 4.8 | 3.5 | 8 |
+| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | 14.2 | 12.5 | 17 |
+| total, user time of .ci/run | | 286.4 | 261.2 | 200 |
 
-The DAC's coarse sweeps in dac_ring and in the model's tuning curve are now transient staircases. Under ngspice's HSPICE compatibility, which the kit's start-up file sets, a .dc sweep solves every point from a cold start with gmin stepping, and that was two thirds of a dac_ring run (doc/design_failures.rst). dac_ring went from 80.6 to 25.2 CPU-minutes. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, 355 of them in the counter, at about 30 time points a nanosecond while the ring runs and with 28 % of the points rejected on truncation error. A burst cost 0.9 to 1.8 CPU-minutes in the shared 8-core run. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 12, ripple 8) and nextburst's two copies, about 210 CPU-minutes at that load before anything else runs. On two cores about 40 CPU-minutes must go to come within 110 minutes, and the model and compare benches hold 121 of the 248. The largest items of the two-core run over three corners are the loop's run (41.0), the model bench's bursts at the FCW = 24 codes (35.9), the ripple runs (27.5), the compare bench's step (22.5), the model bench's bursts at the FCW = 15 codes (16.6), the compare bench's search (15.0), nextburst (12.0) and the jitter estimate's decks (11.9). The tolerance changes that cut the points (reltol, chgtol) moved the ring by 0.07 to 3.3 % and were not taken. This stands in signoff/pending as cpu-budget.
+What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
