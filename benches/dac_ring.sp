@@ -90,8 +90,8 @@ save v(out) i(viout)
 * the ring stopped. Each code holds 200 ns and is read 0.2 ns before the
 * next; at 5 ns steps the codes read within 1.2e-4 of a .dc sweep at tt,
 * each step within 18 nA. The 10 ns steps taken here read within 7e-5 of
-* the 5 ns steps, each step within 7 nA, in 17 % less time (at 20 ns steps
-* 2e-3 and 190 nA).
+* the 5 ns steps, each step within 7 nA, in 17 % less time (scratch copies
+* of this deck at tt on the extracted ring; at 20 ns steps 2e-3 and 190 nA).
 alter @vrun[pwl] = [ 0 0 ]
 alter @vrunb[pwl] = [ 0 1.5 ]
 tran 1n 25.6u 0 10n

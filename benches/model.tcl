@@ -127,7 +127,9 @@ print fine_end
     # every code and corner (5 to 14 MHz per uA on the extracted ring), and
     # at 150 ns at the latest. Each later run stops after ten periods of the
     # run before, stretched by the ratio of the currents where it draws
-    # less (the ring's frequency falls no faster than its current), or at
+    # less (the ring's frequency fell no faster than its current between
+    # any two marks at tt, ss_hot and ff_cold in the model bench's tuning
+    # runs on the extracted ring), or at
     # the first rule's time if that is sooner. Coarse 0 and fine 0 run near
     # 33 MHz at tt (2.2 uA), so that run may take 600 ns, with a longer
     # largest step. A slow or misordered code still gives its span, because
@@ -944,8 +946,9 @@ proc compare_writes {coarse fine n step_time} {
 # (used at both ends of the FCW range) and the fine gain on the whole top.
 # Two bursts can't give the regulator's time constant, so the first burst's
 # shortfall decays in the model with a tenth of the burst spacing and the
-# second burst is taken as settled (the third of a five-burst search was
-# within 0.009, 0.002 and 0.022 % of the second at tt, ss_hot and ff_cold).
+# second burst is taken as settled (in the CI run of the five-burst search
+# on the extracted ring, the third burst was within 0.009, 0.002 and
+# 0.022 % of the second at tt, ss_hot and ff_cold).
 proc compare_params {} {
     global folder ref_period
     set n 4

@@ -830,11 +830,19 @@ Newton iterations are not the tolerance's
     slower. The four iterations a point come from the circuit, not from
     the convergence tolerance.
 
+Tuning runs chained through the wrong plot
+    The first draft of the chained stops kept the last run's period and
+    current as vectors, but each tran makes its own plot current, so the
+    next run's stop could not read them and the tuning deck failed at the
+    second mark (signoff sim of the model and compare benches at tt). The
+    two values now pass between runs as control-language variables.
+
 Fourth attempt at the CPU budget
     The compare bench now searches with four open-loop bursts instead of
-    five: two at the model's codes and two 32 fine codes away. The third
-    burst at the codes was within 0.009, 0.002 and 0.022 % of the second
-    at tt, ss_hot and ff_cold, so the first burst's shortfall stands for
+    five: two at the model's codes and two 32 fine codes away. In the CI
+    run of the five-burst search the third burst at the codes was within
+    0.009, 0.002 and 0.022 % of the second at tt, ss_hot and ff_cold
+    (extracted ring), so the first burst's shortfall stands for
     the regulator's settling. Its transistor run stops once the last judged
     burst's window has closed, a burst earlier than before. The tuning
     curve's ring runs stop after ten periods of the run before (identical
