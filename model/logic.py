@@ -15,6 +15,11 @@ ACC_MAX = (1 << 12) - 1
 SEARCH_BURSTS = 7
 LOCK_BURSTS = 4
 LOCK_GAIN = 3
+BIG_GAIN = 4          # 2 codes: from here a run must be three steps long to double
+LOSS_EIGHTHS = 64     # run movement that drops locked, 8 codes
+LOSS_EIGHTHS_LOW = 32 # 4 codes at FCW 15 and 16
+LOSS_LOW_FCW = 16
+MOVED_MAX = 127
 
 
 class Logic:
@@ -50,6 +55,8 @@ class Logic:
         self.lock_count = 0
         self.lock_repeat = False
         self.locked = False
+        self.run_length = 0
+        self.run_moved = 0
         self.count = 0
 
     # codes driven in the next burst
@@ -161,6 +168,11 @@ class Logic:
         self.gain = gain
         self.has_direction = False
         self.walking = False
+        self.run_length = 0
+        self.run_moved = 0
+
+    def loss_eighths(self):
+        return LOSS_EIGHTHS_LOW if self.fcw_work <= LOSS_LOW_FCW else LOSS_EIGHTHS
 
     @staticmethod
     def decide(count, early, fcw):
@@ -257,7 +269,16 @@ class Logic:
         in_band = decision in (UP, DOWN)
         down = decision == DOWN
         reverse = self.has_direction and down != self.last_down
-        gain = self.gain - 1 if reverse and self.gain > 0 else self.gain
+        same = self.has_direction and not reverse
+
+        # gain: halves on a reversal and, once locked, doubles on a run up to
+        # the restart step
+        gain = self.gain
+        run_needed = 3 if gain >= BIG_GAIN else 2
+        if reverse and gain > 0:
+            gain -= 1
+        elif self.locked and same and self.run_length >= run_needed and gain < self.gain_restart:
+            gain += 1
         delta = 1 << gain
         over = in_band and not down and self.acc + delta > ACC_MAX
         under = in_band and down and delta > self.acc
@@ -277,21 +298,32 @@ class Logic:
         self.walking = False
         ratio = self.ratio << 3
         self.fine_begun = True
-        if over and self.coarse < 127:
-            self.coarse += 1
-            self.acc -= ratio
-            self.restart_fine(self.gain_restart)
-        elif under and self.coarse > 0:
-            self.coarse -= 1
-            self.acc += ratio
-            self.restart_fine(self.gain_restart)
-        else:
+        if handover:
+            # the restart step after a handover moves the ring by about 0.6 %
+            self.locked = False
+            self.lock_count = 0
             if over:
-                self.acc = ACC_MAX
-            elif under:
-                self.acc = 0
+                self.coarse += 1
+                self.acc -= ratio
             else:
-                self.acc += -delta if down else delta
-            self.gain = gain
-            self.has_direction = True
-            self.last_down = down
+                self.coarse -= 1
+                self.acc += ratio
+            self.restart_fine(self.gain_restart)
+            return
+
+        # a run that goes on past the loss movement means the ring has moved
+        moved_before = self.run_moved if same else 0
+        if same and moved_before >= self.loss_eighths():
+            self.locked = False
+            self.lock_count = 0
+        if over:
+            self.acc = ACC_MAX
+        elif under:
+            self.acc = 0
+        else:
+            self.acc += -delta if down else delta
+        self.run_length = min(3, self.run_length + 1) if same else 1
+        self.run_moved = min(MOVED_MAX, moved_before + delta)
+        self.gain = gain
+        self.has_direction = True
+        self.last_down = down
