@@ -209,6 +209,25 @@ proc burst::locked_burst {table bursts} {
     return $count
 }
 
+# The logic's locked output after each burst's capture, the REF falling
+# edge 1.5 REF periods after its start edge at 50 % duty, read settle
+# seconds later. A table that ends before a capture has settled fails.
+proc burst::locked_after_captures {table bursts ref_period {settle 5e-9}} {
+    set times [column $table time]
+    set values [column $table locked]
+    set result {}
+    foreach burst $bursts {
+        set when [expr {[dict get $burst start] + 1.5 * $ref_period + $settle}]
+        if {$when > [lindex $times end]} {
+            error "the table ends at [format %.1f [expr {[lindex $times end] * 1e9}]] ns, before the capture\
+                of the burst at [format %.1f [expr {[dict get $burst start] * 1e9}]] ns has settled"
+        }
+        set index [expr {[lsearch -bisect -real $times $when]}]
+        lappend result [expr {[lindex $values $index] > 0.5 ? 1 : 0}]
+    }
+    return $result
+}
+
 # Loop figures over the last four bursts, the ones that loop.locked judges.
 proc burst::figures {bursts fcw ref_period} {
     variable last_bursts

@@ -21,10 +21,11 @@ set fine [expr {max(0, min(511, $fine + $fine_error))}]
 
 # Warm start through the registers: the loop takes over from the preset
 # codes at the restart gain on the first capture. The first start edge
-# comes 1.5 REF periods after the last write, and the run stops 1.5 periods
-# after the start edge of the last burst, once its window has closed.
+# comes 1.5 REF periods after the last write. The run stops 10 ns after the
+# last burst's capture, so that a rise of locked there is seen, and before
+# the next start edge even at N = 2.
 lassign [top::warm_start $fcw $n $coarse $fine] writes last_write
-set stop [expr {$last_write + (($bursts - 1) * $n + 3) * $ref_period}]
+set stop [expr {$last_write + (($bursts - 1) * $n + 3) * $ref_period + 10e-9}]
 file delete [file join $folder logic.vvp]
 file link -symbolic [file join $folder logic.vvp] [file join $root build rtl kapwake_logic.vvp]
 set table [file join $folder loop.txt]
@@ -36,17 +37,18 @@ set rows [burst::read_table $table]
 set found [burst::bursts $rows $fcw $ref_period $vdd $top::vreg]
 set figures [burst::figures $found $fcw $ref_period]
 set locked_burst [burst::locked_burst $rows $found]
+set locked_after [burst::locked_after_captures $rows $found $ref_period]
 
 puts "preset_coarse = $coarse"
 puts "preset_fine = $fine"
 puts "bursts = [llength $found]"
 puts [format "analysis_minutes = %.2f" [expr {$top::analysis_seconds / 60}]]
-foreach burst $found {
+foreach burst $found locked $locked_after {
     set offset [dict get $burst offset]
     set offset [expr {$offset eq "" ? "none" : [format "%.1f ps" [expr {$offset * 1e12}]]}]
-    puts [format "note: burst at %.1f ns: coarse %d fine %d, %d cycles, %.3f MHz, lock point %s" \
+    puts [format "note: burst at %.1f ns: coarse %d fine %d, %d cycles, %.3f MHz, lock point %s, locked %d after its capture" \
         [expr {[dict get $burst start] * 1e9}] [dict get $burst coarse] [dict get $burst fine] \
-        [dict get $burst whole] [expr {[dict get $burst frequency] / 1e6}] $offset]
+        [dict get $burst whole] [expr {[dict get $burst frequency] / 1e6}] $offset $locked]
 }
 dict for {name number} $figures {
     puts "$name = $number"

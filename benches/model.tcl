@@ -857,7 +857,8 @@ proc model_bench {} {
     }
 
     puts [python_model run $path]
-    puts [locked_figure [python_model locked $path]]
+    puts [count_figures [python_model locked $path] locked_bursts]
+    puts [count_figures [python_model unlock $path] step_off_locked_bursts relock_bursts false_unlocks]
     if {$failed ne ""} {
         puts stderr "jitter estimate: $failed"
     }
@@ -876,15 +877,17 @@ proc model_bench {} {
     }
 }
 
-# The output of python -m model locked, with exactly one locked_bursts line
-# holding a whole number of bursts
-proc locked_figure {output} {
-    set lines [regexp -all -inline -line {^locked_bursts\s*=.*$} $output]
-    if {[llength $lines] != 1} {
-        error "python -m model locked printed [llength $lines] locked_bursts lines, not one"
-    }
-    if {![regexp {^locked_bursts\s*=\s*(\d+)\s*$} [lindex $lines 0] -> bursts]} {
-        error "python -m model locked printed '[lindex $lines 0]'"
+# The output of a python -m model command that prints whole-number figures,
+# with exactly one line for each of the names
+proc count_figures {output args} {
+    foreach name $args {
+        set lines [regexp -all -inline -line "^$name\\s*=.*\$" $output]
+        if {[llength $lines] != 1} {
+            error "python -m model printed [llength $lines] $name lines, not one"
+        }
+        if {![regexp "^$name\\s*=\\s*\\d+\\s*\$" [lindex $lines 0]]} {
+            error "python -m model printed '[lindex $lines 0]'"
+        }
     }
     return [string trim $output]
 }

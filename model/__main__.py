@@ -71,6 +71,24 @@ def locked(args):
     print(f"locked_bursts = {bursts}")
 
 
+def unlock(args):
+    params = analog.load_params(args.params)
+    seeds = range(1, args.seeds + 1)
+    (off, where), (relock, relock_where), unlocked = loop.speed_steps(params, seeds=seeds)
+    for fcw, n, seed, step in unlocked:
+        print(f"note: not locked when the ring stepped {step:+.1%} at FCW = {fcw}, N = {n}, seed {seed}")
+    print(f"note: means off while locked worst at FCW = {where[0]}, N = {where[1]}, seed {where[2]}, "
+          f"step {where[3]:+.1%}")
+    print(f"note: relock worst at FCW = {relock_where[0]}, N = {relock_where[1]}, seed {relock_where[2]}, "
+          f"step {relock_where[3]:+.1%}")
+    print(f"step_off_locked_bursts = {off}")
+    print(f"relock_bursts = {relock}")
+    total, found = loop.false_unlocks(params, seeds=seeds, bursts=args.bursts)
+    for fcw, seed, kind, count in found:
+        print(f"note: locked fell {count} times at FCW = {fcw}, seed {seed}, {kind}")
+    print(f"false_unlocks = {total}")
+
+
 def settling(args):
     with open(args.bursts) as handle:
         try:
@@ -117,6 +135,11 @@ def main(argv=None):
     command.add_argument("--seeds", type=int, default=3)
     command.add_argument("--bursts", type=int, default=60)
     command.set_defaults(handler=locked)
+    command = commands.add_parser("unlock", help="loss of lock after steps of the ring's speed, and false unlocks")
+    command.add_argument("params")
+    command.add_argument("--seeds", type=int, default=3)
+    command.add_argument("--bursts", type=int, default=10000)
+    command.set_defaults(handler=unlock)
     command = commands.add_parser("settling", help="regulator settling fitted to open-loop bursts at fixed codes")
     command.add_argument("bursts", help="JSON list of runs, each with times_s and hz")
     command.set_defaults(handler=settling)

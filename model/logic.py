@@ -15,9 +15,10 @@ ACC_MAX = (1 << 12) - 1
 SEARCH_BURSTS = 7
 LOCK_BURSTS = 4
 LOCK_GAIN = 3
-BIG_GAIN = 4          # 2 codes: from here a run must be three steps long to double
-LOSS_EIGHTHS = 64     # run movement that drops locked, 8 codes
-LOSS_EIGHTHS_LOW = 32 # 4 codes at FCW 15 and 16
+BIG_GAIN = 4           # 2 codes: from here a run must be three steps long to double
+LONG_RUN_FCW = 18      # up to here too, because a code is large against the noise
+LOSS_EIGHTHS = 64      # run movement that drops locked, 8 codes
+LOSS_EIGHTHS_LOW = 32  # 4 codes at FCW 15 and 16
 LOSS_LOW_FCW = 16
 MOVED_MAX = 127
 
@@ -174,6 +175,9 @@ class Logic:
     def loss_eighths(self):
         return LOSS_EIGHTHS_LOW if self.fcw_work <= LOSS_LOW_FCW else LOSS_EIGHTHS
 
+    def doubling_run(self):
+        return 3 if self.gain >= BIG_GAIN or self.fcw_work <= LONG_RUN_FCW else 2
+
     @staticmethod
     def decide(count, early, fcw):
         if count < fcw:
@@ -274,10 +278,9 @@ class Logic:
         # gain: halves on a reversal and, once locked, doubles on a run up to
         # the restart step
         gain = self.gain
-        run_needed = 3 if gain >= BIG_GAIN else 2
         if reverse and gain > 0:
             gain -= 1
-        elif self.locked and same and self.run_length >= run_needed and gain < self.gain_restart:
+        elif self.locked and same and self.run_length >= self.doubling_run() and gain < self.gain_restart:
             gain += 1
         delta = 1 << gain
         over = in_band and not down and self.acc + delta > ACC_MAX

@@ -14,10 +14,12 @@ N_RANGE = range(2, 17)
 TOLERANCE = 0.0025
 
 
-def run(params, fcw, n, bursts, seed=1, setup=None, noise=True, offsets=None):
+def run(params, fcw, n, bursts, seed=1, setup=None, noise=True, offsets=None, writes=None):
     """Cold start from reset, or whatever setup(logic, ring) writes, for a number of bursts.
 
     offsets, when given, sets the ring's frequency offset before each burst.
+    writes maps a burst's index to register writes, (address, value) pairs,
+    made in the sleep before that burst.
     Returns a dict of per-burst arrays: coarse, fine, count, early, frequency, locked.
     """
     ring = Analog(params, seed=seed)
@@ -31,10 +33,13 @@ def run(params, fcw, n, bursts, seed=1, setup=None, noise=True, offsets=None):
     else:
         setup(chip, ring)
 
+    writes = writes or {}
     record = {name: [] for name in ("coarse", "fine", "count", "early", "frequency", "locked", "fcw")}
     for index in range(bursts):
         if offsets is not None:
             ring.offset = offsets[index]
+        for address, value in writes.get(index, ()):
+            chip.write(address, value)
         coarse, fine, last = chip.coarse_out, chip.fine, chip.last
         count, early = ring.burst(coarse, fine, last, chip.n_work)
         record["coarse"].append(coarse)
@@ -116,14 +121,16 @@ def first_order_bandwidth(beta):
     return math.acos(min(1.0, cosine)) / (2.0 * math.pi)
 
 
-def tracking_step(params, fcw, n, copies=400, settle=80, length=80, seed=7, step=None):
+def tracking_step(params, fcw, n, copies=200, settle=80, length=80, seed=7, step=None):
     """Mean fine-code response of many tracking loops to a small frequency step.
 
-    Every copy pulls in at one code a burst, then tracks at 1/8 code with its
-    own noise. After settle bursts the ring's frequency rises by step
-    (fractional). A second set of copies with the same noise and no step runs
-    alongside, so that the difference of the two means is the response alone.
-    It is returned as a share of the change that cancels the step.
+    Every copy is a whole Logic, warm-started within a code of the lock
+    point at the tracking step of 1/8 code, so the response carries the gain
+    rule (doubling on runs once locked, halving on reversals). After settle
+    bursts the ring's frequency rises by step (fractional). A second set of
+    copies with the same noise and no step runs alongside, so that the
+    difference of the two means is the response alone. It is returned as a
+    share of the change that cancels the step.
     """
     rings = [Analog(params, seed=seed), Analog(params, seed=seed)]
     ref = 1.0 / params["ref_hz"]
@@ -134,19 +141,28 @@ def tracking_step(params, fcw, n, copies=400, settle=80, length=80, seed=7, step
         code_step = abs(rings[0].frequency(coarse, min(fine + 1, 511)) - rings[0].frequency(coarse, fine)) / target
         step = max(0.5 * sigma / ref, code_step)
     rng = np.random.default_rng(seed)
-    start = (fine << 3) + rng.integers(-8, 8, copies)
-    accumulators = [start.copy(), start.copy()]
-    coarse_codes = np.full(copies, coarse)
+    starts = np.clip(fine + rng.integers(-1, 2, copies), 0, FINE_CODES - 1)
+    sets = []
+    for _ in rings:
+        chips = []
+        for start in starts:
+            chip = Logic()
+            warm_setup(coarse, int(start), fcw, n)(chip, None)
+            chips.append(chip)
+        sets.append(chips)
+
     means = []
     for index in range(settle + length):
         if index == settle:
             rings[0].offset = step
-        gain = 8 if index < settle // 2 else 1
-        for k in (0, 1):
-            count, early = rings[k].burst(coarse_codes, accumulators[k] >> 3, fcw - 1, n)
-            down = (count > fcw) | (early == 1)
-            accumulators[k] = np.clip(accumulators[k] + np.where(down, -gain, gain), 0, (FINE_CODES << 3) - 1)
-        means.append((accumulators[0].mean() - accumulators[1].mean()) / 8.0)
+        for ring, chips in zip(rings, sets):
+            coarse_codes = np.array([chip.coarse_out for chip in chips])
+            fine_codes = np.array([chip.fine for chip in chips])
+            count, early = ring.burst(coarse_codes, fine_codes, fcw - 1, n)
+            for chip, chip_count, chip_early in zip(chips, count, early):
+                chip.capture(int(chip_count), int(chip_early))
+        stepped, still = (np.mean([chip.acc for chip in chips]) / 8.0 for chips in sets)
+        means.append(stepped - still)
 
     # the code change that cancels the step, from the tuning curve's local gain
     slope = (rings[1].frequency(coarse, min(fine + 8, 511)) - rings[1].frequency(coarse, max(fine - 8, 0))) / 16.0
@@ -265,3 +281,118 @@ def locked_bursts(params, fcws=FCW_RANGE, ns=N_RANGE, seeds=(1, 2, 3), bursts=60
     if worst[1] is None:
         raise ValueError("no FCW, N and seed to run")
     return worst[0], worst[1], never
+
+
+def off_while_locked(frequency, locked, target, start, tolerance=TOLERANCE, window=4):
+    """Four-burst means from burst start on that are off by more than tolerance
+    while locked is high as their last burst runs.
+
+    locked[k] is the output after burst k's capture, so burst k runs under
+    locked[k - 1], which is what a link sees while it sends that burst.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    locked = np.asarray(locked, dtype=bool)
+    if frequency.shape != locked.shape or len(frequency) < window or not window <= start < len(frequency):
+        raise ValueError("frequency and locked must be equal-length runs with the start after the first window")
+    means = window_means(frequency, window)
+    count = 0
+    for last in range(start, len(frequency)):
+        if locked[last - 1] and abs(means[last - window + 1] / target - 1.0) > tolerance:
+            count += 1
+    return count
+
+
+def relock_after(frequency, locked, target, start, tolerance=TOLERANCE, window=4):
+    """Bursts from burst start until locked is high with every four-burst mean
+    from there on within tolerance, counting the start burst as 1; None if never."""
+    frequency = np.asarray(frequency, dtype=float)
+    locked = np.asarray(locked, dtype=bool)
+    if frequency.shape != locked.shape or len(frequency) < window or not window <= start < len(frequency):
+        raise ValueError("frequency and locked must be equal-length runs with the start after the first window")
+    off = np.abs(window_means(frequency, window) / target - 1.0) > tolerance
+    for burst in range(start, len(frequency)):
+        if locked[burst] and not off[burst - window + 1:].any():
+            return burst - start + 1
+    return None
+
+
+def falls(locked):
+    """Falls of locked, from high to low, in a run."""
+    locked = np.asarray(locked, dtype=bool)
+    return int(np.sum(locked[:-1] & ~locked[1:]))
+
+
+SPEED_STEPS = (0.004, -0.004, 0.01, -0.01)
+
+
+def speed_steps(params, fcws=(15, 24), ns=N_RANGE, seeds=(1, 2, 3), steps=SPEED_STEPS, before=60, after=60):
+    """Steps of the ring's speed in lock after a cold start, and the loop's answer.
+
+    Each run locks from reset for before bursts, then the ring runs faster or
+    slower by a step (fractional) for after bursts. Returns the worst count of
+    four-burst means off by more than 0.25 % while locked is high, the worst
+    bursts to relock, each with its (fcw, n, seed, step), and the runs that
+    were not locked when the step came. A run that never relocks counts as
+    after + 1 bursts.
+    """
+    ref = params["ref_hz"]
+    worst_off = (-1, None)
+    worst_relock = (-1, None)
+    unlocked = []
+    for fcw in fcws:
+        for n in ns:
+            for seed in seeds:
+                for step in steps:
+                    offsets = np.where(np.arange(before + after) >= before, step, 0.0)
+                    result = run(params, fcw, n, before + after, seed=seed, offsets=offsets)
+                    where = (fcw, n, seed, step)
+                    if not result["locked"][before - 1]:
+                        unlocked.append(where)
+                    target = fcw * ref
+                    off = off_while_locked(result["frequency"], result["locked"], target, before)
+                    relock = relock_after(result["frequency"], result["locked"], target, before)
+                    relock = after + 1 if relock is None else relock
+                    if off > worst_off[0]:
+                        worst_off = (off, where)
+                    if relock > worst_relock[0]:
+                        worst_relock = (relock, where)
+    if worst_off[1] is None:
+        raise ValueError("no FCW, N, seed and step to run")
+    return worst_off, worst_relock, unlocked
+
+
+def n_writes(values=N_RANGE, spacing=40, first=60):
+    """Writes of N in lock: to 16, to 2 and then to each value in turn, spacing bursts apart."""
+    writes = {}
+    burst = first
+    for value in values:
+        for n in (16, 2, value):
+            writes[burst] = [(registers.N, n)]
+            burst += spacing
+    return writes, burst + spacing
+
+
+def false_unlocks(params, fcws=(15, 24), seeds=(1, 2, 3), bursts=10000, lock_limit=60):
+    """Falls of locked with nothing disturbed, and over writes of N in lock.
+
+    Each run at N = 4 locks from reset and then runs bursts more; a second run
+    writes N between 2 and 16 (n_writes) once locked. A run whose locked
+    output never rose within lock_limit bursts counts as one fall. Returns the
+    total and a list of (fcw, seed, kind, falls) for every run with a fall.
+    """
+    total = 0
+    found = []
+    writes, length = n_writes()
+    for fcw in fcws:
+        for seed in seeds:
+            for kind, count, options in (("locked", lock_limit + bursts, {}),
+                                         ("N writes", length, {"writes": writes})):
+                locked = run(params, fcw, 4, count, seed=seed, **options)["locked"]
+                rises = np.flatnonzero(locked[:lock_limit])
+                fell = 1 if len(rises) == 0 else falls(locked[rises[0]:rises[0] + count - lock_limit])
+                if kind == "N writes" and len(rises) and rises[0] >= min(writes):
+                    fell += 1
+                if fell:
+                    found.append((fcw, seed, kind, fell))
+                total += fell
+    return total, found

@@ -209,6 +209,20 @@ check locked_first {[locked_of $folder/locked_first.txt 24] == 1}
 table $folder/locked_never.txt {600e6 600e6 600e6 600e6 600e6}
 check locked_never {[locked_of $folder/locked_never.txt 24] eq ""}
 
+# locked after each capture, the last capture included
+proc locked_after_of {path fcw} {
+    set table [burst::read_table $path]
+    return [burst::locked_after_captures $table [burst::bursts $table $fcw 40e-9 1.8 1.5] 40e-9]
+}
+table $folder/locked_after.txt {600e6 600e6 600e6 600e6 600e6} locked {0 1 0 0 1}
+check locked_after {[locked_after_of $folder/locked_after.txt 24] eq {0 1 0 0 1}}
+table $folder/locked_after_last.txt {600e6 600e6 600e6} locked {0 0 1}
+check locked_after_last {[locked_after_of $folder/locked_after_last.txt 24] eq {0 0 1}}
+set short [burst::read_table $folder/locked_after_last.txt]
+set found [burst::bursts $short 24 40e-9 1.8 1.5]
+dict set short time [lreplace [dict get $short time] end end 2.9e-7]
+fails locked_after_cut {burst::locked_after_captures $short $found 40e-9} "*before the capture*"
+
 # the first rise counts, whether a loss of lock follows it or comes before
 table $folder/locked_lost.txt {600e6 600e6 600e6 600e6 600e6 600e6} locked {0 1 0 0 1}
 check locked_lost {[locked_of $folder/locked_lost.txt 24] == 2}

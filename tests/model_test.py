@@ -622,3 +622,198 @@ def test_locked_command_garbled_params(capsys, tmp_path):
     assert model_main.main(["locked", str(path)]) == 1
     assert model_main.main(["locked", str(tmp_path / "missing.json")]) == 1
     assert "locked_bursts" not in capsys.readouterr().out
+
+
+# gain doubling and loss of lock
+
+def locked_tracking(fcw=24):
+    """A tracking loop at 1/8 code that has just reported lock."""
+    chip = tracking(fcw)
+    chip.restart_fine(0)
+    chip.acc = 256 << 3
+    chip.locked = True
+    return chip
+
+
+def fine_steps(chip, earlies, count=None):
+    steps = []
+    for early in earlies:
+        before = chip.acc
+        chip.capture(chip.fcw_work if count is None else count, early)
+        steps.append((chip.acc - before) / 8)
+    return steps
+
+
+def test_gain_doubles_on_a_run_while_locked():
+    # two steps of 1/8 code, then doubling on each further step, capped at the restart step of 4 codes
+    chip = locked_tracking()
+    assert fine_steps(chip, [0] * 9) == [0.125, 0.125, 0.25, 0.5, 1, 2, 4, 4, 4]
+    assert chip.gain == 5
+
+
+def test_gain_does_not_double_while_unlocked():
+    chip = locked_tracking()
+    chip.locked = False
+    assert fine_steps(chip, [1] * 6) == [-0.125] * 6
+
+
+def test_reversal_halves_a_doubled_gain():
+    chip = locked_tracking()
+    steps = fine_steps(chip, [0, 0, 0, 0, 1, 1])
+    assert steps == [0.125, 0.125, 0.25, 0.5, -0.25, -0.25]
+
+
+def test_big_steps_need_three_in_a_run_to_double():
+    # from 4 codes a reversal halves to 2, and only the third step the same way doubles again
+    chip = locked_tracking()
+    fine_steps(chip, [0] * 7)
+    assert fine_steps(chip, [1, 1, 1, 1]) == [-2, -2, -2, -4]
+
+
+def test_long_run_at_the_low_end_of_the_band():
+    # at FCW 15 to 18 a run must hold three steps before the step doubles
+    chip = locked_tracking(fcw=15)
+    assert fine_steps(chip, [0] * 6) == [0.125, 0.125, 0.125, 0.25, 0.5, 1]
+
+
+def test_locked_falls_on_a_run_past_eight_codes():
+    # 0.125 + 0.125 + 0.25 + 0.5 + 1 + 2 + 4 = 8 codes: the eighth step the same way drops locked
+    chip = locked_tracking()
+    for index in range(9):
+        fine_steps(chip, [0])
+        moved = chip.run_moved / 8
+        assert chip.locked == (index < 7), f"step {index + 1}, run moved {moved} codes"
+    assert chip.lock_count == 0
+
+
+def test_locked_holds_on_a_run_of_eight_codes_that_stops():
+    chip = locked_tracking()
+    fine_steps(chip, [1] * 7)
+    assert chip.run_moved == 64 and chip.locked
+    fine_steps(chip, [0])
+    assert chip.locked
+
+
+def test_locked_falls_at_four_codes_at_fcw_15():
+    chip = locked_tracking(fcw=15)
+    fine_steps(chip, [1] * 7)
+    assert chip.run_moved == 33 and chip.locked
+    fine_steps(chip, [1])
+    assert not chip.locked
+
+
+def test_locked_falls_on_a_handover():
+    chip = locked_tracking()
+    chip.acc = 0
+    chip.capture(24, 1)
+    assert chip.coarse == 49 and not chip.locked and chip.lock_count == 0
+
+
+# step and relock measurements
+
+def test_off_while_locked_known_answer():
+    # target 600 MHz: bursts 4 and 5 run 1.5 % fast, so the means ending at 4 to 8 are off
+    # (0.375, 0.75, 0.75, 0.75 and 0.375 %); locked falls at burst 5's capture
+    frequency = np.full(12, 600e6)
+    frequency[4:6] = 609e6
+    locked = np.ones(12, dtype=bool)
+    locked[5:9] = False
+    # bursts 4 and 5 run under locked, 6 to 9 do not
+    assert loop.off_while_locked(frequency, locked, 600e6, 4) == 2
+    locked[:] = True
+    assert loop.off_while_locked(frequency, locked, 600e6, 4) == 5
+    # a slow error counts the same, and the start skips earlier means
+    assert loop.off_while_locked(1200e6 - frequency, locked, 600e6, 4) == 5
+    assert loop.off_while_locked(frequency, locked, 600e6, 6) == 3
+
+
+def test_relock_after_known_answer():
+    # bursts 4 to 7 run 1.5 % fast: the last off mean ends at burst 10
+    frequency = np.full(16, 600e6)
+    frequency[4:8] = 609e6
+    locked = np.ones(16, dtype=bool)
+    locked[6:12] = False
+    # locked is high again from burst 12, the ninth from the step
+    assert loop.relock_after(frequency, locked, 600e6, 4) == 9
+    # with locked never down, burst 11 is the first with every later mean inside
+    locked[6:] = True
+    assert loop.relock_after(frequency, locked, 600e6, 4) == 8
+    locked[6:] = False
+    assert loop.relock_after(frequency, locked, 600e6, 4) is None
+
+
+@pytest.mark.parametrize("function", [loop.off_while_locked, loop.relock_after])
+def test_step_measurements_garbled(function):
+    with pytest.raises(ValueError):
+        function(np.full(8, 600e6), np.ones(7, dtype=bool), 600e6, 4)
+    with pytest.raises(ValueError):
+        function(np.full(8, 600e6), np.ones(8, dtype=bool), 600e6, 8)
+    with pytest.raises(ValueError):
+        function(np.full(8, 600e6), np.ones(8, dtype=bool), 600e6, 2)
+
+
+def test_falls_counts_only_high_to_low():
+    assert loop.falls([0, 1, 1, 0, 0, 1, 0, 1]) == 2
+    assert loop.falls([1, 1, 1]) == 0
+    assert loop.falls([]) == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_speed_steps_takes_the_worst_in_either_order(monkeypatch, order):
+    # run A: four bursts 1.5 % fast under locked, 7 means off and relocked at 8;
+    # run B: one burst fast and locked low to burst 17, 1 mean off and relocked at 9
+    runs = []
+    for spell, low in ((4, 0), (1, 8)):
+        frequency = np.full(30, 600e6)
+        frequency[10:10 + spell] = 609e6
+        locked = np.ones(30, dtype=bool)
+        locked[10:10 + low] = False
+        runs.append({"frequency": frequency, "locked": locked})
+    assert [loop.off_while_locked(run["frequency"], run["locked"], 600e6, 10) for run in runs] == [7, 1]
+    assert [loop.relock_after(run["frequency"], run["locked"], 600e6, 10) for run in runs] == [8, 9]
+    calls = iter([runs[index] for index in order])
+    monkeypatch.setattr(loop, "run", lambda *args, **options: next(calls))
+    (off, _), (relock, _), unlocked = loop.speed_steps(made_up(), fcws=(24,), ns=(4,), seeds=(1,),
+                                                         steps=(0.01, -0.01), before=10, after=20)
+    assert (off, relock, unlocked) == (7, 9, [])
+
+
+def test_speed_steps_reports_a_run_not_locked_before_the_step():
+    # no noise and a made-up ring: a cold start of 10 bursts has not reported lock yet
+    (_, _), (relock, _), unlocked = loop.speed_steps(made_up(), fcws=(24,), ns=(4,), seeds=(1,),
+                                                      steps=(0.01,), before=10, after=30)
+    assert unlocked == [(24, 4, 1, 0.01)]
+
+
+def test_false_unlocks_on_a_made_up_ring():
+    # a noiseless ring dithers between two codes and never drops lock, N writes included
+    total, found = loop.false_unlocks(made_up(), fcws=(24,), seeds=(1,), bursts=300)
+    assert (total, found) == (0, [])
+
+
+def test_false_unlocks_counts_a_run_that_never_locks():
+    # code 0 runs at 1.5 GHz: calibration fails and locked never rises, which counts as a fall
+    total, found = loop.false_unlocks(made_up(ring_hz=[1500e6, 1600e6, 1700e6]), fcws=(24,), seeds=(1,), bursts=50)
+    assert total == 2 and [kind for _, _, kind, _ in found] == ["locked", "N writes"]
+
+
+def test_n_writes_cover_every_n_from_both_ends():
+    writes, length = loop.n_writes(spacing=10, first=20)
+    values = [value for burst in sorted(writes) for _, value in writes[burst]]
+    assert values[:6] == [16, 2, 2, 16, 2, 3] and set(values) == set(range(2, 17))
+    assert min(writes) == 20 and length == 20 + 45 * 10 + 10
+
+
+def test_unlock_command_prints_three_figures(capsys, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(made_up()))
+    assert model_main.main(["unlock", str(path), "--seeds", "1", "--bursts", "200"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    for name in ("step_off_locked_bursts", "relock_bursts", "false_unlocks"):
+        assert sum(line.startswith(f"{name} = ") for line in lines) == 1
+
+
+def test_unlock_command_garbled_params(capsys, tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text("{")
+    assert model_main.main(["unlock", str(path)]) == 1

@@ -214,11 +214,16 @@ fails "ring curve lowest not first" {ring_curve {10e-6 20e-9 4e-6 40e-9 20e-6 10
 fails "ring curve two points" {ring_curve {4e-6 40e-9 20e-6 10e-9}} "*fewer than three*"
 fails "ring curve garbled" {ring_curve {4e-6 40e-9 20e-6 0 10e-6 20e-9}} "*span*"
 
-# the locked_bursts line passed through, exactly one whole number
-check "locked figure" {[locked_figure "note: worst at FCW = 15\nlocked_bursts = 27\n"] eq "note: worst at FCW = 15\nlocked_bursts = 27"}
-fails "locked figure missing" {locked_figure "note: nothing"} "*0 locked_bursts lines*"
-fails "locked figure twice" {locked_figure "locked_bursts = 27\nlocked_bursts = 28"} "*2 locked_bursts lines*"
-fails "locked figure garbled" {locked_figure "locked_bursts = x"} "*printed*"
+# figure lines passed through, exactly one whole number each
+check "locked figure" {[count_figures "note: worst at FCW = 15\nlocked_bursts = 27\n" locked_bursts] eq "note: worst at FCW = 15\nlocked_bursts = 27"}
+fails "locked figure missing" {count_figures "note: nothing" locked_bursts} "*0 locked_bursts lines*"
+fails "locked figure twice" {count_figures "locked_bursts = 27\nlocked_bursts = 28" locked_bursts} "*2 locked_bursts lines*"
+fails "locked figure garbled" {count_figures "locked_bursts = x" locked_bursts} "*printed*"
+set unlock "relock_bursts = 18\nstep_off_locked_bursts = 8\nfalse_unlocks = 0"
+check "unlock figures" {[count_figures $unlock step_off_locked_bursts relock_bursts false_unlocks] eq $unlock}
+fails "unlock figure missing" {count_figures "relock_bursts = 18\nfalse_unlocks = 0" step_off_locked_bursts relock_bursts false_unlocks} "*0 step_off_locked_bursts lines*"
+fails "unlock figure negative" {count_figures "relock_bursts = -1" relock_bursts} "*printed*"
+fails "unlock figure fraction" {count_figures "false_unlocks = 0.5" false_unlocks} "*printed*"
 
 # burst plans, steps and times
 check "burst plan" {[burst_plan 1.2e-7 {{4 40 250} {2 40 314} {16 40 314}}] eq {{1.2e-7 4 40 250} {2e-7 2 40 314} {8.4e-7 16 40 314}}}
