@@ -4,7 +4,8 @@
 // the capture edge. A run starts with a successive-approximation search of the
 // coarse code (fine at mid-scale), or from the manual codes, and then the coarse
 // code follows the count with a dead band of FCW and FCW + 1 while the fine
-// accumulator steps bang-bang with a gain that halves on every reversal.
+// accumulator steps bang-bang with a gain that halves on every reversal and,
+// while locked, doubles on a run of steps the same way.
 module kapwake_loop (
   input  logic       clk,
   input  logic       rst_n,
@@ -32,7 +33,11 @@ module kapwake_loop (
 );
 
   localparam int LOCK_BURSTS = 4;
-  localparam logic [3:0] LOCK_GAIN = 4'd3;  // one code
+  localparam logic [3:0] LOCK_GAIN = 4'd3;         // one code
+  localparam logic [3:0] BIG_GAIN = 4'd4;          // 2 codes: from here a run of three doubles
+  localparam logic [6:0] LOSS_EIGHTHS = 7'd64;     // run movement that drops locked, 8 codes
+  localparam logic [6:0] LOSS_EIGHTHS_LOW = 7'd32; // 4 codes at FCW 15 and 16
+  localparam logic [4:0] LOSS_LOW_FCW = 5'd16;
 
   typedef enum logic [1:0] {
     DECIDE_SLOW,  // count below the dead band
@@ -42,7 +47,9 @@ module kapwake_loop (
   } decision_t;
 
   // The fine accumulator has 9 integer and 3 fraction bits, and the gain is
-  // the exponent of a step in eighths of a code.
+  // the exponent of a step in eighths of a code. A run is the bang-bang steps
+  // since the last reversal: its length saturates at 3 and its movement, in
+  // eighths of a code, at 127.
   typedef struct packed {
     logic [6:0]  coarse;
     logic [11:0] acc;
@@ -58,13 +65,15 @@ module kapwake_loop (
     logic [2:0]  lock_count;
     logic        lock_repeat;
     logic        locked;
+    logic [1:0]  run_length;
+    logic [6:0]  run_moved;
     logic [4:0]  fcw;
     logic [5:0]  last;
   } state_t;
 
   // reset: stopped, coarse 0 and fine at mid-scale
   localparam state_t STATE_RESET = {7'd0, 12'd2048, 4'd9, 1'b0, 1'b0, 1'b0, 1'b0, 7'd0, 1'b0,
-                                    1'b0, 1'b0, 3'd0, 1'b0, 1'b0, 5'd24, 6'd23};
+                                    1'b0, 1'b0, 3'd0, 1'b0, 1'b0, 2'd0, 7'd0, 5'd24, 6'd23};
 
   typedef struct packed {
     logic       capture;
@@ -91,6 +100,8 @@ module kapwake_loop (
     t.begun         = 1'b0;
     t.has_direction = 1'b0;
     t.walking       = 1'b0;
+    t.run_length    = 2'd0;
+    t.run_moved     = 7'd0;
     t.bottom_check  = 1'b0;
     t.failed        = 1'b0;
     t.retry         = 1'b0;
@@ -110,6 +121,8 @@ module kapwake_loop (
     t.begun         = 1'b1;
     t.has_direction = 1'b0;
     t.walking       = 1'b0;
+    t.run_length    = 2'd0;
+    t.run_moved     = 7'd0;
     t.bottom_check  = 1'b0;
     t.failed        = 1'b0;
     t.retry         = 1'b0;
@@ -132,6 +145,8 @@ module kapwake_loop (
     t.begun         = 1'b1;
     t.has_direction = 1'b0;
     t.walking       = 1'b0;
+    t.run_length    = 2'd0;
+    t.run_moved     = 7'd0;
     t.lock_count    = 3'd0;
     t.locked        = 1'b0;
     fcw_step = t;
@@ -151,6 +166,8 @@ module kapwake_loop (
       t.begun         = 1'b0;
       t.has_direction = 1'b0;
       t.walking       = 1'b0;
+      t.run_length    = 2'd0;
+      t.run_moved     = 7'd0;
       // 127 was the last trial and still slow; code 0 gets its own check next burst
       t.failed        = kept == 7'd127;
       t.bottom_check  = kept == 7'd0;
@@ -163,17 +180,32 @@ module kapwake_loop (
     state_t      t;
     logic        down;
     logic        reverse;
+    logic        same;
+    logic [1:0]  run_needed;
     logic [3:0]  gain_step;
     logic [12:0] delta;
     logic [12:0] raised;
     logic        over;
     logic        under;
     logic        handover;
+    logic [6:0]  moved_before;
+    logic [6:0]  loss;
+    logic [12:0] moved;
     t = s;
 
     down      = d == DECIDE_DOWN;
     reverse   = s.has_direction && down != s.last_down;
-    gain_step = (reverse && s.gain != 4'd0) ? s.gain - 4'd1 : s.gain;
+    same      = s.has_direction && !reverse;
+
+    // gain: halves on a reversal and, once locked, doubles on a run of two
+    // steps (three from 2 codes up) up to the restart gain
+    run_needed = s.gain >= BIG_GAIN ? 2'd3 : 2'd2;
+    if (reverse && s.gain != 4'd0)
+      gain_step = s.gain - 4'd1;
+    else if (s.locked && same && s.run_length >= run_needed && s.gain < c.gain_restart)
+      gain_step = s.gain + 4'd1;
+    else
+      gain_step = s.gain;
     delta     = 13'd1 << gain_step;
     raised    = {1'b0, s.acc} + delta;
     over      = !down && raised[12];
@@ -198,6 +230,13 @@ module kapwake_loop (
     end
     t.locked = t.locked || t.lock_count == 3'(LOCK_BURSTS);
 
+    // movement of the run before this step, and the movement that drops
+    // locked: a fine code moves the last edge about three times as far at
+    // FCW 15 and 16
+    moved_before = same ? s.run_moved : 7'd0;
+    loss         = s.fcw <= LOSS_LOW_FCW ? LOSS_EIGHTHS_LOW : LOSS_EIGHTHS;
+    moved        = {6'd0, moved_before} + delta;
+
     if (d == DECIDE_SLOW || d == DECIDE_FAST) begin
       // coarse step, fine holds
       if (d == DECIDE_SLOW && s.coarse != 7'd127)
@@ -212,15 +251,22 @@ module kapwake_loop (
         t.gain          = (s.walking && c.gain_restart != 4'd9) ? c.gain_restart + 4'd1 : c.gain_restart;
         t.has_direction = 1'b0;
         t.walking       = 1'b1;
+        t.run_length    = 2'd0;
+        t.run_moved     = 7'd0;
       end
     end else if (handover && over) begin
-      // top end: the step is dropped and one coarse step replaces RATIO fine codes
+      // top end: the step is dropped and one coarse step replaces RATIO fine
+      // codes, which moves the ring, so locked falls
       t.coarse        = s.coarse + 7'd1;
       t.acc           = s.acc - {1'b0, c.ratio, 3'b000};
       t.gain          = c.gain_restart;
       t.has_direction = 1'b0;
       t.walking       = 1'b0;
+      t.run_length    = 2'd0;
+      t.run_moved     = 7'd0;
       t.begun         = 1'b1;
+      t.lock_count    = 3'd0;
+      t.locked        = 1'b0;
     end else if (handover) begin
       // bottom end, the mirror image
       t.coarse        = s.coarse - 7'd1;
@@ -228,8 +274,17 @@ module kapwake_loop (
       t.gain          = c.gain_restart;
       t.has_direction = 1'b0;
       t.walking       = 1'b0;
+      t.run_length    = 2'd0;
+      t.run_moved     = 7'd0;
       t.begun         = 1'b1;
+      t.lock_count    = 3'd0;
+      t.locked        = 1'b0;
     end else begin
+      // a run that goes on past the loss movement means the ring has moved
+      if (same && moved_before >= loss) begin
+        t.lock_count = 3'd0;
+        t.locked     = 1'b0;
+      end
       // bang-bang step, held at the ends of the last coarse code
       if (over)
         t.acc = 12'hfff;
@@ -239,6 +294,8 @@ module kapwake_loop (
         t.acc = s.acc - delta[11:0];
       else
         t.acc = raised[11:0];
+      t.run_length    = !same ? 2'd1 : s.run_length == 2'd3 ? 2'd3 : s.run_length + 2'd1;
+      t.run_moved     = moved > 13'd127 ? 7'd127 : moved[6:0];
       t.gain          = gain_step;
       t.has_direction = 1'b1;
       t.walking       = 1'b0;

@@ -299,6 +299,66 @@ module kapwake_logic_tb;
                     taken, ring_mhz(coarse, fine)));
   endtask
 
+  // Wait in lock for the dither at 1/8 code, just after a down step, so that
+  // the next up step is a reversal and starts a run.
+  task automatic settle_dither();
+    int taken;
+    taken = 0;
+    while (!(locked && dut.loop.state_q.gain == 0 && dut.loop.state_q.has_direction &&
+             dut.loop.state_q.last_down) && taken < 60) begin
+      wait_bursts(1);
+      taken++;
+    end
+    check(taken < 60, "dither at 1/8 code in lock before a run");
+  endtask
+
+  // From the dither, make the ring slow by shift MHz, run the given number of
+  // bursts and check each capture's gain and locked against want_gain and
+  // want_locked.
+  int want_gain[12];
+  bit want_locked[12];
+
+  task automatic check_run(input real shift, input int steps, input string what);
+    int  first;
+    bit  ok;
+    string seen;
+    settle_dither();
+    first = burst_locked.size();
+    f0_mhz = f0_mhz - shift;
+    wait_bursts(steps);
+    ok = burst_locked.size() >= first + steps;
+    seen = "";
+    for (int k = 0; k < steps && first + k < burst_locked.size(); k++) begin
+      seen = {seen, $sformatf(" %0d/%0d", burst_gain_after[first + k], burst_locked[first + k])};
+      if (burst_down[first + k] || burst_gain_after[first + k] != want_gain[k] ||
+          burst_locked[first + k] != want_locked[k])
+        ok = 1'b0;
+    end
+    check(ok, $sformatf("%s: gain/locked after each step%s", what, seen));
+  endtask
+
+  // Every capture in the dead band from the given burst on, while locked is
+  // low: the gain drops by one on a reversal and holds otherwise.
+  task automatic check_halving(input int first, input string what);
+    bit ok;
+    int reversals;
+    ok = 1'b1;
+    reversals = 0;
+    for (int k = first; k < burst_locked.size(); k++) begin
+      int expected;
+      if (burst_locked[k - 1] || burst_count[k] < last + 1 || burst_count[k] > last + 2)
+        continue;
+      expected = burst_gain_after[k - 1];
+      if (burst_down[k] != burst_down[k - 1] && expected > 0) begin
+        expected--;
+        reversals++;
+      end
+      if (burst_gain_after[k] != expected)
+        ok = 1'b0;
+    end
+    check(ok && reversals >= 3, $sformatf("%s (%0d halvings)", what, reversals));
+  endtask
+
   initial begin
     logic [7:0] data;
     int         taken;
@@ -603,6 +663,126 @@ module kapwake_logic_tb;
           "warm start steps fine by 4 codes from the manual codes, no search");
     wait_lock(40, taken);
     check(locked && taken < 20, $sformatf("warm start locked in %0d bursts", taken));
+
+    // Gain and lock on runs of fine steps. In lock a run doubles the gain from
+    // its third step (from its fourth at 2 codes and more) up to the restart
+    // gain, and a step that continues a run which has already moved 8 codes
+    // (4 at FCW 15 and 16) drops locked. From the dither after a down step,
+    // the steps are 1/8, 1/8, 1/4, 1/2, 1, 2 and 4 codes: 8 codes after seven.
+    restart();
+    write(CTRL, 8'h01);
+    wait_lock(60, taken);
+    want_gain = '{0, 0, 1, 2, 3, 4, 5, 5, 0, 0, 0, 0};
+    want_locked = '{1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0};
+    check_run(2.0, 8, "FCW 24, 13.6 codes slow: the eighth step drops locked, the gain held at the restart gain");
+    // past the lock point the loop reverses, and unlocked the gain only halves
+    begin
+      int first;
+      first = burst_locked.size();
+      wait_lock(60, taken);
+      check(locked, $sformatf("relocked %0d bursts after the run", taken));
+      check_halving(first, "unlocked after the run: the gain halves on each reversal and never doubles");
+    end
+
+    // a run of 3.4 codes stays locked
+    begin
+      int first;
+      bit kept;
+      settle_dither();
+      first = burst_locked.size();
+      f0_mhz = f0_mhz - 0.5;
+      wait_bursts(24);
+      kept = 1'b1;
+      for (int k = first; k < burst_locked.size(); k++)
+        kept = kept && burst_locked[k];
+      check(kept && burst_gain_after[first + 5] == 4,
+            "FCW 24, 3.4 codes slow: the gain doubles to 2 codes and locked stays high");
+    end
+
+    // with a restart gain of one code the run doubles to one code and stops
+    // there, and locked falls on the twelfth step (1 + 1 + 2 + 4 + 8 x 7 eighths)
+    write(GAIN, 8'h39);
+    want_gain = '{0, 0, 1, 2, 3, 3, 3, 3, 3, 3, 3, 3};
+    want_locked = '{1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0};
+    check_run(2.5, 12, "FCW 24, restart gain 1 code: capped at one code, locked falls after 8 codes");
+    write(GAIN, 8'h59);
+
+    // at FCW 15 locked falls after 4 codes, on the seventh step
+    restart();
+    write(FCW, 8'd15);
+    write(CTRL, 8'h01);
+    wait_lock(60, taken);
+    want_gain = '{0, 0, 1, 2, 3, 4, 5, 0, 0, 0, 0, 0};
+    want_locked = '{1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0};
+    check_run(2.0, 7, "FCW 15, 13.6 codes slow: the seventh step drops locked");
+    wait_lock(60, taken);
+    check(locked, $sformatf("relocked at FCW 15 %0d bursts after the run", taken));
+    begin
+      int first;
+      bit kept;
+      settle_dither();
+      first = burst_locked.size();
+      f0_mhz = f0_mhz - 0.25;
+      wait_bursts(24);
+      kept = 1'b1;
+      for (int k = first; k < burst_locked.size(); k++)
+        kept = kept && burst_locked[k];
+      check(kept, "FCW 15, 1.7 codes slow: locked stays high");
+    end
+
+    // unlocked, a run does not double: a warm start at the restart gain of
+    // 1/8 code, 16 codes slow, with the restart field raised to 4 codes after
+    // the first capture
+    restart();
+    write(GAIN, 8'h09);
+    write(MCOARSE, 8'd66);
+    write(MFINE_LO, 8'd255);
+    write(MFINE_HI, 8'd0);
+    write(CTRL, 8'h03);
+    write(CTRL, 8'h01);
+    wait_bursts(1);
+    write(GAIN, 8'h59);
+    begin
+      int  first;
+      bit  ok;
+      first = burst_locked.size();
+      wait_bursts(12);
+      ok = 1'b1;
+      for (int k = first; k < burst_locked.size(); k++)
+        ok = ok && burst_gain_after[k] == 0 && !burst_locked[k] && !burst_down[k];
+      // 13 steps of 1/8 code from 255
+    check(ok && fine == 256,
+          $sformatf("unlocked run of 12 steps up stays at 1/8 code, fine at %0d", fine));
+    end
+
+    // A handover while locked drops locked. The lock point is between fine 508
+    // and 509 at coarse 40; a warm start at 1/8 code locks there, and with the
+    // restart gain at 4 codes again the ring is made 3.4 codes slow, out of
+    // reach: the run reaches the top end on its sixth step, 2 codes after it
+    // has moved 2 codes, still locked.
+    restart();
+    f0_mhz = 600.0 - 4.7 * 40 - 4.7 / 32.0 * 508.5;
+    write(GAIN, 8'h09);
+    write(MCOARSE, 8'd40);
+    write(MFINE_LO, 8'd252);
+    write(MFINE_HI, 8'd1);
+    write(CTRL, 8'h03);
+    write(CTRL, 8'h01);
+    wait_lock(40, taken);
+    check(locked && coarse == 40, $sformatf("locked at the top of the fine range in %0d bursts", taken));
+    write(GAIN, 8'h59);
+    settle_dither();
+    f0_mhz = f0_mhz - 0.5;
+    taken = 0;
+    while (coarse == 40 && taken < 12) begin
+      wait_bursts(1);
+      taken++;
+    end
+    check(taken == 6 && coarse == 41 && fine == 490 && !locked &&
+          burst_locked[burst_locked.size() - 2] && dut.loop.state_q.gain == 5,
+          $sformatf("handover after %0d steps in lock to %0d/%0d drops locked", taken, coarse, fine));
+    wait_lock(60, taken);
+    check(locked, $sformatf("relocked %0d bursts after the handover", taken));
 
     // fine code driven to the top end with RATIO = 32, on a ring that stays slow
     restart();

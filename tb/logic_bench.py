@@ -34,6 +34,13 @@ LOCK_BURSTS = 4
 LOCK_GAIN = 3
 TOLERANCE = 0.0025
 
+# A run of fine steps the same way that has moved this many codes drops locked
+# at its next step the same way; at FCW 15 and 16 a fine code moves the last
+# edge about three times as far as at FCW 24.
+LOSS_CODES = 8
+LOSS_CODES_LOW = 4
+LOSS_LOW_FCW = 16
+
 
 def refused(address, data):
     if address == FCW:
@@ -56,6 +63,11 @@ def check_average(check, bursts):
 def step_codes(exponent):
     """Fine-code step of a gain exponent, in whole codes (0 below one code)."""
     return (1 << exponent) // 8
+
+
+def loss_eighths(fcw):
+    """Movement of a run, in eighths of a code, past which a step the same way drops locked."""
+    return 8 * (LOSS_CODES_LOW if fcw <= LOSS_LOW_FCW else LOSS_CODES)
 
 
 class Tally:
@@ -330,33 +342,43 @@ class Bench:
 
     # lock detector
 
-    def lock_reset(self, keep_locked=False):
+    def lock_reset(self):
         self.lock_run = 0
         self.lock_repeat = False
-        if not keep_locked:
-            self.expect_locked = False
+        self.expect_locked = False
 
-    def lock_burst(self, burst, small):
+    def lock_burst(self, burst, small, loss):
         """The lock rule on one bang-bang step. small is None where the bench can't tell
-        whether the step was a code or less."""
+        whether the step was a code or less, and loss (the step continues a run that has
+        already moved the loss movement) is None where it can't tell the run's movement."""
         if small is None or self.lock_run is None:
             self.lock_run = None
             if not self.expect_locked:
                 self.expect_locked = None
-            return
-        previous = self.bursts[-1] if self.bursts else None
-        reverse = previous is not None and previous.down is not None and previous.down != burst.down
-        if not small:
-            self.lock_run = 0
-        elif self.lock_run == 0:
-            self.lock_run, self.lock_repeat = 1, False
-        elif not reverse and self.lock_repeat:
-            self.lock_run = 2
         else:
-            self.lock_run = min(LOCK_BURSTS, self.lock_run + 1)
-            self.lock_repeat = not reverse
-        if self.lock_run == LOCK_BURSTS:
-            self.expect_locked = True
+            previous = self.bursts[-1] if self.bursts else None
+            reverse = previous is not None and previous.down is not None and previous.down != burst.down
+            if not small:
+                self.lock_run = 0
+            elif self.lock_run == 0:
+                self.lock_run, self.lock_repeat = 1, False
+            elif not reverse and self.lock_repeat:
+                self.lock_run = 2
+            else:
+                self.lock_run = min(LOCK_BURSTS, self.lock_run + 1)
+                self.lock_repeat = not reverse
+            if self.lock_run == LOCK_BURSTS:
+                self.expect_locked = True
+
+        # the movement check comes after the count, and wins over a rise
+        if loss:
+            self.lock_run = 0
+            self.expect_locked = False
+        elif loss is None:
+            if self.lock_run != 0:
+                self.lock_run = None
+            if self.expect_locked is not False:
+                self.expect_locked = None
 
     def check_lock_rise(self, burst):
         """Independent of the bench's own count: the four bursts up to a rise."""
@@ -420,9 +442,12 @@ class Bench:
     # coarse and fine loops
 
     def restart(self, gain):
-        """Known gain exponent after a restart, or None where the rules leave it open."""
+        """Known gain exponent after a restart, or None where the rules leave it open.
+        The run of steps the same way starts again, with no movement."""
         self.gain = gain
         self.direction = None
+        self.run_steps = 0
+        self.moved = 0
 
     def loop_capture(self, burst, before, now):
         check = self.tally.check
@@ -449,23 +474,31 @@ class Bench:
             bottom = coarse_step == -1 and fine_step == ratio and burst.fine <= 63
             check(top or bottom, f"codes {burst.coarse}, {burst.fine} to {now['coarse']}, {now['fine']} "
                                  f"inside the dead band (RATIO {ratio})")
+            # a handover drops locked
             self.restart(self.registers[GAIN] >> 4)
-            self.lock_reset(keep_locked=True)
+            self.lock_reset()
         else:
             burst.kind = "step"
-            self.fine_step(burst, fine_step)
+            self.fine_step(burst, fine_step, bool(before["locked"]))
 
-    def fine_step(self, burst, fine_step):
-        """Bang-bang step: the gain halves on a reversal before it is applied."""
+    def fine_step(self, burst, fine_step, locked):
+        """Bang-bang step. Before it is applied the gain halves on a reversal, and with
+        locked high before this capture it doubles on a step that continues a run of at
+        least two steps (three from a step of 2 codes up), up to the restart gain."""
         check = self.tally.check
         down = bool(burst.early) or burst.count == burst.fcw + 1
         size = abs(fine_step)
         if fine_step:
             check((fine_step < 0) == down, f"fine stepped {fine_step} with early {burst.early}, count {burst.count}")
+        reverse = self.direction is not None and self.direction != down
+        same = self.direction is not None and not reverse
         gain = self.gain
         if gain is not None:
-            if self.direction is not None and self.direction != down and gain > 0:
+            if reverse and gain > 0:
                 gain -= 1
+            elif locked and same and self.run_steps >= (3 if step_codes(gain) >= 2 else 2) \
+                    and gain < self.registers[GAIN] >> 4:
+                gain += 1
             wanted = step_codes(gain)
             if gain >= 3:
                 check(size == wanted, f"fine step {fine_step} at gain {gain}, wanted {wanted} codes")
@@ -474,6 +507,12 @@ class Bench:
         elif size >= 2:
             gain = 3 + size.bit_length() - 1
             check(size == step_codes(gain), f"fine step {fine_step} is no power of 2")
+
+        # the run's movement in eighths of a code, unknown while the gain is
+        moved = self.moved if same else 0
+        loss = None if moved is None else same and moved >= loss_eighths(burst.fcw)
+        self.moved = None if moved is None or gain is None else moved + (1 << gain)
+        self.run_steps = self.run_steps + 1 if same else 1
         self.gain = gain
         self.direction = down
         burst.fine_step = fine_step
@@ -487,7 +526,7 @@ class Bench:
             small = True
         else:
             small = None
-        self.lock_burst(burst, small)
+        self.lock_burst(burst, small, loss)
 
     # host
 

@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 
 from logic_bench import (CODE_COARSE, CODE_FINE_HI, CODE_FINE_LO, COUNT, CORNERS, CPC, CTRL, ENABLE, ERROR,
                          FAILED, FCW, GAIN, HIGH, MANUAL, MCOARSE, MFINE_HI, MFINE_LO, N, PERIOD, RATIO,
-                         READ_WRITE, RESET_VALUES, STATUS, Bench, Tally, check_average)
+                         READ_WRITE, RESET_VALUES, STATUS, TOLERANCE, Bench, Tally, check_average, step_codes)
 
 
 async def registers(bench):
@@ -142,18 +142,29 @@ async def large_change(bench):
             await bench.hold(6)
 
 
-async def n_change(bench):
+async def n_change(bench, fcw):
+    """N written in lock, down to 2 and up to 16: the droop over the sleep changes, and the
+    fine loop follows it with locked held high."""
     check = bench.tally.check
-    await locked_at(bench, "tt", 24, 4)
+    await locked_at(bench, "tt", fcw, 4)
     coarse = bench.bursts[-1].after["coarse"]
-    for n, during_run in ((16, True), (2, False), (3, True), (7, False)):
+    first = len(bench.bursts)
+    writes = ((16, True), (2, False), (3, True), (7, False), (16, True), (2, False), (16, True))
+    for n, during_run in writes:
         burst = bench.bursts[-1]
         edge = next_run_edge(bench, burst) if during_run else burst.start + 2 * PERIOD + HIGH
         await bench.write(N, n, edge)
         await bench.hold(8)
         check(bench.bursts[-1].interval == n, f"bursts {bench.bursts[-1].interval} apart after N = {n}")
-    check(all(b.after["coarse"] == coarse for b in bench.bursts[-32:]), "coarse moved after N changes")
-    check(all(abs(b.after["fine"] - b.fine) <= 1 for b in bench.bursts[-32:]), "fine left tracking after N changes")
+    changed = bench.bursts[first:]
+    check(all(b.locked for b in changed), "locked fell after an N change")
+    check(all(b.after["coarse"] == coarse for b in changed), "coarse moved after N changes")
+    # in lock the fine step may grow on a run, up to the restart step
+    restart_step = step_codes(bench.registers[GAIN] >> 4)
+    steps = [b.after["fine"] - b.fine for b in changed]
+    check(all(abs(step) <= restart_step for step in steps), f"fine steps {steps} after N changes")
+    bench.dut._log.info("%s: largest fine step %d codes over %d bursts", bench.tally.case,
+                        max(abs(step) for step in steps), len(steps))
 
 
 async def manual(bench):
@@ -194,6 +205,17 @@ async def manual(bench):
 # 8 codes a burst, so recovery gets the same limit as a cold start.
 RECOVERY_LIMIT = 60
 
+# After a handover or a step of the ring's speed in lock, locked must be high again
+# within this many bursts.
+RELOCK_LIMIT = 30
+
+# Steps of the ring's speed in lock (fractional, applied one after the other so that
+# the ring ends at its own speed), the bursts run after each, and how many four-burst
+# means may be off by more than the tolerance while locked is high.
+SPEED_STEPS = (0.004, -0.004, 0.01, -0.01)
+SPEED_BURSTS = 45
+OFF_LOCKED_LIMIT = 8
+
 
 async def lock_loss(bench, corner):
     check = bench.tally.check
@@ -207,6 +229,53 @@ async def lock_loss(bench, corner):
         if await bench.lock(RECOVERY_LIMIT) is not None:
             await bench.hold(6)
         check(all(b.kind != "search" for b in bench.bursts[begin:]), "band search after a loss of lock")
+
+
+def locked_during(bursts, k):
+    """locked while burst k ran: as the capture before it set it."""
+    return bool(bursts[k - 1].locked)
+
+
+def four_burst_error(bursts, k, target):
+    """Fractional error of the mean frequency of bursts k - 3 to k."""
+    return sum(b.frequency for b in bursts[k - 3:k + 1]) / 4 / target - 1
+
+
+async def speed_step(bench, corner, fcw, n):
+    """Steps of the ring's speed in lock. After each, few four-burst means may be off while
+    locked is high, and locked must be high again, with every later mean on target, soon."""
+    check = bench.tally.check
+    await locked_at(bench, corner, fcw, n)
+    target = fcw * 25e6
+    ring = bench.ring
+    figures = []
+    for step in SPEED_STEPS:
+        # the three bursts before the step share the first means after it
+        before = bench.bursts[-3:]
+        ring.offset += step
+        bursts = before + await bench.run(SPEED_BURSTS)
+        after = range(len(before), len(bursts))
+        errors = {k: four_burst_error(bursts, k, target) for k in after}
+        off = [k for k in after if abs(errors[k]) > TOLERANCE and locked_during(bursts, k)]
+        fell = any(not bursts[k].locked for k in after)
+
+        # relock: the first capture from which locked stays high and every mean is on target
+        relock = None
+        for k in reversed(after):
+            if not bursts[k].locked or abs(errors[k]) > TOLERANCE:
+                break
+            relock = k
+        relock_bursts = None if relock is None else relock - len(before) + 1
+        name = f"{step:+.1%} step"
+        check(len(off) <= OFF_LOCKED_LIMIT,
+              f"{name}: {len(off)} four-burst means off by more than {TOLERANCE:.2%} while locked "
+              f"({', '.join(f'{errors[k]:+.2%}' for k in off)})")
+        check(relock_bursts is not None and relock_bursts <= RELOCK_LIMIT,
+              f"{name}: locked with every later four-burst mean on target only after {relock_bursts} bursts")
+        worst = max((abs(errors[k]) for k in off), default=0.0)
+        figures.append(f"{name}: {len(off)} off while locked (worst {worst:.2%}), "
+                       f"locked {'fell' if fell else 'held'}, settled after {relock_bursts}")
+    bench.dut._log.info("%s: %s", bench.tally.case, "; ".join(figures))
 
 
 async def fine_end(bench, corner, top):
@@ -229,7 +298,7 @@ async def fine_end(bench, corner, top):
     # of that. Towards the bottom end it speeds up.
     drift = 0.6 * bench.fine_step_hz() / 8 / target * (-1 if top else 1)
     handover = None
-    unlocked = longest = 0
+    unlocked = longest = dropped = 0
     before, after = [], []
     for index in range(1500):
         ring.offset += drift
@@ -238,6 +307,11 @@ async def fine_end(bench, corner, top):
             handover = index
             wanted = 1 if top else -1
             check(burst.after["coarse"] - burst.coarse == wanted, f"coarse moved the wrong way at the {end_name(top)} end")
+            # locked falls on the handover's capture, and not before it
+            check(bench.bursts[-2].locked and not burst.locked,
+                  f"locked {bench.bursts[-2].locked} before the handover capture and {burst.locked} after it")
+        if handover is None and len(bench.bursts) > 1 and bench.bursts[-2].locked and not burst.locked:
+            dropped += 1
         if handover is None:
             before += [burst] if burst.locked else []
         else:
@@ -247,12 +321,13 @@ async def fine_end(bench, corner, top):
             if index > handover + 40:
                 break
     check(handover is not None, f"fine code never reached the {end_name(top)} end")
-    check(longest <= 30, f"lock lost for {longest} bursts after the handover")
+    check(longest <= RELOCK_LIMIT, f"lock lost for {longest} bursts after the handover")
     check_average(check, before)
     check_average(check, after)
     worst = max((abs(b.frequency / target - 1) for b in after[:5]), default=0)
-    bench.dut._log.info("%s: handover after %s bursts of drift, unlocked for %d, worst of the next 5 locked bursts %.3f %%",
-                        bench.tally.case, handover, longest, 100 * worst)
+    bench.dut._log.info("%s: handover after %s bursts of drift, %d drops of locked before it, unlocked for %d, "
+                        "worst of the next 5 locked bursts %.3f %%",
+                        bench.tally.case, handover, dropped, longest, 100 * worst)
 
 
 def end_name(top):
@@ -322,7 +397,8 @@ def cases():
     for corner in CORNERS:
         yield f"one_count {corner}", one_count, (corner,)
     yield "large_change", large_change, ()
-    yield "n_change", n_change, ()
+    for fcw in (24, 15):
+        yield f"n_change FCW {fcw}", n_change, (fcw,)
     yield "manual", manual, ()
     for corner in CORNERS:
         yield f"lock_loss {corner}", lock_loss, (corner,)
@@ -330,6 +406,9 @@ def cases():
         yield f"fine_end {corner} top", fine_end, (corner, True)
         yield f"calibration {corner}", calibration, (corner,)
         yield f"walk {corner}", walk, (corner,)
+    for corner in CORNERS:
+        for fcw, n in ((15, 4), (24, 4), (15, 2)):
+            yield f"speed_step {corner} FCW {fcw} N {n}", speed_step, (corner, fcw, n)
 
 
 @cocotb.test()

@@ -67,7 +67,7 @@ Writes to 0x9 to 0xC, 0xE and 0xF are refused. Unused bits read 0. FCW, N and th
 
 Enable with manual at 0 starts a cold start. The band search sets the seven coarse bits in seven bursts, most significant first, with the fine code at 256. Each burst tries the code found so far with the next bit set and clears that bit again if the ring was fast, that is if the count was above FCW, or equal to FCW with early set. The search uses early because the count alone only knows the frequency to within a count (25 MHz). It ends on the highest code whose ring is not fast, within one coarse step below FCW x 25 MHz, so the fine loop starts well inside its range. With the ring model of the unit test (4.7 MHz a coarse step) and FCW = 24 the trials are 64, 96, 80, 72, 68, 66 and 67, and the search ends on 66 at 597.8 MHz.
 
-After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocked in 24 to 32 bursts on the logic bench, with the parameter files of the schematic ring. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
+After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. While locked is high (as the capture before set it), a step the same way as the one before raises the gain by one, doubling the step, when the run already holds two steps, or three once the step is 2 codes or more, up to the restart gain (4 codes by default). A run is the steps since the last reversal: a reversal or the first step after a restart sets its length to 1, a step the same way adds 1 up to 3, and every fine restart clears it. A change of the ring's speed in lock is thus followed at 1/8, 1/8, 1/4, 1/2, 1, 2 and then 4 codes a burst, where the halving gain alone would follow it at 1/8 code a burst. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocked in 24 to 32 bursts on the logic bench, with the parameter files of the schematic ring. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
 
 An FCW change that the loop takes at a capture is handled by its size. One count moves the coarse code by CPC (up for a higher FCW, saturating at 0 and 127) and restarts the fine loop at the restart gain. A larger change, or any change during a search, reruns the search. The count of that burst is dropped, because it was measured against the old FCW.
 
@@ -75,11 +75,20 @@ In manual mode every capture loads MCOARSE and MFINE, and the loop does not step
 
 ### Lock
 
-locked rises on the capture of the fourth burst in a row with the count inside the dead band and a bang-bang step of one code or less, as long as no three of those steps in a row go the same way. Steps up 1, down 1/2, up 1/4 and up 1/4 code report lock on the fourth, while a fine code that walks down a code a burst never does. The gain is then still on its way down to 1/8 code, one halving a reversal, so the loop reports lock before it reaches the tracking gain. A larger step, a coarse step or a fine-end handover starts the count again.
+locked reports lock after four settled bursts, and is withdrawn when the frequency may have moved. It rises on the capture of the fourth burst in a row with the count inside the dead band and a bang-bang step of one code or less, as long as no three of those steps in a row go the same way. Steps up 1, down 1/2, up 1/4 and up 1/4 code report lock on the fourth, while a fine code that walks down a code a burst never does. The gain is then still on its way down to 1/8 code, one halving a reversal, so the loop reports lock before it reaches the tracking gain. A larger step, a coarse step or a fine-end handover starts the count again; a larger step while locked, from a gain raised on a run, leaves locked high.
 
 The early/late bit is not required to alternate on every burst. At the lock point the burst's own noise (about one fine code rms in the model) makes the bit close to random, so four alternating bits in a row can take tens of bursts, and in the model some cold starts never saw them within 60 bursts.
 
-One burst with the count outside the dead band clears locked. A search, a manual capture, an FCW change taken at a capture and clearing enable clear it too. A fine-end handover leaves locked alone as long as the count stays inside the dead band.
+locked falls, and the count starts again, on the capture of:
+
+| event | why |
+|---|---|
+| a count outside the dead band | the coarse loop steps |
+| a fine step that continues a run which has already moved the fine code by 8 codes, or 4 codes at FCW 15 and 16 | a run that long means that the ring's speed has moved |
+| a fine-end handover | the coarse step and the restart after it move the ring: while locked stayed high through a handover, single locked bursts after one were up to 0.55 % off on the logic bench |
+| a search, a manual capture, an FCW change taken at a capture | the loop starts again |
+
+Clearing enable clears it too. The run's movement is kept in eighths of a code, saturating at 127: a step the same way adds its size, a reversal or the first step after a restart sets it to the step's size, and every fine restart clears it. The test is on the movement before the step, so a run of 1/8, 1/8, 1/4, 1/2, 1, 2 and 4 codes drops locked on its eighth step at FCW 24 and on its seventh at FCW 15. At FCW 15 and 16 a fine code moves the last edge about three times as far as at FCW 24. On the model's parameters of the three corners 8 codes are 0.39 % to 0.58 % of the frequency at FCW 24 and 4 codes 0.57 % to 0.73 % at FCW 15. On each capture the count's rule sets locked first, and the movement and the handover then clear it.
 
 ### Calibration failure
 
@@ -103,9 +112,9 @@ The run starts on the edge after write 6 and loads c and f at once. Write 7 may 
 
 ## Timing
 
-At 40 % REF duty the early/late bit arrives only 4 ns before the capture edge. The loop therefore computes four candidate next states while the burst runs, one each for a count below the dead band, a count of FCW and late, FCW and early or FCW + 1, and a count above. In `kapwake_select` the count, which settles first, picks two of them and early picks the final one, so early passes through a single multiplexer to the flops. Synthesis must keep `kapwake_select` as its own module: flattened, Yosys folds the select into the candidate logic and into flop enables, and early ends up eight cells deep. The module carries `keep_hierarchy`, which Yosys honours with read_verilog and with read_slang --keep-hierarchy, but read_slang without that option flattens it.
+At 40 % REF duty the early/late bit arrives only 4 ns before the capture edge. The loop therefore computes four candidate next states while the burst runs, one each for a count below the dead band, a count of FCW and late, FCW and early or FCW + 1, and a count above. In `kapwake_select` the count, which settles first, picks two of them and early picks the final one, so early passes through a single multiplexer to the flops. Synthesis must keep `kapwake_select` as its own module: flattened, Yosys folds the select into the candidate logic and into flop enables, and early ends up eight cells deep. The module carries `keep_hierarchy`, which Yosys honours with read_verilog and with read_slang --keep-hierarchy, but read_slang without that option flattens it. The run's length and movement (9 flops) are part of the loop state and go through the same four candidates, so their next values come from registered state and the count and early only select among them.
 
-Flops that reset to 1 (20 of the 125) map to sky130_fd_sc_hd__dfstp_1 behind a clock inverter, because the library has no falling-edge flop with a set alone.
+Flops that reset to 1 (21 of the 135 that `yosys -p "read_verilog -sv rtl/*.sv; synth -top kapwake_logic; stat"` counts) map to sky130_fd_sc_hd__dfstp_1 behind a clock inverter, because the library has no falling-edge flop with a set alone.
 
 ## Tests
 
