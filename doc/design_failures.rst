@@ -951,3 +951,65 @@ Walk case drifted faster than tracking
 Handover burst counted toward lock
     A first draft let a fine-end handover burst count toward the four. It
     now restarts the count before locked is updated.
+
+Loss of lock
+------------
+
+The runs in this section are the model alone on the parameter files in
+tests/cases, which the model bench of the last CI run wrote from the
+extracted ring. Each step case locks from cold start for 60 bursts and then
+runs the ring 0.4 % or 1 % faster or slower for 60 bursts, over FCW 15 and
+24, N 2 to 16 and three seeds. A mean is off when a four-burst mean is more
+than 0.25 % from FCW x 25 MHz while locked is high as its last burst runs,
+and the limit is 8. False unlocks are counted over 10 000 locked bursts at
+N = 4 for each FCW and seed.
+
+A gain that only halves
+    The landed rule never raised the gain once it tracked, and locked fell
+    only on a count outside the dead band. A 1 % step left 79, 80 and 80
+    off means under locked at tt, ss_hot and ff_cold, and the loop had not
+    relocked 80 bursts later.
+
+Judging the run's movement after its last step
+    Locked first fell when a step took the run's movement to 8 codes. With
+    the gain doubling after two steps the same way that is the step decided
+    at 4 codes, which noise reaches at FCW = 24: 25, 38 and 12 falls in
+    30 000 locked bursts at tt, ss_hot and ff_cold (3, 3 and 1 with
+    doubling after three steps). Locked now falls on a step that continues
+    a run which has already moved 8 codes, and no run in noise reached that.
+
+One threshold for the whole band
+    Judged before the step at 8 codes everywhere, a 1 % step at FCW = 15
+    (about 6 codes) never dropped lock, and the correction plus the
+    four-burst mean left 9 to 11 off means. A code there moves the last
+    edge about three times as far as at FCW = 24, so FCW 15 and 16 use
+    4 codes (7 to 8 off means). At FCW 17 and 19, 4 codes gave 1 to 3
+    falls in 30 000 bursts at tt and ss_hot, and more from FCW 20 up, so
+    from 17 on the threshold is 8 codes.
+
+Doubling after one step
+    With the gain doubling on every second step the same way, noise kept it
+    above a code for long spells: relock took up to 52, 47 and 42 bursts at
+    tt, ss_hot and ff_cold against 30.
+
+Doubling after two steps at every gain
+    After a reversal from 4 codes the loop stepped 2, 2 and then 4 codes
+    again, and the gain stayed between 2 and 4 codes for 20 bursts: relock
+    took 34 bursts at ss_hot (FCW = 24, N = 9, +1 %). A step of 2 codes or
+    more now needs three steps the same way before it doubles, and relock
+    then took at most 27 bursts.
+
+Doubling before lock
+    With doubling also in acquisition, the gain climbed back after the band
+    search, and the locked output from cold start first rose at burst 31,
+    35 and 29 at tt, ss_hot and ff_cold against the landed 24, 24 and 26.
+    Doubling now needs locked high, and the landed figures came back.
+
+Doubling after two steps at the low end
+    The bandwidth row, now measured through the logic, read up to 0.096 of
+    REF/N at FCW = 15 (tt, N = 6) against 0.1, and 0.086 to 0.089 at FCW 16
+    to 18, because a code there is large against the noise and a run of
+    three small steps is already a code crossing. From FCW 15 to 18 a run
+    must hold three steps before the step doubles, which gave at most
+    0.055 at FCW = 15. The cost is at FCW 17 to 20, which no row judges:
+    9 to 10 off means after a 1 % step (signoff/pending, lock-midband).

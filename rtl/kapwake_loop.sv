@@ -35,6 +35,7 @@ module kapwake_loop (
   localparam int LOCK_BURSTS = 4;
   localparam logic [3:0] LOCK_GAIN = 4'd3;         // one code
   localparam logic [3:0] BIG_GAIN = 4'd4;          // 2 codes: from here a run of three doubles
+  localparam logic [4:0] LONG_RUN_FCW = 5'd18;     // and up to this FCW at any gain
   localparam logic [6:0] LOSS_EIGHTHS = 7'd64;     // run movement that drops locked, 8 codes
   localparam logic [6:0] LOSS_EIGHTHS_LOW = 7'd32; // 4 codes at FCW 15 and 16
   localparam logic [4:0] LOSS_LOW_FCW = 5'd16;
@@ -197,9 +198,10 @@ module kapwake_loop (
     reverse   = s.has_direction && down != s.last_down;
     same      = s.has_direction && !reverse;
 
-    // gain: halves on a reversal and, once locked, doubles on a run of two
-    // steps (three from 2 codes up) up to the restart gain
-    run_needed = s.gain >= BIG_GAIN ? 2'd3 : 2'd2;
+    // Gain: halves on a reversal and, once locked, doubles on a run of two
+    // steps up to the restart gain. The run must hold three from 2 codes up,
+    // and at FCW 15 to 18, where a code is large against the noise.
+    run_needed = (s.gain >= BIG_GAIN || s.fcw <= LONG_RUN_FCW) ? 2'd3 : 2'd2;
     if (reverse && s.gain != 4'd0)
       gain_step = s.gain - 4'd1;
     else if (s.locked && same && s.run_length >= run_needed && s.gain < c.gain_restart)

@@ -665,9 +665,9 @@ module kapwake_logic_tb;
     check(locked && taken < 20, $sformatf("warm start locked in %0d bursts", taken));
 
     // Gain and lock on runs of fine steps. In lock a run doubles the gain from
-    // its third step (from its fourth at 2 codes and more) up to the restart
-    // gain, and a step that continues a run which has already moved 8 codes
-    // (4 at FCW 15 and 16) drops locked. From the dither after a down step,
+    // its third step (from its fourth at 2 codes and more, and at FCW 15 to
+    // 18) up to the restart gain, and a step that continues a run which has
+    // already moved 8 codes (4 at FCW 15 and 16) drops locked. From the dither after a down step,
     // the steps are 1/8, 1/8, 1/4, 1/2, 1, 2 and 4 codes: 8 codes after seven.
     restart();
     write(CTRL, 8'h01);
@@ -707,14 +707,16 @@ module kapwake_logic_tb;
     check_run(2.5, 12, "FCW 24, restart gain 1 code: capped at one code, locked falls after 8 codes");
     write(GAIN, 8'h59);
 
-    // at FCW 15 locked falls after 4 codes, on the seventh step
+    // At FCW 15 the run must hold three steps before the gain doubles, and
+    // locked falls after 4 codes: 1/8, 1/8, 1/8, 1/4, 1/2, 1 and 2 codes make
+    // 4.125, so the eighth step drops it.
     restart();
     write(FCW, 8'd15);
     write(CTRL, 8'h01);
     wait_lock(60, taken);
-    want_gain = '{0, 0, 1, 2, 3, 4, 5, 0, 0, 0, 0, 0};
-    want_locked = '{1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0};
-    check_run(2.0, 7, "FCW 15, 13.6 codes slow: the seventh step drops locked");
+    want_gain = '{0, 0, 0, 1, 2, 3, 4, 5, 0, 0, 0, 0};
+    want_locked = '{1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0};
+    check_run(2.0, 8, "FCW 15, 13.6 codes slow: the eighth step drops locked");
     wait_lock(60, taken);
     check(locked, $sformatf("relocked at FCW 15 %0d bursts after the run", taken));
     begin

@@ -484,7 +484,8 @@ class Bench:
     def fine_step(self, burst, fine_step, locked):
         """Bang-bang step. Before it is applied the gain halves on a reversal, and with
         locked high before this capture it doubles on a step that continues a run of at
-        least two steps (three from a step of 2 codes up), up to the restart gain."""
+        least two steps (three from a step of 2 codes up, and at FCW 15 to 18), up to the
+        restart gain."""
         check = self.tally.check
         down = bool(burst.early) or burst.count == burst.fcw + 1
         size = abs(fine_step)
@@ -496,7 +497,7 @@ class Bench:
         if gain is not None:
             if reverse and gain > 0:
                 gain -= 1
-            elif locked and same and self.run_steps >= (3 if step_codes(gain) >= 2 else 2) \
+            elif locked and same and self.run_steps >= (3 if step_codes(gain) >= 2 or burst.fcw <= 18 else 2) \
                     and gain < self.registers[GAIN] >> 4:
                 gain += 1
             wanted = step_codes(gain)

@@ -53,7 +53,9 @@ The logic runs on the falling edge of REF and is driven through its registers (r
 | 0x9 to 0xC | CODE_COARSE, CODE_FINE_LO, CODE_FINE_HI, COUNT | | read-back |
 | 0xD | STATUS | 0 | bit 0 locked, bit 1 searching, bit 2 calibration failed, bit 3 error (write 1 to clear) |
 
-After reset, write FCW and N and then CTRL = 0x01. The band search runs for seven bursts (STATUS.searching), the fine loop acquires, and `locked` rises once four bursts in a row have the count in the dead band and fine steps of one code or less, with no three steps in a row the same way. The gain goes on halving to its tracking value of 1/8 code after that. A write of FCW outside 15 to 24, of N outside 2 to 16, or to a read-only or unmapped address is refused and sets STATUS.error. Accepted FCW writes and manual codes take effect at the end of a burst. A one-count FCW change moves the coarse code by CPC and restarts the fine loop at the restart gain, and a larger one reruns the band search. A calibration that can't succeed sets STATUS bit 2, never reports lock, and is retried on the next accepted write or enable. Stored codes can be loaded through manual mode (CTRL = 0x03, then 0x01), which starts the loop warm without a search.
+After reset, write FCW and N and then CTRL = 0x01. The band search runs for seven bursts (STATUS.searching), the fine loop acquires, and `locked` rises once four bursts in a row have the count in the dead band and fine steps of one code or less, with no three steps in a row the same way. The gain goes on halving to its tracking value of 1/8 code after that.
+
+While `locked` is high, a run of fine steps the same way means the ring has moved, so the step doubles on each further step of the run, up to the restart step of 4 codes, and every reversal halves it again. The run must hold two steps before the first doubling, and three from FCW 15 to 18 or once the step is 2 codes or more. `locked` falls when a step continues a run that has already moved the fine code by 8 codes (4 codes at FCW 15 and 16, where a code moves the last edge about three times as far), when the count leaves the dead band, at a fine-end handover, and on a search, a manual capture, an accepted FCW change or disable. A write of N leaves it alone. So `locked` high means that the loop has settled and has not seen the ring move since. In the model, after the ring's speed steps by up to 1 % in lock, at most 8 four-burst means stray more than 0.25 % while `locked` is still high, and the loop reports lock again within 30 bursts (the rows step_off_locked and relock below). A write of FCW outside 15 to 24, of N outside 2 to 16, or to a read-only or unmapped address is refused and sets STATUS.error. Accepted FCW writes and manual codes take effect at the end of a burst. A one-count FCW change moves the coarse code by CPC and restarts the fine loop at the restart gain, and a larger one reruns the band search. A calibration that can't succeed sets STATUS bit 2, never reports lock, and is retried on the next accepted write or enable. Stored codes can be loaded through manual mode (CTRL = 0x03, then 0x01), which starts the loop warm without a search.
 
 ## Results
 
