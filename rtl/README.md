@@ -67,7 +67,7 @@ Writes to 0x9 to 0xC, 0xE and 0xF are refused. Unused bits read 0. FCW, N and th
 
 Enable with manual at 0 starts a cold start. The band search sets the seven coarse bits in seven bursts, most significant first, with the fine code at 256. Each burst tries the code found so far with the next bit set and clears that bit again if the ring was fast, that is if the count was above FCW, or equal to FCW with early set. The search uses early because the count alone only knows the frequency to within a count (25 MHz). It ends on the highest code whose ring is not fast, within one coarse step below FCW x 25 MHz, so the fine loop starts well inside its range. With the ring model of the unit test (4.7 MHz a coarse step) and FCW = 24 the trials are 64, 96, 80, 72, 68, 66 and 67, and the search ends on 66 at 597.8 MHz.
 
-After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. While locked is high (as the capture before set it), a step the same way as the one before raises the gain by one, doubling the step, when the run already holds two steps, or three once the step is 2 codes or more, up to the restart gain (4 codes by default). A run is the steps since the last reversal: a reversal or the first step after a restart sets its length to 1, a step the same way adds 1 up to 3, and every fine restart clears it. A change of the ring's speed in lock is thus followed at 1/8, 1/8, 1/4, 1/2, 1, 2 and then 4 codes a burst, where the halving gain alone would follow it at 1/8 code a burst. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocked in 24 to 32 bursts on the logic bench, with the parameter files of the schematic ring. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
+After the search the coarse code follows the count with a dead band of FCW and FCW + 1. A count below moves it up one step and a count above moves it down one step, and the fine code holds. Inside the dead band the fine accumulator (9 integer and 3 fraction bits) steps down when the count is FCW + 1 or early is set, and up otherwise. Its gain starts at the acquisition gain and drops by one on every reversal, down to 1/8 code. While locked is high (as the capture before set it), a step the same way as the one before raises the gain by one, doubling the step, when the run already holds two steps, or three once the step is 2 codes or more and at FCW 15 to 18, up to the restart gain (4 codes by default). At FCW 15 to 18 a code moves the last edge far more than the burst noise does, so three small steps the same way are often only a crossing of one code, and doubling there after two raised the tracking bandwidth to 0.096 of REF/N in the model. A run is the steps since the last reversal: a reversal or the first step after a restart sets its length to 1, a step the same way adds 1 up to 3, and every fine restart clears it. A change of the ring's speed in lock is thus followed at 1/8, 1/8, 1/4, 1/2, 1, 2 and then 4 codes a burst (1/8, 1/8, 1/8, 1/4 and so on at FCW 15 to 18), where the halving gain alone would follow it at 1/8 code a burst. A step past either end of the fine range moves the coarse code one step, moves the fine code back by RATIO and restarts the gain at the restart gain, and so does a coarse move once the fine loop has stepped. A second coarse move in a row means a jump or a lost lock, with the fine code far from where it belongs, so it restarts the fine loop at twice the restart step (one above the restart field, at most 9). After a jump of ten coarse steps the loop then relocked in 20 to 27 bursts on the logic bench, with the parameter files of the extracted ring in tests/cases. With lock taken at the tracking gain it took 26 to 39, and 46 to 63 with every coarse step restarting at the restart step. The acquisition step of 64 codes is too large here, because it moves the count out of the dead band again.
 
 An FCW change that the loop takes at a capture is handled by its size. One count moves the coarse code by CPC (up for a higher FCW, saturating at 0 and 127) and restarts the fine loop at the restart gain. A larger change, or any change during a search, reruns the search. The count of that burst is dropped, because it was measured against the old FCW.
 
@@ -88,7 +88,7 @@ locked falls, and the count starts again, on the capture of:
 | a fine-end handover | the coarse step and the restart after it move the ring: while locked stayed high through a handover, single locked bursts after one were up to 0.55 % off on the logic bench |
 | a search, a manual capture, an FCW change taken at a capture | the loop starts again |
 
-Clearing enable clears it too. The run's movement is kept in eighths of a code, saturating at 127: a step the same way adds its size, a reversal or the first step after a restart sets it to the step's size, and every fine restart clears it. The test is on the movement before the step, so a run of 1/8, 1/8, 1/4, 1/2, 1, 2 and 4 codes drops locked on its eighth step at FCW 24 and on its seventh at FCW 15. At FCW 15 and 16 a fine code moves the last edge about three times as far as at FCW 24. On the model's parameters of the three corners 8 codes are 0.39 % to 0.58 % of the frequency at FCW 24 and 4 codes 0.57 % to 0.73 % at FCW 15. On each capture the count's rule sets locked first, and the movement and the handover then clear it.
+Clearing enable clears it too. The run's movement is kept in eighths of a code, saturating at 127: a step the same way adds its size, a reversal or the first step after a restart sets it to the step's size, and every fine restart clears it. The test is on the movement before the step, so a run of 1/8, 1/8, 1/4, 1/2, 1, 2 and 4 codes drops locked on its eighth step at FCW 24, and at FCW 15 a run of 1/8, 1/8, 1/8, 1/4, 1/2, 1 and 2 codes (4.125) drops it on its eighth step too. At FCW 15 and 16 a fine code moves the last edge about three times as far as at FCW 24. On the model's parameters of the three corners 8 codes are 0.39 % to 0.58 % of the frequency at FCW 24 and 4 codes 0.57 % to 0.73 % at FCW 15. On each capture the count's rule sets locked first, and the movement and the handover then clear it.
 
 ### Calibration failure
 

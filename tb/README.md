@@ -64,7 +64,7 @@ From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which `bench
 | relock after +10 coarse steps | 25 | 25 | 27 | 27 | 20 | 22 |
 | captures with locked low from a fine-end handover, bottom and top | 8, 7 | 0, 0 | 7, 6 | 0, 0 | 7, 9 | 0, 0 |
 | worst of the 5 locked bursts after a fine-end handover, bottom and top | 0.091 %, 0.167 % | 0.312 %, 0.309 % | 0.078 %, 0.071 % | 0.249 %, 0.198 % | 0.190 %, 0.119 % | 0.553 %, 0.411 % |
-| speed steps: most four-burst means off by more than 0.25 % while locked, of 12 steps (limit 8) | 8 | 45 | 7 | 45 | 7 | 44 |
+| speed steps: most four-burst means off by more than 0.25 % while locked, of 12 steps (limit 8) | 8 | 45 | 8 | 45 | 8 | 44 |
 | speed steps: most bursts to a lasting lock on target, of 12 steps (limit 30) | 16 | none in 45 | 17 | none in 45 | 15 | none in 45 |
 | n_change at FCW 24 and 15 (tt): largest fine step in lock | 2 and 1 codes | 1 and 1 code | | | | |
 
@@ -72,17 +72,17 @@ Each speed step in detail: four-burst means off while locked, and bursts to a la
 
 | corner, setting | +0.4 % | -0.4 % | +1 % | -1 % |
 |---|---|---|---|---|
-| tt, FCW 15 N 4 | 3, 6 | 2, 6 | 6, 12, fell | 7, 14, fell |
+| tt, FCW 15 N 4 | 3, 6 | 2, 6 | 7, 14, fell | 7, 15, fell |
 | tt, FCW 24 N 4 | 4, 7 | 4, 7 | 8, 16, fell | 0, 9, fell |
-| tt, FCW 15 N 2 | 3, 6 | 2, 6 | 6, 12, fell | 7, 12, fell |
-| ss_hot, FCW 15 N 4 | 2, 5 | 2, 6 | 6, 14, fell | 4, 10, fell |
+| tt, FCW 15 N 2 | 3, 6 | 2, 6 | 7, 14, fell | 7, 15, fell |
+| ss_hot, FCW 15 N 4 | 3, 6 | 4, 7 | 8, 13, fell | 7, 13, fell |
 | ss_hot, FCW 24 N 4 | 3, 12, fell | 6, 14, fell | 7, 17, fell | 0, 13, fell |
-| ss_hot, FCW 15 N 2 | 2, 5 | 2, 6 | 6, 14, fell | 4, 10, fell |
-| ff_cold, FCW 15 N 4 | 2, 5 | 1, 5 | 7, 12, fell | 5, 12, fell |
+| ss_hot, FCW 15 N 2 | 3, 6 | 4, 7 | 8, 13, fell | 7, 13, fell |
+| ff_cold, FCW 15 N 4 | 3, 6 | 3, 7 | 8, 14, fell | 6, 13, fell |
 | ff_cold, FCW 24 N 4 | 3, 5 | 0, 1 | 7, 15, fell | 0, 12, fell |
-| ff_cold, FCW 15 N 2 | 2, 5 | 1, 5 | 7, 12, fell | 4, 11, fell |
+| ff_cold, FCW 15 N 2 | 3, 6 | 3, 7 | 8, 14, fell | 5, 12, fell |
 
-The tt step of +1 % at FCW 24 meets the limit of 8 means exactly. At FCW 24 the -1 % step, back to the ring's own speed from +1 %, took the count below the dead band on its first burst at every corner, so locked fell at once and no mean was off while locked. With the previous rule locked never fell on any of the 36 steps, the +1 % steps left means up to 0.97 % off while locked, and the worst stayed off for all 45 bursts.
+The +1 % steps at FCW 24 (tt) and at FCW 15 (ss_hot and ff_cold) meet the limit of 8 means exactly. At FCW 24 the -1 % step, back to the ring's own speed from +1 %, took the count below the dead band on its first burst at every corner, so locked fell at once and no mean was off while locked. With the previous rule locked never fell on any of the 36 steps, the +1 % steps left means up to 0.97 % off while locked, and the worst stayed off for all 45 bursts.
 
 Under the rule before the previous one, with lock taken after four bursts in the dead band at the tracking gain of 1/8 code, an earlier run of this bench took 24 to 29 bursts to lock at cold start at every corner, 18 to 32 to relock after -6 coarse steps and 26 to 39 after +10; with every coarse step of a walk restarting the fine loop at 4 codes a burst that relock took 51, 63 and 46 bursts. Restarting at the acquisition gain of 64 codes instead moved the count out of the dead band again, and the model's cold start at ff_cold went from 19 to 33 bursts.
 
