@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv loop bench ripple model logic crossings test ci check-corner check-loop layout lvs extract layout-plot
+.PHONY: all rtl venv loop bench ripple model logic flow crossings test ci check-corner check-loop layout lvs extract layout-plot
 
 all: rtl
 
@@ -71,6 +71,12 @@ model: check-corner rtl venv
 logic: rtl venv
 	signoff sim $(CONFIG) logic --out $(BUILD)/signoff/logic
 
+# the logic through the kit's stock OpenROAD flow (flow/README.md)
+flow:
+	@echo "flow: tclsh flow/flow.tcl runs ORFS (sky130hd) on rtl/*.sv from scratch into build/flow on 4 cores,"
+	@echo "      then times 6_final.odb at the slow and fast corners; about 6 minutes and 13 CPU-minutes"
+	tclsh flow/flow.tcl
+
 # Shortest bench of every block at the crossings of benches/crossings.toml,
 # outside CI. A run takes about an hour of CPU.
 CROSSINGS := ss_cold ff_hot_low ss_lowrc_hot ss_lowrc_cold ff_highrc_cold ff_highrc_hot
@@ -115,6 +121,7 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/ripple_test.tcl
 	tclsh tests/ring_start_test.tcl
 	tclsh tests/quadrature_test.tcl
+	tclsh tests/flow_test.tcl
 	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration

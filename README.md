@@ -188,6 +188,7 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | `make ripple CORNER=tt` | the ripple bench with each path's share, at the codes of FCW = 15 unless FCW is given |
 | `make model CORNER=tt` | the model bench and the compare bench at one corner |
 | `make logic` | the logic bench and the reset test |
+| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then the flow bench's figures (flow/README.md); about 6 minutes |
 | `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
 
 `make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed.
