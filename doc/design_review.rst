@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and worked concrete cases through it. A second review of the
 plan later added the cases S1 to S4, and the review of the first closed loop
 and of the plan for the remaining parts added L1 to L6 and P1 to P6, and
-the review of the drawn ring added D1 to D9. The
+the review of the drawn ring added D1 to D9. The review of the settled loop
+added E1 to E5, and the reviews of their fixes F1 to F5 and G1 to G4. The
 table keeps every failing case, how
 the design answers it, and the test or run that shows the answer. Where that
 test belongs to a part that is not built yet, the row says so, and the part
@@ -388,3 +389,128 @@ stands in signoff/pending.
      - Project row locked_report: 24, 24 and 26 bursts at tt, ss_hot and
        ff_cold in the CI run. The logic bench checks the rule burst by
        burst and has a walk case in which locked must stay low.
+   * - E1
+     - serious
+     - Loss of lock was blind inside the coarse dead band (a whole count, 4 %
+       at 600 MHz) and the gain never rose once it tracked. After a 1 % jump
+       of the ring's speed in lock, locked stayed high through about 60
+       four-burst means more than 0.25 % off and the loop needed 63 to 70
+       bursts to return.
+     - Once locked, a run of fine steps the same way doubles the step on
+       each further step up to the restart step of 4 codes, and reversals
+       halve it. locked falls on a step that continues a run which has
+       already moved 8 codes (4 at FCW 15 and 16) and on a handover
+       (rtl/README.md, Lock).
+     - Project rows step_off_locked, relock and false_unlocks on the model
+       bench, through the model's copy of the logic, at every corner
+       (CI_E1). The logic bench's speed_step cases check the RTL against the
+       same limits at every corner. Not judged by a row: at FCW 17 to 20 a
+       1 % step leaves 9 to 10 off means (signoff/pending, lock-midband).
+   * - E2
+     - moderate
+     - The loop bench stopped on its last burst's capture edge, so a rise of
+       locked there was never seen.
+     - The run stops 10 ns after the last capture, before the next start
+       edge even at N = 2, and the bench reads locked after every capture.
+     - The loop bench's locked_burst and its per-burst notes (CI_E2).
+   * - E3
+     - serious
+     - CPU-minutes depend on the machine, by 2.1 to 2.8 times for the same
+       tree, so a two-core machine of the slower kind needs 135 minutes.
+     - The budget is set as work: at most 70 % of the user time of the tree
+       before the counter's redesign, both timed back to back on one
+       machine.
+     - Belongs to the leaner counter, not built (signoff/pending,
+       cpu-budget).
+   * - E4
+     - minor
+     - With a ring three times as fast, the band search ends at coarse 0 and
+       flags a failed calibration at FCW = 24, although coarse 0 at fine 0
+       could reach it.
+     - No fix. A ring that far outside its band is not a case the design
+       serves, and a flag that errs toward failure is safe: locked never
+       rises and the next accepted write retries.
+     - The logic bench's calibration case.
+   * - E5
+     - moderate
+     - One fine code moves edge FCW by 19 to 29 ps at FCW = 24 and 57 to
+       73 ps at FCW = 15, two to three times the plan, so the tracking
+       dither moves the last edge by a code from burst to burst, and at ff,
+       1.71 V, 105 C with low passives the loop at FCW = 15 dithers 0.27 %
+       and 0.03 % slow.
+     - A fine bank whose current follows the coarse current, with the
+       logic's ratio and thresholds derived from the coarse code (G1 to
+       G4).
+     - Not built (signoff/pending, fine-step).
+   * - F1
+     - serious
+     - No run length alone meets both the step rows and the false-unlock
+       row: a length short enough to flag a 0.4 % step drops lock in noise.
+     - Two thresholds: the gain doubles after a short run without touching
+       locked, and locked falls on the run's movement. Judging the movement
+       before the step, not after it, took the falls at FCW = 24 from 12 to
+       38 in 30 000 bursts to none (doc/design_failures.rst, Loss of lock).
+     - false_unlocks and step_off_locked (CI_F1).
+   * - F2
+     - serious
+     - Single bursts at FCW = 15 stray past 0.25 % on noise alone, so rows
+       on single bursts would measure the noise.
+     - The step rows judge four-burst means, as cold start does.
+     - The definitions of step_off_locked and relock (model/loop.py,
+       off_while_locked and relock_after, with tests).
+   * - F3
+     - serious
+     - The 60 % budget cannot close on a leaner counter alone, and a power
+       bench with the logic as kit-cell transistors in the loop would cost
+       about 6.5 CPU-minutes a burst.
+     - Two levers for the budget, and the power bench takes the logic's
+       share from the synthesised netlist alone.
+     - Belongs to the power bench and the leaner counter, not built
+       (signoff/pending, power-bench and cpu-budget).
+   * - F4
+     - moderate
+     - A write of N from 4 to 16 in lock moves the ring 0.13 % through the
+       hold capacitors' droop, which a run-length rule would take for a
+       lost lock.
+     - The movement threshold covers it, and a write of N never drops
+       locked by itself.
+     - false_unlocks includes writes of N to 16, to 2 and to every N from 2
+       to 16 in lock at FCW 15 and 24, three seeds, at every corner; the
+       logic bench's n_change case at FCW 15 and 24 (CI_F4).
+   * - F5
+     - moderate
+     - A handover cleared the lock count but not locked, and the restart
+       step after it ran the next burst 0.55 to 0.63 % off at FCW = 15 with
+       locked high.
+     - locked falls on a handover.
+     - The logic bench's fine_end case checks the fall at the handover's
+       capture at every corner; with the rule before, the locked bursts
+       after a handover were up to 0.55 % off (tb/README.md).
+   * - G1
+     - serious
+     - With a fine step near the plan's, 8 codes would be only 0.26 % at
+       FCW = 24, and a legal write of N would drop lock.
+     - Loss threshold and restart cap as fractions of the frequency,
+       converted to codes from the fine gain at each FCW.
+     - Belongs to the fine bank of E5, not built (signoff/pending,
+       fine-step). Today's thresholds are in codes, for today's fine step.
+   * - G2
+     - serious
+     - A fine-step row judged only near fine 256 measures the wrong step,
+       since a handover lands near fine = RATIO and the share at N = 2 is
+       112 to 120 %.
+     - The share at N = 2 back to 105 % or less, and the row judged where a
+       handover lands and at N = 2.
+     - Not built (signoff/pending, fine-step).
+   * - G3
+     - serious
+     - With a proportional fine bank no single RATIO lands every handover in
+       the dead band.
+     - The logic derives the ratio from the registered coarse code.
+     - Not built (signoff/pending, fine-step).
+   * - G4
+     - moderate
+     - A one-count FCW change with CPC = 4 can leave the ring 3.7 to 7.4 %
+       off inside the dead band, slower to pull in than a cold start.
+     - CPC follows the band.
+     - Not built (signoff/pending, fine-step).

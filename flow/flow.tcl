@@ -1,23 +1,10 @@
 #!/usr/bin/env tclsh
-# Flow bench: the logic (rtl/*.sv, top kapwake_logic) through the kit's stock
-# OpenROAD flow (ORFS, sky130hd), then its figures from the final layout
+# Flow bench: the logic through the kit's stock OpenROAD flow, then its
+# violations and worst slack from the final layout at the slow and fast corners
 #
-#     tclsh flow/flow.tcl
-#
-# ORFS runs flow/config.mk from scratch on 4 cores, with everything it writes
-# under $SIGNOFF_DIR, or under build/flow without it. OpenROAD then times
-# 6_final.odb with the flow's extracted parasitics (6_final.spef), one session
-# for each corner's Liberty, with the SDC's 5 % derate, and checks antennas.
-# The corners' Liberty files are those that flow/config.mk gives ORFS.
-# It prints
-#
-#     violations = K        detailed-route DRC violations plus antenna violations
-#     setup_slack_ns = X    worst setup or recovery slack, slow and fast corners
-#     hold_slack_ns = Y     worst hold or removal slack, slow and fast corners
-#
-# and notes. A missing tool, a failed flow step, or a report that is missing
-# or can't be read stops it with a non-zero exit before any figure is printed.
-# Sourced (as by tests/flow_test.tcl), it only defines the readers below.
+# Timing is read in OpenROAD sessions of our own, one corner's Liberty each,
+# because the flow's own reports mix the corners. Sourced (as by
+# tests/flow_test.tcl), the file only defines the readers.
 
 namespace eval flow {
     variable corners {slow fast}

@@ -337,6 +337,18 @@ module kapwake_logic_tb;
     check(ok, $sformatf("%s: gain/locked after each step%s", what, seen));
   endtask
 
+  // The ring made shift MHz slower from a settled dither for a number of
+  // bursts; kept is 1 when locked stayed high through every one of them.
+  task automatic shift_held(input real shift, input int bursts, output int first, output bit kept);
+    settle_dither();
+    first = burst_locked.size();
+    f0_mhz = f0_mhz - shift;
+    wait_bursts(bursts);
+    kept = 1'b1;
+    for (int k = first; k < burst_locked.size(); k++)
+      kept = kept && burst_locked[k];
+  endtask
+
   // Every capture in the dead band from the given burst on, while locked is
   // low: the gain drops by one on a reversal and holds otherwise.
   task automatic check_halving(input int first, input string what);
@@ -688,13 +700,7 @@ module kapwake_logic_tb;
     begin
       int first;
       bit kept;
-      settle_dither();
-      first = burst_locked.size();
-      f0_mhz = f0_mhz - 0.5;
-      wait_bursts(24);
-      kept = 1'b1;
-      for (int k = first; k < burst_locked.size(); k++)
-        kept = kept && burst_locked[k];
+      shift_held(0.5, 24, first, kept);
       check(kept && burst_gain_after[first + 5] == 4,
             "FCW 24, 3.4 codes slow: the gain doubles to 2 codes and locked stays high");
     end
@@ -722,13 +728,7 @@ module kapwake_logic_tb;
     begin
       int first;
       bit kept;
-      settle_dither();
-      first = burst_locked.size();
-      f0_mhz = f0_mhz - 0.25;
-      wait_bursts(24);
-      kept = 1'b1;
-      for (int k = first; k < burst_locked.size(); k++)
-        kept = kept && burst_locked[k];
+      shift_held(0.25, 24, first, kept);
       check(kept, "FCW 15, 1.7 codes slow: locked stays high");
     end
 

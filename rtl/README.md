@@ -112,7 +112,7 @@ The run starts on the edge after write 6 and loads c and f at once. Write 7 may 
 
 ## Timing
 
-At 40 % REF duty the early/late bit arrives only 4 ns before the capture edge. The loop therefore computes four candidate next states while the burst runs, one each for a count below the dead band, a count of FCW and late, FCW and early or FCW + 1, and a count above. In `kapwake_select` the count, which settles first, picks two of them and early picks the final one, so early passes through a single multiplexer to the flops. Synthesis must keep `kapwake_select` as its own module: flattened, Yosys folds the select into the candidate logic and into flop enables, and early ends up eight cells deep. The module carries `keep_hierarchy`, which Yosys honours with read_verilog and with read_slang --keep-hierarchy, but read_slang without that option flattens it. The run's length and movement (9 flops) are part of the loop state and go through the same four candidates, so their next values come from registered state and the count and early only select among them.
+At 40 % REF duty the early/late bit arrives only 4 ns before the capture edge. The loop therefore computes four candidate next states while the burst runs, one each for a count below the dead band, a count of FCW and late, FCW and early or FCW + 1, and a count above. In `kapwake_select` the count, which settles first, picks two of them and early picks the final one, so early passes through a single multiplexer to the flops. Synthesis must keep `kapwake_select` as its own module: flattened, Yosys folds the select into the candidate logic and into flop enables, and early ends up eight cells deep. The module carries `keep_hierarchy`, which Yosys honours with read_verilog and with read_slang --keep-hierarchy, but read_slang without that option flattens it. Kept whole, the module still goes to ABC in one piece, and ABC's speed script merged early's multiplexer with the count's into two gate levels, so the flow maps early's multiplexer to one kit mux2 cell a bit before ABC runs (flow/early_mux.tcl, flow/README.md). The run's length and movement (9 flops) are part of the loop state and go through the same four candidates, so their next values come from registered state and the count and early only select among them.
 
 Flops that reset to 1 (21 of the 135 that `yosys -p "read_verilog -sv rtl/*.sv; synth -top kapwake_logic; stat"` counts) map to sky130_fd_sc_hd__dfstp_1 behind a clock inverter, because the library has no falling-edge flop with a set alone.
 
