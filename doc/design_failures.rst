@@ -1013,3 +1013,22 @@ Doubling after two steps at the low end
     must hold three steps before the step doubles, which gave at most
     0.055 at FCW = 15. The cost is at FCW 17 to 20, which no row judges:
     9 to 10 off means after a 1 % step (signoff/pending, lock-midband).
+
+Logic through the flow
+----------------------
+
+early two gates deep
+    With kapwake_select kept as its own module through its keep_hierarchy
+    attribute, ABC still mapped the module whole, and its speed script merged
+    early's multiplexer with the count's: each state bit took early through
+    mux2i_4 or nand3b_1 and then o221ai_1, and a buffer. ABC's area script
+    made it five levels. flow/early_mux.tcl now maps the multiplexer that
+    early selects to one sky130_fd_sc_hd__mux2_1 a bit before ABC runs, and
+    early reaches the state flops with 1.05 ns of setup slack at the slow
+    corner.
+
+Slow corner taken hot
+    A first flow timed its slow corner with ss_100C_1v60 and read +0.32 ns of
+    setup slack. At 1.60 V the cells are slower cold than hot, and
+    ss_n40C_1v60 timed the same layout at -0.095 ns. The flow now repairs
+    and is judged at ss_n40C_1v60.

@@ -1,6 +1,6 @@
 # Flow
 
-`make flow`, or `tclsh flow/flow.tcl`, runs the logic (rtl/*.sv, top `kapwake_logic`) through the kit's stock OpenROAD flow, ORFS under `$FLOW_HOME` with the platform sky130hd, from scratch on 4 cores. It then times the final layout at a slow and a fast corner and prints the flow bench's figures. It runs whatever rtl/ holds. A run took 5.6 minutes and 12.9 CPU-minutes on this 8-core machine (AMD EPYC). signoff runs the same script as the bench `flow` (`signoff sim signoff/kapwake.toml flow`).
+`make flow`, or `tclsh flow/flow.tcl`, runs the logic (rtl/*.sv, top `kapwake_logic`) through the kit's stock OpenROAD flow, ORFS under `$FLOW_HOME` with the platform sky130hd, from scratch on 4 cores. It then times the final layout at a slow and a fast corner and prints the flow bench's figures. It runs whatever rtl/ holds. A run took 6.7 minutes and 13.9 CPU-minutes on an 8-core AMD EPYC machine. signoff runs the same script as the bench `flow` (`signoff sim signoff/kapwake.toml flow`).
 
 | file | contents |
 |---|---|
@@ -57,18 +57,18 @@ Every register acts on the falling edge of clk. The clock is REF at 40 % duty, p
 
 ## Early's multiplexer
 
-kapwake_select stays its own module through synthesis (keep_hierarchy, with Yosys's read_verilog). Alone, that was not enough. ABC mapped the whole module, and its speed script merged early's multiplexer with the count's, so each state bit took early through two gate levels (mux2i_4 or nand3b_1, then o221ai_1) and a buffer. ABC's area script made it five levels. early_mux.tcl therefore maps the `$mux` whose select is early to one sky130_fd_sc_hd__mux2_1 a bit before ABC runs. In the synthesised netlist early then drives only the 53 mux2_1 select pins, and each mux2_1 drives a state flop's D pin (44 dfrtn_1, 9 dfstp_1). The bench's notes check the same in 6_final.odb, buffers aside.
+kapwake_select stays its own module through synthesis (keep_hierarchy, with Yosys's read_verilog). Alone, that was not enough. ABC mapped the whole module, and its speed script merged early's multiplexer with the count's, so each state bit took early through two gate levels (mux2i_4 or nand3b_1, then o221ai_1) and a buffer. ABC's area script made it five levels. early_mux.tcl therefore maps the `$mux` whose select is early to one sky130_fd_sc_hd__mux2_1 a bit before ABC runs. In the final layout of the run below early drives only the select pins of 62 mux2_1 cells, buffers aside, and each mux2_1 drives a state flop's D pin (53 dfrtn_1, 9 dfstp_1). The bench's notes check the same in 6_final.odb, buffers aside.
 
 ## Run of this tree
 
-`make flow` and `signoff sim signoff/kapwake.toml flow` gave the same figures:
+`make flow` on the logic with the loss-of-lock rule (135 flops) gave:
 
 | figure | value |
 |---|---|
 | violations | 0 (0 after the last detailed route, 0 antenna nets) |
-| setup slack | 0.279 ns at slow, 2.122 ns at fast |
-| hold slack | 0.193 ns at slow, 0.131 ns at fast |
-| cells | 2060 without fill, tap and decap; 6326 instances with them |
-| die | 199.4 x 199.4 um (0.040 mm2); cells fill 47 % of the core |
+| setup slack | 0.395 ns at slow, 2.178 ns at fast |
+| hold slack | 0.103 ns at slow, 0.137 ns at fast |
+| cells | 2336 without fill, tap and decap; 7184 instances with them |
+| die | 213.2 x 213.2 um (0.045 mm2) at a core utilization of 40 % |
 
-The worst setup path goes from the flop loop.state_q[1] (dfstp_1 behind a clock inverter) through its output buffer to the port last[1]. The clock tree takes 0.92 ns, clock to output 1.28 ns and the buffer 0.52 ns, against the 3 ns after the falling edge. The worst hold path goes from reg_addr[0] through five cells to registers.manual at the fast corner. early reaches the state flops with 1.04 ns of setup slack at slow, and count with 4.41 ns.
+The worst setup path goes from a loop state flop to the port fine[8], against the 3 ns after the falling edge. The worst hold path goes from count[0] to its capture register at the slow corner, against the 0.3 ns that the clear holds it. early reaches the state flops with 1.05 ns of setup slack at slow, and count with 4.54 ns (report_checks from each port on 6_final.odb with 6_final.spef, slow Liberty, 5 % derate). The Liberty table above comes from the run before, on the logic without the run counters (126 flops).
