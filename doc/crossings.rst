@@ -445,3 +445,15 @@ first stage together, and these runs do not separate the two.
 A one-code share carries a few percent of numerical uncertainty. It moved
 by 3 to 6 points between 50 ps and 25 ps grids at ff_cold on the former
 design. A nextburst run takes 3.7 to 3.8 CPU-minutes.
+
+Loop at ss with low passives, hot
+---------------------------------
+
+The loop bench (``loop`` in benches/crossings.toml, FCW = 24, N = 4, 11
+bursts, extracted ring) ran once at ss_lowrc_hot with the logic that drops
+locked on a run's movement and with the run extended past the last capture.
+It locked at every judged burst with 0.0125 % of frequency error, 0.90 % of
+period error and a lock point of +4.8 ps, and the logic's locked output rose
+at the capture of burst 11, the last one. The run before the extension
+stopped on that capture and reported that locked never rose, where a
+16-burst run of the same deck showed it rising there.

@@ -145,10 +145,11 @@ stands in signoff/pending.
      - The setup-slack figure had no arrival time for the count and
        early/late bit, so a 12 ns path from the sampler to the code registers
        showed 20 ns of slack and passed.
-     - The flow's constraints will take the count and early/late bit as
-       arriving 12 ns after the REF edge that closes the window and captured
-       16 ns after it.
-     - The flow, not built yet.
+     - The flow's constraints take the early/late bit as arriving 12 ns and
+       the count 3 ns after the REF edge that closes the window, both
+       captured 16 ns after it at 40 % REF duty (flow/kapwake_logic.sdc).
+     - flow.setup_slack_ns: 0.395 ns at the slow corner in the CI run, with
+       early at 1.05 ns and the count at 4.54 ns (hand run of make flow).
    * - S4
      - serious
      - run came from the sequencer on REF falling edges, so about half of the
@@ -241,9 +242,14 @@ stands in signoff/pending.
      - Every candidate next state is computed from registered state, and
        the count and early bit select among them in kapwake_select, kept as
        its own level so that synthesis does not fold early into the
-       candidates.
-     - flow.setup_slack_ns, with the flow (not built). A scratch timing run
-       gave +1.76 ns on the early path at the slow corner.
+       candidates. Kept whole, the module still went to ABC in one piece,
+       which merged early's multiplexer with the count's, so the flow maps
+       early's multiplexer to one kit mux2 cell a bit before ABC runs.
+     - flow.setup_slack_ns: 0.395 ns in the CI run. early drives only the
+       select pins of 62 mux2_1 cells, each into a state flop, and reaches
+       them with 1.05 ns of setup slack at the slow corner (hand run of
+       make flow, 6_final.odb). The run counters of E1 added candidate
+       state, not levels.
    * - P4
      - serious
      - The only block bench with a lock-point offset read +105 ps where the
@@ -402,8 +408,9 @@ stands in signoff/pending.
        already moved 8 codes (4 at FCW 15 and 16) and on a handover
        (rtl/README.md, Lock).
      - Project rows step_off_locked, relock and false_unlocks on the model
-       bench, through the model's copy of the logic, at every corner
-       (CI_E1). The logic bench's speed_step cases check the RTL against the
+       bench, through the model's copy of the logic, at every corner: 8, 8
+       and 8 off means, relock within 18, 19 and 16 bursts and no false
+       unlock at tt, ss_hot and ff_cold in the CI run. The logic bench's speed_step cases check the RTL against the
        same limits at every corner. Not judged by a row: at FCW 17 to 20 a
        1 % step leaves 9 to 10 off means (signoff/pending, lock-midband).
    * - E2
@@ -412,7 +419,12 @@ stands in signoff/pending.
        locked there was never seen.
      - The run stops 10 ns after the last capture, before the next start
        edge even at N = 2, and the bench reads locked after every capture.
-     - The loop bench's locked_burst and its per-burst notes (CI_E2).
+     - The loop bench's locked_burst and its per-burst notes: 7, 7 and 8
+       at tt, ss_hot and ff_cold in the CI run. At
+       ss, 1.71 V, 105 C with low passives the 11-burst run now reports
+       locked rising at the capture of burst 11, with 0.0125 % and +4.8 ps
+       (hand run of the loop bench in benches/crossings.toml, extracted
+       ring), where it reported that locked never rose.
    * - E3
      - serious
      - CPU-minutes depend on the machine, by 2.1 to 2.8 times for the same
@@ -450,7 +462,8 @@ stands in signoff/pending.
        locked, and locked falls on the run's movement. Judging the movement
        before the step, not after it, took the falls at FCW = 24 from 12 to
        38 in 30 000 bursts to none (doc/design_failures.rst, Loss of lock).
-     - false_unlocks and step_off_locked (CI_F1).
+     - false_unlocks (0 at every corner) and step_off_locked (8 at every
+       corner) in the CI run.
    * - F2
      - serious
      - Single bursts at FCW = 15 stray past 0.25 % on noise alone, so rows
@@ -476,7 +489,8 @@ stands in signoff/pending.
        locked by itself.
      - false_unlocks includes writes of N to 16, to 2 and to every N from 2
        to 16 in lock at FCW 15 and 24, three seeds, at every corner; the
-       logic bench's n_change case at FCW 15 and 24 (CI_F4).
+       logic bench's n_change case at FCW 15 and 24: no fall in the CI
+       run.
    * - F5
      - moderate
      - A handover cleared the lock count but not locked, and the restart

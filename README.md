@@ -2,7 +2,7 @@
 
 kapwake is the burst-mode forwarded-clock source for the transmit side of a chiplet die-to-die link on SKY130 at 1.8 V. It is a duty-cycled all-digital PLL after Drago et al., "A 200 uA Duty-Cycled PLL for Wireless Sensor Nodes in 65 nm CMOS" (IEEE JSSC, 2010), sections II and III. Every N reference cycles (REF = 25 MHz, N = 2 to 16) it presets its ring for one cycle, runs it for one cycle and sleeps for the rest. During the run the output carries exactly FCW cycles at FCW x 25 MHz (FCW = 15 to 24, 375 to 600 MHz). The codes stay in registers and the ring bias stays on two hold capacitors while it sleeps.
 
-Two loops share one measurement. A ripple counter counts ring edges in the run window, and a subtractor with a dead band of [-1, 1) counts steers the 7-bit coarse bank. An early/late flop clocked by edge FCW steps the 9-bit fine bank bang-bang, with a gain that shifts from 64 codes in acquisition down to 1/8 code in tracking. At cold start a successive-approximation search sets the coarse code in seven bursts.
+Two loops share one measurement. A ripple counter counts ring edges in the run window, and a subtractor with a dead band of [-1, 1) counts steers the 7-bit coarse bank. An early/late flop clocked by edge FCW steps the 9-bit fine bank bang-bang, with a gain that shifts from 64 codes in acquisition down to 1/8 code in tracking and, once locked, doubles again on a run of steps the same way, so that the loop follows a ring that has moved. At cold start a successive-approximation search sets the coarse code in seven bursts.
 
 ## Block diagram
 
@@ -78,13 +78,19 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.7 | 24.4 | 26.7 | model, estimate from benches on the extracted ring |
 | cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 21 | 21 | 24 | model, from benches on the extracted ring |
 | locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
-| tracking bandwidth over REF/N, worst over N | at most 0.1 | 0.034 | 0.033 | 0.023 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.055 | 0.055 | 0.050 | model, from benches on the extracted ring |
+| four-burst means more than 0.25 % off while locked, after steps of +-0.4 % and +-1 % of the ring's speed in lock (project row) | at most 8 | 8 | 8 | 8 | model, from benches on the extracted ring |
+| bursts from such a step until locked again with every later mean within 0.25 % (project row) | at most 30 | 18 | 19 | 16 | model, from benches on the extracted ring |
+| falls of locked over 60 000 locked bursts and over writes of N in lock (project row) | 0 | 0 | 0 | 0 | model, from benches on the extracted ring |
 | settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.040 | 0.016 | **0.052** | model bench, open-loop bursts of the extracted top |
 | open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
 | model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 9.9 | compare, model and extracted ring |
 | transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.050 | 0.076 | -0.016 | compare, extracted ring |
 | error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.1 to 21.8** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
+| routing and antenna violations of the logic | 0 | 0 | | | flow, ORFS on sky130hd |
+| worst setup slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.395 (slow) | | | flow, ORFS on sky130hd |
+| worst hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.103 (slow) | | | flow, ORFS on sky130hd |
 | share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.6 | 113.8 | 109.3 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
@@ -93,9 +99,19 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
-The power and flow rows have no bench yet. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The power row has no bench yet. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
+
+### Loss of lock
+
+The dead band is a whole count (25 MHz, 4 % at 600 MHz), so the count alone can't see a ring that has moved by less than that. Before this rule, a 1 % step of the ring's speed in lock left about 80 four-burst means more than 0.25 % off with `locked` still high, and at 1/8 code a burst the fine loop had not come back 80 bursts later (model on the parameter files in tests/cases). Now the gain doubles on a run of steps once locked, and `locked` falls on the run's movement (Using it, above). The model bench steps the ring's speed by +-0.4 % and +-1 % in lock at FCW 15 and 24, N 2 to 16 and three seeds, through the model's copy of the logic. In the CI run at most 8 four-burst means were off while locked at every corner, the worst at FCW = 15 after +1 %, and the loop locked again with every later mean on target within 18, 19 and 16 bursts at tt, ss_hot and ff_cold. `locked` never fell in 10 000 locked bursts at FCW 15 and 24, N = 4, three seeds, nor over writes of N to 16, to 2 and to every N from 2 to 16 in lock, which move the ring by up to 0.13 % through the hold capacitors' droop. The logic bench puts the RTL through the same steps at every corner (60 cases, 0 failures), and it checks that `locked` falls at the capture of a fine-end handover and never on a write of N.
+
+The tracking bandwidth is now measured through the logic, gain rule included. It reads 0.055, 0.055 and 0.050 of REF/N against 0.034, 0.033 and 0.023 with the fixed 1/8-code loop that the model used before, because a step of one code at FCW = 15 starts runs that double the gain. The rows judge FCW 15 and 24. In between, the same model reads 9 to 10 off means after a 1 % step at FCW 17 to 20, where the thresholds, set in codes, fit the fine step less well (signoff/pending, lock-midband). The attempts that missed are in doc/design_failures.rst, "Loss of lock".
+
+The loop bench now runs 10 ns past its last burst's capture and reads `locked` after each capture. At tt, ss_hot and ff_cold `locked` rose at burst 7, 7 and 8 of 11, as before. At ss, 1.71 V, 105 C with low passives, where the bench used to report that `locked` never rose, it now rises at the capture of burst 11 (hand run, doc/crossings.rst).
+
+The logic goes through the kit's stock OpenROAD flow (`make flow`, flow/README.md) with REF at 40 % duty, the count arriving 3 ns and the early/late bit 12 ns after the edge that closes the run window, and both captured 16 ns after it. In the CI run it routed with no violation, and the worst slack with a 5 % derate was 0.395 ns for setup and 0.103 ns for hold, both at the slow corner (ss_n40C_1v60). The early/late bit reaches the state flops through one kit multiplexer with 1.05 ns of setup slack (hand run of `make flow` on the same RTL). The synthesised netlist is left in build/flow for the power bench.
 
 ### Settling to the burst load
 
