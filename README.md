@@ -192,7 +192,7 @@ The IP takes about 0.080 mm2 against the architecture's 0.1 mm2, with the ring a
 
 ## Building and testing
 
-The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Magic, Python 3.11 and the SKY130 PDK under `$PDK_ROOT`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
+The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Magic, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and for the flow Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
 
 The tests, then the whole sign-off of each configuration, as CI runs them:
 
