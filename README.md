@@ -133,24 +133,31 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 ### Simulation time
 
-CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted). This landing's final code ran twice from a clean clone, with the same verdicts as the landing before (kapwake SIGNOFF OPEN with every miss on the pending list, ring SIGNOFF PASS). Under `taskset -c 0,1`, with the machine otherwise idle but for four scratch runs of one to three minutes on the other six cores in its first quarter hour, it took 261.2 CPU-minutes of user time and 135.5 minutes, over CI's 120 minutes, the 110 that CI is held to on two cores and the 200 CPU-minutes. On 8 cores, alone on the machine, it took 286.4 CPU-minutes and 53.6 minutes, against the specification's aim of 30. The landing before took 248.0 and 128.0 on two cores and 286.9 and 51.0 on 8.
+CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted), and it depends on the machine: the landing before this one took 286.4 CPU-minutes on 8 cores of one machine, and the same tree took 149.4 here. Every figure below is from one 8-core machine whose `lscpu` names its processor AMD EPYC, with the two trees timed back to back from clean clones. Nothing else ran but, in the first ten minutes of this landing's 8-core run, one hand run of the loop bench on one core. Both ended with the same verdicts as the landing before (kapwake SIGNOFF OPEN with every miss on the pending list, ring SIGNOFF PASS).
 
-The changes of this landing cut the simulation work, and every row met before is met again, with the DAC rows within 0.33 MHz and the agreement row within 0.1 % of the step of the run before: the compare bench searches with four open-loop bursts instead of five and its transistor run stops once the last judged burst's window has closed; the ring runs of the tuning curve stop after ten periods of the run before (the same spans to the last digit at all three corners); and the DAC staircases take a 10 ns largest step. Counted in Newton iterations of the transients, which do not depend on the machine, CI does 7.3 % less work: compare 876 to 754 thousand, dac_ring 987 to 874, model 1954 to 1831, with loop (503), ripple (359), nextburst (140) and quadrature (103) unchanged. That is less than the spread of the timings. A simulation runs slower or faster with what shares the machine: the unchanged loop bench took 35.5 CPU-minutes in this two-core run, 42.8 in the landing before's and 43.8 in its 8-core run, and dac_ring at tt 79.0 s here against 62.9 s. The per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping.
+| tree | cores | user time (CPU-minutes) | wall time (minutes) |
+|---|---|---|---|
+| landing before (ed07126) | 8 | 149.4 | 26.1 |
+| this landing | 8 | 155.6 | 26.8 |
+| this landing | 2 (`taskset -c 0,1`) | 139.6 | 72.5 |
 
-| bench | runs | 8 cores | 2 cores | architecture's plan |
+This landing adds the flow (15.2 CPU-minutes and 8.4 minutes in its CI run, on 4 threads), the model's step, relock and false-unlock runs and its bandwidth through the logic (about 18 CPU-seconds more a corner, measured alone on the parameter files in tests/cases), and 10 ns at the end of each loop run. The transistor work is the same: counted in Newton iterations of the transients, which do not depend on the machine, each bench did exactly as much in both runs (compare 754 thousand, dac_ring 874, loop 504 against 503, model 1831, nextburst 140, quadrature 103, ripple 359). The difference in user time, 6.2 CPU-minutes, is smaller than the flow alone, because the speed of a simulation moves with what shares the machine: the unchanged loop bench summed 23.7 CPU-minutes of ngspice time in this landing's run and 27.0 in the run before. The per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping.
+
+| bench | runs | landing before, 8 cores | this landing, 8 cores | this landing, 2 cores |
 |---|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 26.5 | 26.3 | 12 |
-| nextburst | 3 | 13.5 | 13.3 | 10 |
-| loop | 3 | 43.3 | 35.5 | 42 |
-| model | 3 | 95.8 | 85.6 | 42 |
-| compare | 3 | 54.3 | 52.1 | 27 |
-| ripple | 3 | 30.7 | 29.3 | 24 |
-| quadrature | 20 mismatch samples | 3.3 | 3.1 | 3 |
-| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 4.8 | 3.5 | 8 |
-| counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the ngspice sums) | | 14.2 | 12.5 | 17 |
-| total, user time of .ci/run | | 286.4 | 261.2 | 200 |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 15.5 | 11.7 | 12.3 |
+| nextburst | 3 | 6.2 | 7.5 | 6.2 |
+| loop | 3 | 27.0 | 23.7 | 20.6 |
+| model | 3 | 46.2 | 49.6 | 40.3 |
+| compare | 3 | 26.9 | 28.5 | 22.5 |
+| ripple | 3 | 17.2 | 14.3 | 14.9 |
+| quadrature | 20 mismatch samples | 1.8 | 1.6 | 1.3 |
+| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 1.8 | 1.9 | 1.6 |
+| flow (its own user and system time) | 1 | | 15.2 | 13.8 |
+| the rest: counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the sums above) | | 6.7 | 1.7 | 6.0 |
+| total, user time of .ci/run | | 149.4 | 155.6 | 139.6 |
 
-What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
+The two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine. The user time is lower on two cores because each simulation runs faster with fewer beside it. The rest comes out smaller in this landing's 8-core run only because ngspice's elapsed times are wall-clock, and they stretch when the flow's four threads share the cores with the simulations. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
