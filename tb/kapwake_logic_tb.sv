@@ -299,6 +299,15 @@ module kapwake_logic_tb;
                     taken, ring_mhz(coarse, fine)));
   endtask
 
+  // Warm start from manual codes: manual mode, then the loop on the next edge
+  task automatic warm_start(input logic [6:0] coarse_code, input logic [8:0] fine_code);
+    write(MCOARSE, {1'b0, coarse_code});
+    write(MFINE_LO, fine_code[7:0]);
+    write(MFINE_HI, {7'd0, fine_code[8]});
+    write(CTRL, 8'h03);
+    write(CTRL, 8'h01);
+  endtask
+
   // Wait in lock for the dither at 1/8 code, just after a down step, so that
   // the next up step is a reversal and starts a run.
   task automatic settle_dither();
@@ -737,11 +746,7 @@ module kapwake_logic_tb;
     // the first capture
     restart();
     write(GAIN, 8'h09);
-    write(MCOARSE, 8'd66);
-    write(MFINE_LO, 8'd255);
-    write(MFINE_HI, 8'd0);
-    write(CTRL, 8'h03);
-    write(CTRL, 8'h01);
+    warm_start(7'd66, 9'd255);
     wait_bursts(1);
     write(GAIN, 8'h59);
     begin
@@ -753,8 +758,8 @@ module kapwake_logic_tb;
       for (int k = first; k < burst_locked.size(); k++)
         ok = ok && burst_gain_after[k] == 0 && !burst_locked[k] && !burst_down[k];
       // 13 steps of 1/8 code from 255
-    check(ok && fine == 256,
-          $sformatf("unlocked run of 12 steps up stays at 1/8 code, fine at %0d", fine));
+      check(ok && fine == 256,
+            $sformatf("unlocked run of 12 steps up stays at 1/8 code, fine at %0d", fine));
     end
 
     // A handover while locked drops locked. The lock point is between fine 508
@@ -765,11 +770,7 @@ module kapwake_logic_tb;
     restart();
     f0_mhz = 600.0 - 4.7 * 40 - 4.7 / 32.0 * 508.5;
     write(GAIN, 8'h09);
-    write(MCOARSE, 8'd40);
-    write(MFINE_LO, 8'd252);
-    write(MFINE_HI, 8'd1);
-    write(CTRL, 8'h03);
-    write(CTRL, 8'h01);
+    warm_start(7'd40, 9'd508);
     wait_lock(40, taken);
     check(locked && coarse == 40, $sformatf("locked at the top of the fine range in %0d bursts", taken));
     write(GAIN, 8'h59);
@@ -790,11 +791,7 @@ module kapwake_logic_tb;
     restart();
     f0_mhz = 600.0 - 4.7 * 40 - 4.7 / 32.0 * 511 - 1.0;
     write(RATIO, 8'd32);
-    write(MCOARSE, 8'd40);
-    write(MFINE_LO, 8'd244);
-    write(MFINE_HI, 8'd1);
-    write(CTRL, 8'h03);
-    write(CTRL, 8'h01);
+    warm_start(7'd40, 9'd500);
     wait_bursts(3);
     check(burst_fine[1] == 504 && coarse == 41 && fine == 476 && dut.loop.state_q.gain == 5,
           $sformatf("top end: coarse %0d fine %0d, second burst at %0d", coarse, fine,
@@ -804,11 +801,7 @@ module kapwake_logic_tb;
     restart();
     f0_mhz = 600.0 - 4.7 * 40 + 1.0;
     write(RATIO, 8'd20);
-    write(MCOARSE, 8'd40);
-    write(MFINE_LO, 8'd10);
-    write(MFINE_HI, 8'd0);
-    write(CTRL, 8'h03);
-    write(CTRL, 8'h01);
+    warm_start(7'd40, 9'd10);
     wait_bursts(3);
     check(burst_fine[1] == 6 && burst_fine[2] == 2 && coarse == 39 && fine == 22 &&
           dut.loop.state_q.gain == 5,
