@@ -711,13 +711,19 @@ def test_locked_falls_on_a_handover():
 
 # step and relock measurements
 
+def fast_spell(length, first, last, low_from, low_to):
+    """600 MHz bursts with bursts first to last - 1 at 1.5 % fast, and locked low from low_from to low_to - 1."""
+    frequency = np.full(length, 600e6)
+    frequency[first:last] = 609e6
+    locked = np.ones(length, dtype=bool)
+    locked[low_from:low_to] = False
+    return frequency, locked
+
+
 def test_off_while_locked_known_answer():
     # target 600 MHz: bursts 4 and 5 run 1.5 % fast, so the means ending at 4 to 8 are off
     # (0.375, 0.75, 0.75, 0.75 and 0.375 %); locked falls at burst 5's capture
-    frequency = np.full(12, 600e6)
-    frequency[4:6] = 609e6
-    locked = np.ones(12, dtype=bool)
-    locked[5:9] = False
+    frequency, locked = fast_spell(12, 4, 6, 5, 9)
     # bursts 4 and 5 run under locked, 6 to 9 do not
     assert loop.off_while_locked(frequency, locked, 600e6, 4) == 2
     locked[:] = True
@@ -729,10 +735,7 @@ def test_off_while_locked_known_answer():
 
 def test_relock_after_known_answer():
     # bursts 4 to 7 run 1.5 % fast: the last off mean ends at burst 10
-    frequency = np.full(16, 600e6)
-    frequency[4:8] = 609e6
-    locked = np.ones(16, dtype=bool)
-    locked[6:12] = False
+    frequency, locked = fast_spell(16, 4, 8, 6, 12)
     # locked is high again from burst 12, the ninth from the step
     assert loop.relock_after(frequency, locked, 600e6, 4) == 9
     # with locked never down, burst 11 is the first with every later mean inside
@@ -764,10 +767,7 @@ def test_speed_steps_takes_the_worst_in_either_order(monkeypatch, order):
     # run B: one burst fast and locked low to burst 17, 1 mean off and relocked at 9
     runs = []
     for spell, low in ((4, 0), (1, 8)):
-        frequency = np.full(30, 600e6)
-        frequency[10:10 + spell] = 609e6
-        locked = np.ones(30, dtype=bool)
-        locked[10:10 + low] = False
+        frequency, locked = fast_spell(30, 10, 10 + spell, 10, 10 + low)
         runs.append({"frequency": frequency, "locked": locked})
     assert [loop.off_while_locked(run["frequency"], run["locked"], 600e6, 10) for run in runs] == [7, 1]
     assert [loop.relock_after(run["frequency"], run["locked"], 600e6, 10) for run in runs] == [8, 9]

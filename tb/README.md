@@ -55,7 +55,7 @@ Each burst of the model carries a frozen random frequency error (0.1 % rms at tt
 
 ## Results
 
-From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which `benches/model.tcl` fitted at each corner on the schematic (model bench runs with the droop taken against two N = 4 bursts). Bursts are counted to the locked flag: at a cold start from the first burst of the band search, after a jump from the third burst after it (the first two are the ones that lose lock). The second column of each corner is the RTL before this rule (the gain only halving, locked held through a handover and through any run in the dead band), run on the same bench: there the bench's gain, lock and model-copy checks fail, as they must, and the figures below are measured all the same.
+From `tclsh tb/logic.tcl` on the model's parameters in tests/cases, which the model bench (`benches/model.tcl`) of a CI run wrote at each corner on the extracted ring (each file's generated_by names the run). Bursts are counted to the locked flag: at a cold start from the first burst of the band search, after a jump from the third burst after it (the first two are the ones that lose lock). The second column of each corner is the RTL before this rule (the gain only halving, locked held through a handover and through any run in the dead band), run on the same bench: there the bench's gain, lock and model-copy checks fail, as they must, and the figures below are measured all the same.
 
 | figure | tt | tt, previous rule | ss_hot | ss_hot, previous rule | ff_cold | ff_cold, previous rule |
 |---|---|---|---|---|---|---|
