@@ -140,6 +140,7 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | landing before (ed07126) | 8 | 149.4 | 26.1 |
 | this landing | 8 | 155.6 | 26.8 |
 | this landing | 2 (`taskset -c 0,1`) | 139.6 | 72.5 |
+| this landing, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
 
 This landing adds the flow (15.2 CPU-minutes and 8.4 minutes in its CI run, on 4 threads), the model's step, relock and false-unlock runs and its bandwidth through the logic (about 18 CPU-seconds more a corner, measured alone on the parameter files in tests/cases), and 10 ns at the end of each loop run. The transistor work is the same: counted in Newton iterations of the transients, which do not depend on the machine, each bench did exactly as much in both runs (compare 754 thousand, dac_ring 874, loop 504 against 503, model 1831, nextburst 140, quadrature 103, ripple 359). The difference in user time, 6.2 CPU-minutes, is smaller than the flow alone, because the speed of a simulation moves with what shares the machine: the unchanged loop bench summed 23.7 CPU-minutes of ngspice time in this landing's run and 27.0 in the run before. The per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping.
 
@@ -157,7 +158,7 @@ This landing adds the flow (15.2 CPU-minutes and 8.4 minutes in its CI run, on 4
 | the rest: counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the sums above) | | 6.7 | 1.7 | 6.0 |
 | total, user time of .ci/run | | 149.4 | 155.6 | 139.6 |
 
-The two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine. The user time is lower on two cores because each simulation runs faster with fewer beside it. The rest comes out smaller in this landing's 8-core run only because ngspice's elapsed times are wall-clock, and they stretch when the flow's four threads share the cores with the simulations. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
+The final tree's run gave the same figures with 12 CPU-minutes more for the same work, which is the spread of run speed on one machine. The two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine. The user time is lower on two cores because each simulation runs faster with fewer beside it. The rest comes out smaller in this landing's 8-core run only because ngspice's elapsed times are wall-clock, and they stretch when the flow's four threads share the cores with the simulations. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
