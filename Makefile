@@ -48,22 +48,30 @@ check-loop: check-corner
 
 # closed loop on transistors at one corner; BEHAVIOURAL names blocks that
 # run as their stand-ins in benches/behavioural
-loop: check-loop rtl
+loop: check-loop rtl layout
+	@echo "loop: the closed loop on transistors at $(CORNER), FCW = $(FCW), N = $(N), 11 bursts with the logic in Icarus;"
+	@echo "      about 10 to 25 minutes on one core (longer at larger N), output in $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)"
 	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
 	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)
 
 # block benches at one corner, one output folder each
-bench: check-corner
+bench: check-corner layout
+	@echo "bench: $(BENCH) at $(CORNER), one after the other; dac_ring takes about 5 minutes,"
+	@echo "       counter and sampler about 2, the others under a minute each"
 	for bench in $(BENCH); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
 	done
 
 # ripple bench with each path's share, and the model benches, at one corner
 ripple: FCW = 15
-ripple: check-loop
+ripple: check-loop layout
+	@echo "ripple: 30 mV of 10 MHz on vdd at $(CORNER), codes of FCW = $(FCW), each vdd path's share too;"
+	@echo "        about 15 minutes on one core"
 	KAPWAKE_FCW=$(FCW) KAPWAKE_RIPPLE_SHARE_PHASES=4 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(BUILD)/signoff/ripple-$(CORNER)-$(FCW)
 
-model: check-corner rtl venv
+model: check-corner rtl venv layout
+	@echo "model: block measurements and the phase-domain model at $(CORNER) (about 20 minutes),"
+	@echo "       then the model against the transistor loop after an FCW step (about 10 minutes)"
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model-$(CORNER)
 	signoff sim $(CONFIG) compare --corner $(CORNER) --out $(BUILD)/signoff/compare-$(CORNER)
 
@@ -81,6 +89,7 @@ flow:
 # outside CI. A run takes about an hour of CPU.
 CROSSINGS := ss_cold ff_hot_low ss_lowrc_hot ss_lowrc_cold ff_highrc_cold ff_highrc_hot
 crossings: layout
+	@echo "crossings: $(BENCH) nextburst at $(CROSSINGS), one run at a time; about an hour"
 	for bench in $(BENCH) nextburst; do \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
@@ -101,9 +110,11 @@ $(BUILD)/layout/ring.gds: layout/ring.tcl
 	test -s $@
 
 lvs: layout
+	@echo "lvs: the drawn ring against spice/ring.sp through signoff (Magic and Netgen), a few seconds"
 	signoff run signoff/ring.toml --only lvs
 
 extract: layout
+	@echo "extract: the drawn ring's netlist with capacitance, through signoff, a few seconds"
 	signoff extract signoff/ring.toml ring
 
 layout-plot: layout
