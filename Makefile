@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv loop bench ripple model logic flow crossings test ci check-corner check-loop layout lvs extract layout-plot
+.PHONY: all rtl venv loop bench ripple model logic flow crossings test ci check-corner check-loop layout lvs extract layout-plot datasheet
 
 all: rtl
 
@@ -109,6 +109,44 @@ extract: layout
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/ring_layout.py $(BUILD)/layout/ring.gds doc/plots/ring_layout.png
 
+# The datasheet and its plots from the sign-off run in SIGNOFF_RESULTS. Only the
+# default folder is filled in here, because signoff always writes build/signoff.
+SIGNOFF_RESULTS ?= $(BUILD)/signoff
+PLOTS := tuning lock jitter
+
+datasheet: venv
+	@echo "datasheet: doc/datasheet.py and doc/plots/*.py on the sign-off run in $(SIGNOFF_RESULTS), about a minute;"
+	@echo "           signoff run of signoff/kapwake.toml and signoff/ring.toml first where their results are missing"
+	@echo "           (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where its folders are missing"
+	@missing=""; for name in kapwake ring; do \
+	  test -f $(SIGNOFF_RESULTS)/$$name/report.json || missing="$$missing $$name"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$(SIGNOFF_RESULTS)" != "$(BUILD)/signoff" ]; then \
+	    echo "datasheet: $(SIGNOFF_RESULTS) holds no sign-off results of$$missing"; exit 1; \
+	  fi; \
+	  $(MAKE) rtl layout || exit 1; \
+	  for name in $$missing; do \
+	    echo "datasheet: signoff run signoff/$$name.toml, about 30 minutes on 8 cores"; \
+	    signoff run signoff/$$name.toml || exit 1; \
+	  done; \
+	fi
+	@if grep -q '^name = "power"' $(CONFIG); then \
+	  for n in 2 16; do \
+	    test -f $(SIGNOFF_RESULTS)/power-tt-24-$$n/command.log && continue; \
+	    if [ "$(SIGNOFF_RESULTS)" != "$(BUILD)/signoff" ]; then \
+	      echo "datasheet: $(SIGNOFF_RESULTS) holds no power run at N = $$n (power-tt-24-$$n)"; exit 1; \
+	    fi; \
+	    echo "datasheet: make power N=$$n, the power bench by hand"; \
+	    $(MAKE) power CORNER=tt FCW=24 N=$$n || exit 1; \
+	  done; \
+	fi
+	$(PYTHON) doc/datasheet.py --results $(SIGNOFF_RESULTS)
+	for plot in $(PLOTS); do \
+	  $(PYTHON) doc/plots/$$plot.py $(SIGNOFF_RESULTS) doc/plots/$$plot.png || exit 1; \
+	done
+	$(MAKE) layout-plot
+
 test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/burst_test.tcl
 	tclsh tests/make_test.tcl
@@ -122,7 +160,7 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/ring_start_test.tcl
 	tclsh tests/quadrature_test.tcl
 	tclsh tests/flow_test.tcl
-	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py
+	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py tests/datasheet_test.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration
 ci: rtl venv test layout

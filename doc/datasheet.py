@@ -178,12 +178,22 @@ def extracted_in_run(folder):
     return listed
 
 
+def confirm_run(folder, drawn):
+    extracted = sorted(name for name, flag in extracted_in_run(folder).items() if flag)
+    if extracted != drawn:
+        raise ResultsError(f"{folder}/cells.spice has extracted {extracted or 'nothing'}, "
+                           f"the configuration {drawn or 'nothing'}")
+
+
+def drawn_cells(configuration, bench_name):
+    return [name for name in bench_cells(configuration, bench_name) if "layout" in configuration["cells"][name]]
+
+
 def source(configuration, bench_name, results):
     """Label of a bench's figures: model, RTL, flow, extracted cells or schematic, confirmed by its runs."""
     if bench_name not in configuration["benches"]:
         raise ResultsError(f"{configuration['name']}: no bench named {bench_name}")
-    cells = bench_cells(configuration, bench_name)
-    drawn = [name for name in cells if "layout" in configuration["cells"][name]]
+    drawn = drawn_cells(configuration, bench_name)
 
     # every run folder of the bench must agree with the configuration
     folder = Path(results) / configuration["name"] / "spec" / bench_name
@@ -191,10 +201,7 @@ def source(configuration, bench_name, results):
     if not runs:
         raise ResultsError(f"{folder} holds no run with a cells.spice")
     for path in runs:
-        extracted = sorted(name for name, flag in extracted_in_run(path).items() if flag)
-        if extracted != drawn:
-            raise ResultsError(f"{path}/cells.spice has extracted {extracted or 'nothing'}, "
-                               f"the configuration {drawn or 'nothing'}")
+        confirm_run(path, drawn)
 
     layout = " and ".join(f"extracted {name}" for name in drawn)
     if bench_name == "logic":
@@ -432,6 +439,7 @@ def generate(results, output, power_override=None):
     configurations = [load_configuration(ROOT / "signoff" / f"{name}.toml") for name in run.CONFIGURATIONS]
     pending = load_pending(ROOT / "signoff" / "pending")
     description = run.run_description(results)
+    run_only = run.run_description(results, generation=False)
     kapwake = configurations[0]
     ring_report = run.report(results, "ring")
 
@@ -444,11 +452,16 @@ def generate(results, output, power_override=None):
         power = ("The power bench is not built yet, so the specification's power row (1.5 mW at N = 4 and "
                  "600 MHz, tt) stands open in signoff/pending and this datasheet gives no power figure.\n")
     else:
-        label = source(kapwake, "power", results) if power_override is None else "test input"
+        label = "test input"
+        if power_override is None:
+            label = source(kapwake, "power", results)
+            for path in logs.values():
+                confirm_run(path.parent, drawn_cells(kapwake, "power"))
         power = power_section(read_power(logs), label, power_override)
     corners = [corner for corner in run.CORNERS if corner in kapwake["corners"]]
     text = TEMPLATE.format(
         description=description,
+        run=run_only,
         rows=list_table(["row", "limit", "worst", "at", "run", "status"], table, [34, 14, 11, 11, 18, 12]),
         power=power,
         area=area_section(results, ring_report),
@@ -483,7 +496,7 @@ window and steps the 9-bit fine bank down when the ring is early and up when
 it is late. At cold start a successive-approximation search sets the coarse
 code in seven bursts.
 
-Every figure in this datasheet comes from the {description}. The ring is
+Every figure in this datasheet comes from the {run}. The ring is
 drawn in Magic, and every bench that uses it simulates the netlist extracted
 from that layout (capacitance only). The other analog blocks are SPICE
 schematics with junction areas and estimated wire loads. The corners are tt

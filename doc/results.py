@@ -85,7 +85,7 @@ def tree_commit():
     return commit + (" with uncommitted changes" if changed else "")
 
 
-def run_description(results):
+def run_description(results, generation=True):
     """One line naming the run: folder, verdicts, the commit it was run on where known, and this tree's commit."""
     results = Path(results)
     verdicts = ", ".join(f"{name} SIGNOFF {report(results, name)['verdict']}" for name in CONFIGURATIONS)
@@ -93,7 +93,7 @@ def run_description(results):
     top = git("rev-parse", "--show-toplevel", where=results) if results.is_dir() else None
     if top is not None and Path(top).resolve() != ROOT:
         text += f" of a clone at commit {git('rev-parse', '--short=7', 'HEAD', where=results)}"
-    return text + f", generated at commit {tree_commit()}"
+    return text + (f", generated at commit {tree_commit()}" if generation else "")
 
 
 def bench_folder(results, configuration, bench, corner):
