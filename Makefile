@@ -54,13 +54,18 @@ loop: check-loop rtl layout
 	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
 	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)
 
-# block benches at one corner, one output folder each
+# Block benches at one corner, one output folder each. signoff sim judges
+# every row of a bench at the corner asked for, so at tt dac_ring also reports
+# the crossing rows that sign-off holds at ss_hot or ff_cold alone
+# (crossing_slow_cold_fine reads about 157 MHz at tt and -40 C against 130).
 bench: check-corner layout
 	@echo "bench: $(BENCH) at $(CORNER), one after the other; dac_ring takes about 5 minutes,"
 	@echo "       counter and sampler about 2, the others under a minute each"
-	for bench in $(BENCH); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || exit 1; \
-	done
+	@failed=""; for bench in $(BENCH); do \
+	  echo "signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(BUILD)/signoff/$$bench-$(CORNER) || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "bench: signoff sim reported a missed row or an error for:$$failed"; exit 1; fi
 
 # ripple bench with each path's share, and the model benches, at one corner
 ripple: FCW = 15
