@@ -50,7 +50,7 @@ check-loop: check-corner
 # run as their stand-ins in benches/behavioural
 loop: check-loop rtl layout
 	@echo "loop: the closed loop on transistors at $(CORNER), FCW = $(FCW), N = $(N), 11 bursts with the logic in Icarus;"
-	@echo "      about 10 to 25 minutes on one core (longer at larger N), output in $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)"
+	@echo "      about 8 minutes on one core at N = 4 and 25 at N = 16, output in $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)"
 	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
 	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)
 
