@@ -354,9 +354,10 @@ stands in signoff/pending.
    * - D6
      - moderate
      - spec/values.csv labels every row of kapwake.toml schematic.
-     - The datasheet will take each figure's source from the
-       configuration.
-     - Belongs to the datasheet, not built (signoff/pending, datasheet).
+     - The datasheet takes each figure's source from the configuration
+       and checks it against each run's cells.spice.
+     - doc/datasheet.py (make datasheet) and its tests; the label itself
+       is signoff's and stays open (signoff/pending, values-label).
    * - D7
      - minor
      - The quadrature figure is the signed worst spacing of each sample,

@@ -200,7 +200,7 @@ The IP takes about 0.080 mm2 against the architecture's 0.1 mm2, with the ring a
 
 ## Building and testing
 
-The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Magic, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and for the flow Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
+The project needs the `signoff` command of this machine's image, with ngspice 45, Icarus Verilog, Magic, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and for the flow Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`. signoff is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending. The model and the logic bench use NumPy, SciPy, pytest and cocotb, and the datasheet's plots Matplotlib, at the versions pinned in requirements.txt, which `make venv` installs into build/venv.
 
 The tests, then the whole sign-off of each configuration, as CI runs them:
 
@@ -209,15 +209,17 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | target | what it runs |
 |---|---|
 | `make test` | unit tests of the logic, the measurement scripts and the model |
-| `make loop CORNER=tt FCW=24 N=4` | the closed loop on transistors at one corner |
-| `make bench CORNER=ss_hot` | the block benches at one corner (`BENCH=dac_ring` picks one) |
-| `make ripple CORNER=tt` | the ripple bench with each path's share, at the codes of FCW = 15 unless FCW is given |
-| `make model CORNER=tt` | the model bench and the compare bench at one corner |
+| `make loop CORNER=tt FCW=24 N=4` | the closed loop on transistors at one corner, about 8 minutes at N = 4 |
+| `make bench CORNER=ss_hot` | the block benches at one corner (`BENCH=dac_ring` picks one), about 5 minutes |
+| `make ripple CORNER=tt` | the ripple bench with each path's share, at the codes of FCW = 15 unless FCW is given, about 12 minutes |
+| `make model CORNER=tt` | the model bench and the compare bench at one corner, about 25 minutes |
+| `make power CORNER=tt FCW=24 N=4` | the power bench at one corner, FCW and N |
 | `make logic` | the logic bench and the reset test |
-| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then the flow bench's figures (flow/README.md); about 6 minutes |
-| `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI |
+| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then the flow bench's figures (flow/README.md), about 9 minutes |
+| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff (`SIGNOFF_RESULTS=DIR` for another run); it runs `signoff run` on both configurations first where their results are missing (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where those runs are missing |
+| `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI, about an hour |
 
-`make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed.
+`make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed. Every target that runs for minutes first prints what it runs and about how long it takes. The times above are wall times on the machine named under Simulation time, one core a run and four for the flow, each made from a clean clone (`make loop`, `bench`, `ripple`, `model` and `flow` side by side). `make bench` at tt names dac_ring as missed, because `signoff sim` judges every row of a bench at the corner asked for, and the crossing row crossing_slow_cold_fine, which sign-off holds at ss_hot and -40 C, reads about 157 MHz at tt and -40 C against its 130.
 
 Four planted faults are patches in tests/faults/ that signoff applies to a copy of the tree, the ring's two rebuilt there with `make layout`. Each must make its check fail.
 
