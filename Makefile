@@ -12,7 +12,7 @@ IVERILOG := iverilog -g2012 -Wall
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl venv loop bench ripple model logic flow crossings test ci check-corner check-loop layout lvs extract layout-plot datasheet
+.PHONY: all rtl venv loop power bench ripple model logic flow crossings test ci check-corner check-loop layout lvs extract layout-plot datasheet
 
 all: rtl
 
@@ -53,6 +53,15 @@ loop: check-loop rtl layout
 	@echo "      about 8 minutes on one core at N = 4 and 25 at N = 16, output in $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)"
 	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_BEHAVIOURAL="$(BEHAVIOURAL)" \
 	  signoff sim $(CONFIG) loop --corner $(CORNER) --out $(BUILD)/signoff/loop-$(CORNER)-$(FCW)-$(N)
+
+# average supply power in lock at one corner: bursts of the analog top at
+# the lock codes, then the synthesised logic as kit-cell transistors
+power: check-loop rtl layout
+	@echo "power: KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) signoff sim $(CONFIG) power --corner $(CORNER)"
+	@echo "       into $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N); the analog bursts take about 7 CPU-minutes"
+	@echo "       (9 at N = 16), then the logic run is refused above KAPWAKE_LOGIC_GB (4 GB; it needs about 13)"
+	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) \
+	  signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)
 
 # Block benches at one corner, one output folder each. signoff sim judges
 # every row of a bench at the corner asked for, so at tt dac_ring also reports
@@ -176,6 +185,7 @@ test: venv $(BUILD)/rtl/kapwake_logic_tb.vvp
 	tclsh tests/ring_start_test.tcl
 	tclsh tests/quadrature_test.tcl
 	tclsh tests/flow_test.tcl
+	tclsh tests/power_test.tcl
 	$(PYTHON) -m pytest -q tests/model_test.py tests/test_jitter.py tests/datasheet_test.py
 
 # what CI runs: build, tests, then the whole sign-off of every configuration

@@ -27,6 +27,9 @@ try {loop FCW=2x} "15 to 24"
 try {loop N=1} "2 to 16"
 try {loop N=17} "2 to 16"
 try {loop N=} "2 to 16"
+try {power CORNER=typical} "use one of: tt ss_hot ff_cold"
+try {power FCW=30} "15 to 24"
+try {power N=17} "2 to 16"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
