@@ -57,10 +57,10 @@ loop: check-loop rtl layout
 # average supply power in lock at one corner: bursts of the analog top at
 # the lock codes, then the synthesised logic as kit-cell transistors
 power: check-loop rtl layout
-	@echo "power: KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) signoff sim $(CONFIG) power --corner $(CORNER)"
-	@echo "       into $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N); the analog bursts take about 7 CPU-minutes"
-	@echo "       (9 at N = 16), then the logic run is refused above KAPWAKE_LOGIC_GB (4 GB; it needs about 13)"
-	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) \
+	@echo "power: the power bench at $(CORNER), FCW = $(FCW), N = $(N): bursts of the analog top at the lock codes"
+	@echo "       (about 8 CPU-minutes), then the synthesised logic as kit-cell transistors (about 30 minutes, 1.5 GB);"
+	@echo "       output in $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)"
+	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_POWER_CORNER=$(CORNER) \
 	  signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)
 
 # Block benches at one corner, one output folder each. signoff sim judges

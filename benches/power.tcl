@@ -417,11 +417,26 @@ proc power::logic {fcw n coarse fine} {
     if {[catch {exec {*}$make >& [file join $folder synth.log]}]} {
         error "ORFS synthesis failed (see [file join $folder synth.log])"
     }
-    set verilog [file join $synth results sky130hd kapwake_logic base 1_2_yosys.v]
+    set synthesised [file join $synth results sky130hd kapwake_logic base 1_2_yosys.v]
+
+    # One flat module: ngspice left the supply pins of the kept select module
+    # (316 pins, the supplies last) unconnected, so its cells drew nothing and
+    # the loop never locked; Yosys takes the hierarchy apart first.
+    variable cell_library
+    set liberty [file join $::env(PDK_ROOT) sky130A libs.ref $cell_library lib ${cell_library}__tt_025C_1v80.lib]
+    set verilog [file join $folder logic_flat.v]
+    set script "read_liberty -lib $liberty; read_verilog $synthesised; hierarchy -top kapwake_logic;\
+        setattr -mod -unset keep_hierarchy; flatten; opt_clean -purge; write_verilog -noattr $verilog"
+    if {[catch {exec yosys -q -p $script >& [file join $folder flatten.log]}]} {
+        error "Yosys could not flatten the synthesised netlist (see [file join $folder flatten.log])"
+    }
     set kit_text [slurp [kit_file]]
     set converted [supply::verilog_spice [slurp $verilog] $kit_text kapwake_logic]
+    if {[llength [regexp -all -inline -line {^\.subckt\s} [dict get $converted text]]] != 1} {
+        error "the flattened logic still holds more than one module"
+    }
     set kit [supply::kit_cells $kit_text]
-    spit [file join $folder logic_cells.sp] "* 1_2_yosys.v of ORFS synthesis as kit cells, written by benches/power.tcl\n[dict get $converted text]"
+    spit [file join $folder logic_cells.sp] "* 1_2_yosys.v of ORFS synthesis, flattened, as kit cells, written by benches/power.tcl\n[dict get $converted text]"
 
     # Every kit MOSFET would carry all 48 model bins of its device, 13 GB
     # for the logic, so the cells point at copies of the device subcircuits
@@ -431,7 +446,7 @@ proc power::logic {fcw n coarse fine} {
     }
     set names [list sky130_fd_sc_hd__inv_1 {*}[dict keys [dict get $converted cells]]]
     spit [file join $folder logic_kit.sp] "* kit cells of the logic with lean device subcircuits, written by benches/power.tcl\n[supply::lean_cells $kit_text [slurp $models] [lsort -unique $names] lean_]"
-    puts [format "note: logic from ORFS synthesis (1_2_yosys.v): %d kit cells, %d MOSFETs" \
+    puts [format "note: logic from ORFS synthesis (1_2_yosys.v, flattened): %d kit cells, %d MOSFETs" \
         [dict get $converted instances] [dict get $converted mosfets]]
 
     lassign [logic_schedule $fcw $n $coarse $fine] writes arms from to
@@ -457,6 +472,10 @@ proc power::logic {fcw n coarse fine} {
     for {set k 0} {$k < 6} {incr k} {
         lappend counts "vcnt$k cnt${k}d 0 pwl([bit_pwl $inputs 1 $k $vdd])" "rcnt$k cnt${k}d cnt$k 1k"
     }
+    # Gear integration: with the trapezoidal rule the idle logic's supply
+    # current rang by about 0.9 mA from one step to the next (a scratch run
+    # at tt), which the window's ends would sample. The largest step is a
+    # tenth of a REF period.
     set text "kapwake logic power
 .include \"$header\"
 .include \"[file join $folder logic_kit.sp]\"
@@ -476,8 +495,9 @@ xlogic [join $pins " "] vdd 0 [dict get $converted top]
 .control
 set num_threads=1
 option klu
+option method=gear
 save ref locked preset vlogic#branch
-tran 1n [format %.6g $stop]
+tran 1n [format %.6g $stop] 0 4n
 let ref = v(ref)
 let locked = v(locked)
 let preset = v(preset)
@@ -509,6 +529,14 @@ proc power::bench {} {
     global vdd
     variable ref_period
     variable budget
+    # The specification states the average power at typical only, and its
+    # row holds tt alone, so sign-off runs the bench there; make power runs
+    # it at the corner asked for (KAPWAKE_POWER_CORNER).
+    set corner $::env(SIGNOFF_CORNER)
+    if {$corner ne [top::setting KAPWAKE_POWER_CORNER tt]} {
+        puts "note: the power row is judged at tt alone; nothing run at $corner"
+        return
+    }
     set fcw [top::setting KAPWAKE_FCW 24]
     set n [top::setting KAPWAKE_N 4]
     if {![string is integer -strict $fcw] || $fcw < 15 || $fcw > 24} {
@@ -557,7 +585,7 @@ proc power::bench {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             puts stderr "$name is not set; run this bench through signoff"
             exit 2

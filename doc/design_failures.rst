@@ -1032,3 +1032,42 @@ Slow corner taken hot
     setup slack. At 1.60 V the cells are slower cold than hot, and
     ss_n40C_1v60 timed the same layout at -0.095 ns. The flow now repairs
     and is judged at ss_n40C_1v60.
+
+Power bench
+-----------
+
+The logic as kit cells is four times the plan's size
+    The plan of the power bench counted about 4 400 MOSFETs for the logic as
+    kit cells. ORFS synthesis gives 2 208 cells and 19 625 MOSFETs, 24 times
+    the analog top. With every MOSFET carrying all the model bins of its
+    device, as the kit's subcircuits do, ngspice needed 13 GB to set the
+    logic up and was once killed for memory. The bench now points the cells
+    at copies of the two device subcircuits that keep only the five bins
+    the cells' sizes select (supply::lean_cells, with an ngspice test of
+    equal charge against the kit's cells): 1.5 GB. Each of the 95 cell
+    types of the logic, driven alone by square waves, gave the same outputs
+    with the lean and the kit's subcircuits (scratch run at tt).
+
+Cells of the kept module without supply
+    The first logic run took 22 minutes and its locked output never rose,
+    although with the same inputs the RTL, the synthesised netlist and its
+    conversion to SPICE read back as Verilog all lock in Icarus at the REF
+    falling edge of 740 ns (kit cells' Verilog models). In the transistor run every node of the
+    kapwake_select module sat at 0 V. That module keeps its hierarchy
+    (flow/config.mk) and has 316 pins with the supplies last; run alone,
+    its cells drew no current while the supply pins came after the 99th
+    pin, and drew it with the supplies among the first 99 (scratch runs of
+    ngspice 45). A test subcircuit of 316 pins and two resistors did not
+    show this, so the cause in ngspice is not known. The bench now flattens
+    the synthesised netlist with Yosys before the conversion and refuses
+    more than one module; the logic then locked at 740 ns.
+
+Supply current ringing under the trapezoidal rule
+    In the same runs the idle logic's supply current swung by about 0.9 mA
+    from one time point to the next, the trapezoidal rule's ringing on the
+    rail's capacitance, which kept the steps at about 3 ns while nothing
+    switched. The trapezoidal average of such a current is right over the
+    points, but the window's ends would sample the swing. The logic run now
+    integrates with Gear and a largest step of 4 ns, a tenth of a REF
+    period: 1 512 s of analysis against 1 052 s with the trapezoidal rule
+    (scratch runs at tt; the latter before the flattening).
