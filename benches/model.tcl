@@ -342,6 +342,32 @@ proc flop_boundary {points} {
     return [expr {([lindex $a 0] + [lindex $b 0]) / 2}]
 }
 
+# Sources of the logic's outputs to the analog top: REF through 100 ohm with
+# 100 ps edges, and PRESET, ARM, the code bits and the last count through
+# 300 ohm, changing 0.3 ns after REF falling edges. preset and arm are the
+# times of their edges, changes is a list of {t coarse fine}.
+proc logic_drive {preset arm changes last ref_period vdd} {
+    set delay 0.3e-9
+    set edge 100e-12
+    set text "vref refd 0 pulse(0 $vdd 0 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)
+rref refd ref 100
+vpreset presetd 0 pwl([pulses $preset $delay $edge $vdd])
+rpreset presetd preset 300
+varm armd 0 pwl([pulses $arm $delay $edge $vdd])
+rarm armd arm 300
+"
+    for {set k 0} {$k < 7} {incr k} {
+        append text "vc$k c${k}d 0 pwl([levels $changes 1 $k $delay $edge $vdd])\nrc$k c${k}d c$k 300\n"
+    }
+    for {set k 0} {$k < 9} {incr k} {
+        append text "vf$k f${k}d 0 pwl([levels $changes 2 $k $delay $edge $vdd])\nrf$k f${k}d f$k 300\n"
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        append text "vl$k l${k}d 0 [expr {($last >> $k) & 1 ? $vdd : 0}]\nrl$k l${k}d l$k 300\n"
+    }
+    return $text
+}
+
 # Open-loop bursts of the whole analog top at fixed codes, driven as the
 # logic drives it: PRESET, ARM and the code bits change 0.3 ns after REF
 # falling edges through 300 ohm, REF comes through 100 ohm with 100 ps edges.
@@ -350,9 +376,6 @@ proc flop_boundary {points} {
 # capacitors start at hold, their preset voltages for the first codes.
 proc burst_deck {bursts last hold {table bursts}} {
     global header netlist vdd root folder ref_period
-    set delay 0.3e-9
-    set edge 100e-12
-
     # PRESET high from its rise a cycle and a half ahead to the capture, and
     # through the next burst where that one follows at N = 2 or 3
     set preset {}
@@ -378,22 +401,7 @@ proc burst_deck {bursts last hold {table bursts}} {
 .include \"$netlist\"
 .include \"[file join $root spice kapwake.sp]\"
 vdd vdd 0 {vdd}
-vref refd 0 pulse(0 $vdd 0 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)
-rref refd ref 100
-vpreset presetd 0 pwl([pulses $preset $delay $edge $vdd])
-rpreset presetd preset 300
-varm armd 0 pwl([pulses $arm $delay $edge $vdd])
-rarm armd arm 300
-"
-    for {set k 0} {$k < 7} {incr k} {
-        append text "vc$k c${k}d 0 pwl([levels $changes 1 $k $delay $edge $vdd])\nrc$k c${k}d c$k 300\n"
-    }
-    for {set k 0} {$k < 9} {incr k} {
-        append text "vf$k f${k}d 0 pwl([levels $changes 2 $k $delay $edge $vdd])\nrf$k f${k}d f$k 300\n"
-    }
-    for {set k 0} {$k < 6} {incr k} {
-        append text "vl$k l${k}d 0 [expr {($last >> $k) & 1 ? $vdd : 0}]\nrl$k l${k}d l$k 300\n"
-    }
+[logic_drive $preset $arm $changes $last $ref_period $vdd]"
     # The default truncation tolerance leaves the ring's frequency about 1 %
     # low at tt against a run with 20 ps steps, so it is tightened to 1.
     append text "xtop vdd 0 ref preset arm c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8

@@ -65,9 +65,6 @@ proc power::gate_load {kit node} {
 proc power::analog_deck {plan fcw hold stop probes table kit} {
     global header netlist vdd folder
     variable ref_period
-    set delay 0.3e-9
-    set edge 100e-12
-
     set preset {}
     set arm {}
     set changes {}
@@ -92,23 +89,7 @@ proc power::analog_deck {plan fcw hold stop probes table kit} {
 .include \"[kit_file]\"
 vdd vdd 0 {vdd}
 vgates gates 0 $vdd
-vref refd 0 pulse(0 $vdd 0 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)
-rref refd ref 100
-vpreset presetd 0 pwl([pulses $preset $delay $edge $vdd])
-rpreset presetd preset 300
-varm armd 0 pwl([pulses $arm $delay $edge $vdd])
-rarm armd arm 300
-"
-    for {set k 0} {$k < 7} {incr k} {
-        append text "vc$k c${k}d 0 pwl([levels $changes 1 $k $delay $edge $vdd])\nrc$k c${k}d c$k 300\n"
-    }
-    for {set k 0} {$k < 9} {incr k} {
-        append text "vf$k f${k}d 0 pwl([levels $changes 2 $k $delay $edge $vdd])\nrf$k f${k}d f$k 300\n"
-    }
-    set last [expr {$fcw - 1}]
-    for {set k 0} {$k < 6} {incr k} {
-        append text "vl$k l${k}d 0 [expr {($last >> $k) & 1 ? $vdd : 0}]\nrl$k l${k}d l$k 300\n"
-    }
+[logic_drive $preset $arm $changes [expr {$fcw - 1}] $ref_period $vdd]"
     append text "xtop vdd 0 ref preset arm c0 c1 c2 c3 c4 c5 c6 f0 f1 f2 f3 f4 f5 f6 f7 f8
 + l0 l1 l2 l3 l4 l5 cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 early clk_out run kapwake
 xpad clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
