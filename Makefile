@@ -60,8 +60,14 @@ power: check-loop rtl layout
 	@echo "power: the power bench at $(CORNER), FCW = $(FCW), N = $(N): bursts of the analog top at the lock codes"
 	@echo "       (about 8 CPU-minutes), then the synthesised logic as kit-cell transistors (about 30 minutes, 1.5 GB);"
 	@echo "       output in $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)"
-	KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_POWER_CORNER=$(CORNER) \
-	  signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)
+	@KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_POWER_CORNER=$(CORNER) \
+	  signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N); \
+	status=$$?; log=$(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)/spec/power/$(CORNER)/command.log; \
+	if [ $$status -ne 0 ] && { [ "$(N)" != 4 ] || [ "$(FCW)" != 24 ]; } && grep -q '^average_mw = ' $$log 2>/dev/null; then \
+	  echo "power: signoff sim judged the power row, which the specification sets at N = 4 and FCW = 24,"; \
+	  echo "       against N = $(N) and FCW = $(FCW);"; \
+	  echo "       the bench finished and $$log holds its figures"; exit 0; \
+	fi; exit $$status
 
 # Block benches at one corner, one output folder each. signoff sim judges
 # every row of a bench at the corner asked for, so at tt dac_ring also reports
@@ -158,7 +164,7 @@ datasheet: venv
 	fi
 	@if grep -q '^name = "power"' $(CONFIG); then \
 	  for n in 2 16; do \
-	    test -f $(SIGNOFF_RESULTS)/power-tt-24-$$n/command.log && continue; \
+	    test -f $(SIGNOFF_RESULTS)/power-tt-24-$$n/spec/power/tt/command.log && continue; \
 	    if [ "$(SIGNOFF_RESULTS)" != "$(BUILD)/signoff" ]; then \
 	      echo "datasheet: $(SIGNOFF_RESULTS) holds no power run at N = $$n (power-tt-24-$$n)"; exit 1; \
 	    fi; \

@@ -283,9 +283,9 @@ def power_logs(results, configuration, override):
         return {n: Path(override) / f"n{n}" / "command.log" for n in POWER_N}
     if "power" not in configuration["benches"]:
         return None
-    return {2: Path(results) / f"power-tt-{POWER_FCW}-2" / "command.log",
+    return {2: Path(results) / f"power-tt-{POWER_FCW}-2" / "spec" / "power" / "tt" / "command.log",
             4: Path(results) / "kapwake" / "spec" / "power" / "tt" / "command.log",
-            16: Path(results) / f"power-tt-{POWER_FCW}-16" / "command.log"}
+            16: Path(results) / f"power-tt-{POWER_FCW}-16" / "spec" / "power" / "tt" / "command.log"}
 
 
 def read_power(logs):
