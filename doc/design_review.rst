@@ -479,8 +479,11 @@ stands in signoff/pending.
        about 6.5 CPU-minutes a burst.
      - Two levers for the budget, and the power bench takes the logic's
        share from the synthesised netlist alone.
-     - Belongs to the power bench and the leaner counter, not built
-       (signoff/pending, power-bench and cpu-budget).
+     - The power bench is built and takes the logic's share from the
+       synthesised netlist alone (benches/power.tcl). That netlist is
+       19 625 MOSFETs, not the 4 400 planned, so its run at tt costs about
+       29 CPU-minutes beside about 8 for the analog bursts. The leaner
+       counter is not built (signoff/pending, cpu-budget).
    * - F4
      - moderate
      - A write of N from 4 to 16 in lock moves the ring 0.13 % through the

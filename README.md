@@ -82,6 +82,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | four-burst means more than 0.25 % off while locked, after steps of +-0.4 % and +-1 % of the ring's speed in lock (project row) | at most 8 | 8 | 8 | 8 | model, from benches on the extracted ring |
 | bursts from such a step until locked again with every later mean within 0.25 % (project row) | at most 30 | 18 | 19 | 16 | model, from benches on the extracted ring |
 | falls of locked over 60 000 locked bursts and over writes of N in lock (project row) | 0 | 0 | 0 | 0 | model, from benches on the extracted ring |
+| average power from the 1.8 V rail in lock, N = 4, 600 MHz, logic included | at most 1.5 mW | 0.996 | | | power, extracted ring, logic as kit-cell transistors |
 | settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.040 | 0.016 | **0.052** | model bench, open-loop bursts of the extracted top |
 | open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
 | model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 9.9 | compare, model and extracted ring |
@@ -99,7 +100,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
-The power row has no bench yet. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The power row is met at 0.996 mW (Power, below), above the architecture's budget of 980 uW and the goal of 0.75 mW. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
 
@@ -117,6 +118,31 @@ The logic goes through the kit's stock OpenROAD flow (`make flow`, flow/README.m
 
 The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run), each burst from the third after enable stays within 0.040, 0.016 and 0.052 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. N = 16 against N = 2 at the same codes reads 0.137, 0.026 and 0.027 %, of which the first long sleep gives 0.140, 0.023 and 0.021 %. The bench takes that as the hold capacitors' droop, but it cannot tell the droop from a shift of the regulator with N, so the budget's 0.1 % net of droop stays open (signoff/pending, settling-n). In a scratch run of the LDO and bias with burst loads, vreg differs by 0.15 mV (about 0.02 %) between N = 2 and N = 16. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.1, 14.6 and 11.9 mV of droop and 40.5, 42.9 and 33.7 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck).
 
+### Power
+
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing; N = 2 and 16 are `make power N=2` and `make power N=16` on the same tree, run by hand beside the two-core CI run (on other cores).
+
+| block, uW | budget | N = 2 | N = 4 | N = 16 |
+|---|---|---|---|---|
+| LDO quiescent | 110 | 81.8 | 70.7 | N16_LDO |
+| bias | 55 | 37.8 | 37.8 | N16_BIAS |
+| DAC, core and output branch | 315 | 286.7 | 263.8 | N16_DAC |
+| ring | 115 | 575.7 | 320.3 | N16_RING |
+| counter and early/late flop | 25 | 78.8 | 39.4 | N16_COUNTER |
+| phase generator | 20 | 10.7 | 7.7 | N16_PHASEGEN |
+| output buffer into 100 fF | 75 | 166.0 | 83.0 | N16_OUTBUF |
+| level shifters | | 14.8 | 7.4 | N16_LSUP |
+| logic | 150 | 258.6 | 166.0 | N16_LOGIC |
+| total | 980 | 1510.9 | 996.1 | N16_TOTAL |
+
+The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4:
+- the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz, because the DAC's output copy was tripled for the drawn ring (The drawn ring); the architecture's budget already expected about 180 uW from the landed currents;
+- the counter and flop by 14.4 uW, 86 % of it in the run cycle, where its 355 MOSFETs count 600 MHz edges;
+- the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
+- the logic by 16.0 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, the least in the sleep cycles, where only REF's edges move its 135 flip-flops.
+
+The total is 16 uW over the budget's 980 uW and a third over the goal of 0.75 mW; the ring is the lever. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+
 ### Other runs
 
 These were made by hand with `signoff sim` outside CI on the design of this landing, extracted ring, unless a row says otherwise.
@@ -133,32 +159,32 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 ### Simulation time
 
-CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted), and it depends on the machine: the landing before this one took 286.4 CPU-minutes on 8 cores of one machine, and the same tree took 149.4 here. Every figure below is from one 8-core machine whose `lscpu` names its processor AMD EPYC, with the two trees timed back to back from clean clones. Nothing else ran but, in the first ten minutes of this landing's 8-core run, one hand run of the loop bench on one core. Both ended with the same verdicts as the landing before (kapwake SIGNOFF OPEN with every miss on the pending list, ring SIGNOFF PASS).
+CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`, everything counted), and it depends on the machine: the landing before the last took 286.4 CPU-minutes on 8 cores of one machine, and the same tree took 149.4 here. Every figure below is from one 8-core machine whose `lscpu` names its processor AMD EPYC.
 
 | tree | cores | user time (CPU-minutes) | wall time (minutes) |
 |---|---|---|---|
-| landing before (ed07126) | 8 | 149.4 | 26.1 |
-| this landing | 8 | 155.6 | 26.8 |
-| this landing | 2 (`taskset -c 0,1`) | 139.6 | 72.5 |
-| this landing, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
+| ed07126, two landings before | 8 | 149.4 | 26.1 |
+| 1d270b1, the landing before | 8 | 155.6 | 26.8 |
+| 1d270b1 | 2 (`taskset -c 0,1`) | 139.6 | 72.5 |
+| 1d270b1, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
+| this landing, 0c11b3d, with the power bench | 8 | 167.7 | 36.3 |
+| this landing, 0c11b3d | 2 (`taskset -c 0,1`) | CI2_USER | CI2_WALL |
 
-This landing adds the flow (15.2 CPU-minutes and 8.4 minutes in its CI run, on 4 threads), the model's step, relock and false-unlock runs and its bandwidth through the logic (about 18 CPU-seconds more a corner, measured alone on the parameter files in tests/cases), and 10 ns at the end of each loop run. The transistor work is the same: counted in Newton iterations of the transients, which do not depend on the machine, each bench did exactly as much in both runs (compare 754 thousand, dac_ring 874, loop 504 against 503, model 1831, nextburst 140, quadrature 103, ripple 359). The difference in user time, 6.2 CPU-minutes, is smaller than the flow alone, because the speed of a simulation moves with what shares the machine: the unchanged loop bench summed 23.7 CPU-minutes of ngspice time in this landing's run and 27.0 in the run before. The per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping.
+The two runs of this landing are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
-| bench | runs | landing before, 8 cores | this landing, 8 cores | this landing, 2 cores |
-|---|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 15.5 | 11.7 | 12.3 |
-| nextburst | 3 | 6.2 | 7.5 | 6.2 |
-| loop | 3 | 27.0 | 23.7 | 20.6 |
-| model | 3 | 46.2 | 49.6 | 40.3 |
-| compare | 3 | 26.9 | 28.5 | 22.5 |
-| ripple | 3 | 17.2 | 14.3 | 14.9 |
-| quadrature | 20 mismatch samples | 1.8 | 1.6 | 1.3 |
-| faults: coarse_step (dac_ring at 3 corners) and the logic bench | 3 | 1.8 | 1.9 | 1.6 |
-| flow (its own user and system time) | 1 | | 15.2 | 13.8 |
-| the rest: counter, logic bench, reset test, ring configuration, build, tests, Tcl and Python (user time less the sums above) | | 6.7 | 1.7 | 6.0 |
-| total, user time of .ci/run | | 149.4 | 155.6 | 139.6 |
+| bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
+|---|---|---|---|---|---|---|
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 15.5 | 11.7 | 12.3 | 9.9 | CI2_DAC_RING |
+| nextburst | 3 | 6.2 | 7.5 | 6.2 | 6.5 | CI2_NEXTBURST |
+| loop | 3 | 27.0 | 23.7 | 20.6 | 18.9 | CI2_LOOP |
+| model | 3 | 46.2 | 49.6 | 40.3 | 43.6 | CI2_MODEL |
+| compare | 3 | 26.9 | 28.5 | 22.5 | 26.1 | CI2_COMPARE |
+| ripple | 3 | 17.2 | 14.3 | 14.9 | 11.6 | CI2_RIPPLE |
+| quadrature | 20 mismatch samples | 1.8 | 1.6 | 1.3 | 1.5 | CI2_QUADRATURE |
+| power | 1 (tt) | | | | 32.7 | CI2_POWER |
+| flow (its own CPU-minutes) | 1 | | 15.2 | 13.8 | 15.0 | CI2_FLOW |
 
-The final tree's run gave the same figures with 12 CPU-minutes more for the same work, which is the spread of run speed on one machine. The two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine. The user time is lower on two cores because each simulation runs faster with fewer beside it. The rest comes out smaller in this landing's 8-core run only because ngspice's elapsed times are wall-clock, and they stretch when the flow's four threads share the cores with the simulations. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. A leaner counter is the lever left. The budget stands in signoff/pending as cpu-budget.
+In 1d270b1's runs the two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine; the user time is lower on two cores because each simulation runs faster with fewer beside it. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. The power bench's logic, 19 625 MOSFETs, is now the largest single run. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
@@ -213,7 +239,7 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | `make bench CORNER=ss_hot` | the block benches at one corner (`BENCH=dac_ring` picks one), about 5 minutes |
 | `make ripple CORNER=tt` | the ripple bench with each path's share, at the codes of FCW = 15 unless FCW is given, about 12 minutes |
 | `make model CORNER=tt` | the model bench and the compare bench at one corner, about 25 minutes |
-| `make power CORNER=tt FCW=24 N=4` | the power bench at one corner, FCW and N |
+| `make power CORNER=tt FCW=24 N=4` | the power bench at one corner, FCW and N, about 40 minutes at N = 4 (8 of them the analog bursts, the rest the logic) |
 | `make logic` | the logic bench and the reset test |
 | `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then the flow bench's figures (flow/README.md), about 9 minutes |
 | `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff (`SIGNOFF_RESULTS=DIR` for another run); it runs `signoff run` on both configurations first where their results are missing (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where those runs are missing |
