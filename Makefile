@@ -58,7 +58,8 @@ loop: check-loop rtl layout
 # the lock codes, then the synthesised logic as kit-cell transistors
 power: check-loop rtl layout
 	@echo "power: the power bench at $(CORNER), FCW = $(FCW), N = $(N): bursts of the analog top at the lock codes"
-	@echo "       (about 8 CPU-minutes), then the synthesised logic as kit-cell transistors (about 30 minutes, 1.5 GB);"
+	@echo "       (about 8 CPU-minutes), then the synthesised logic as kit-cell transistors (about 30 minutes at N = 4,"
+	@echo "       45 at N = 16, 1.5 GB);"
 	@echo "       output in $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N)"
 	@KAPWAKE_FCW=$(FCW) KAPWAKE_N=$(N) KAPWAKE_POWER_CORNER=$(CORNER) \
 	  signoff sim $(CONFIG) power --corner $(CORNER) --out $(BUILD)/signoff/power-$(CORNER)-$(FCW)-$(N); \
@@ -149,6 +150,7 @@ datasheet: venv
 	@echo "datasheet: doc/datasheet.py and doc/plots/*.py on the sign-off run in $(SIGNOFF_RESULTS), about a minute;"
 	@echo "           signoff run of signoff/kapwake.toml and signoff/ring.toml first where their results are missing"
 	@echo "           (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where its folders are missing"
+	@echo "           (about 40 and 60 minutes on one core each)"
 	@missing=""; for name in kapwake ring; do \
 	  test -f $(SIGNOFF_RESULTS)/$$name/report.json || missing="$$missing $$name"; \
 	done; \

@@ -102,6 +102,8 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 
 The power row is met at 0.996 mW (Power, below), above the architecture's budget of 980 uW and the goal of 0.75 mW. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
+A release check (`signoff run --release`) on 0c11b3d, on six cores beside other runs, gave ring SIGNOFF PASS and kapwake SIGNOFF FAIL, refusing only settling_model, which was open without records of its attempts. The row now names its three recorded attempts (doc/attempts) as out of reach, which a release lets stand; the release was not run again after that change.
+
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
 
 ### Loss of lock
@@ -120,20 +122,20 @@ The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to t
 
 ### Power
 
-The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing; N = 2 and 16 are `make power N=2` and `make power N=16` on the same tree, run by hand beside the two-core CI run (on other cores).
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the 8-core CI run of this landing (0c11b3d); N = 2 and 16 are `make power N=2` and `make power N=16` on the same code, run by hand beside the two-core CI run on other cores and copied into that run's results folder for `make datasheet`. They took 38 and 58 minutes of ngspice time (28 and 44 of them the logic) on shared cores.
 
 | block, uW | budget | N = 2 | N = 4 | N = 16 |
 |---|---|---|---|---|
-| LDO quiescent | 110 | 81.8 | 70.7 | N16_LDO |
-| bias | 55 | 37.8 | 37.8 | N16_BIAS |
-| DAC, core and output branch | 315 | 286.7 | 263.8 | N16_DAC |
-| ring | 115 | 575.7 | 320.3 | N16_RING |
-| counter and early/late flop | 25 | 78.8 | 39.4 | N16_COUNTER |
-| phase generator | 20 | 10.7 | 7.7 | N16_PHASEGEN |
-| output buffer into 100 fF | 75 | 166.0 | 83.0 | N16_OUTBUF |
-| level shifters | | 14.8 | 7.4 | N16_LSUP |
-| logic | 150 | 258.6 | 166.0 | N16_LOGIC |
-| total | 980 | 1510.9 | 996.1 | N16_TOTAL |
+| LDO quiescent | 110 | 81.8 | 70.7 | 58.8 |
+| bias | 55 | 37.8 | 37.8 | 37.8 |
+| DAC, core and output branch | 315 | 286.7 | 263.8 | 192.3 |
+| ring | 115 | 575.7 | 320.3 | 80.1 |
+| counter and early/late flop | 25 | 78.8 | 39.4 | 9.9 |
+| phase generator | 20 | 10.7 | 7.7 | 4.1 |
+| output buffer into 100 fF | 75 | 166.0 | 83.0 | 20.8 |
+| level shifters | | 14.8 | 7.4 | 1.8 |
+| logic | 150 | 258.6 | 166.0 | 86.2 |
+| total | 980 | 1510.9 | 996.1 | 491.7 |
 
 The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4:
 - the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz, because the DAC's output copy was tripled for the drawn ring (The drawn ring); the architecture's budget already expected about 180 uW from the landed currents;
@@ -141,7 +143,7 @@ The analog shares add up to the rail's current within 0.000 %, and the LDO's out
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
 - the logic by 16.0 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, the least in the sleep cycles, where only REF's edges move its 135 flip-flops.
 
-The total is 16 uW over the budget's 980 uW and a third over the goal of 0.75 mW; the ring is the lever. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+At N = 2 the average, 1.51 mW, is above the 1.5 mW that the specification sets at N = 4; at N = 16 it is 0.49 mW, of which the DAC, LDO and bias, always on, are 289 uW. At N = 4 the total is 16 uW over the budget's 980 uW and a third over the goal of 0.75 mW; the ring is the lever. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
 ### Other runs
 
@@ -168,23 +170,23 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | 1d270b1 | 2 (`taskset -c 0,1`) | 139.6 | 72.5 |
 | 1d270b1, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
 | this landing, 0c11b3d, with the power bench | 8 | 167.7 | 36.3 |
-| this landing, 0c11b3d | 2 (`taskset -c 0,1`) | CI2_USER | CI2_WALL |
+| this landing, 0c11b3d | 2 (`taskset -c 0,1`) | 172.0 | 89.0 |
 
 The two runs of this landing are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
 | bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
 |---|---|---|---|---|---|---|
-| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 15.5 | 11.7 | 12.3 | 9.9 | CI2_DAC_RING |
-| nextburst | 3 | 6.2 | 7.5 | 6.2 | 6.5 | CI2_NEXTBURST |
-| loop | 3 | 27.0 | 23.7 | 20.6 | 18.9 | CI2_LOOP |
-| model | 3 | 46.2 | 49.6 | 40.3 | 43.6 | CI2_MODEL |
-| compare | 3 | 26.9 | 28.5 | 22.5 | 26.1 | CI2_COMPARE |
-| ripple | 3 | 17.2 | 14.3 | 14.9 | 11.6 | CI2_RIPPLE |
-| quadrature | 20 mismatch samples | 1.8 | 1.6 | 1.3 | 1.5 | CI2_QUADRATURE |
-| power | 1 (tt) | | | | 32.7 | CI2_POWER |
-| flow (its own CPU-minutes) | 1 | | 15.2 | 13.8 | 15.0 | CI2_FLOW |
+| dac_ring | 3 corners, 20 mismatch samples, 2 crossings | 15.5 | 11.7 | 12.3 | 9.9 | 10.4 |
+| nextburst | 3 | 6.2 | 7.5 | 6.2 | 6.5 | 6.0 |
+| loop | 3 | 27.0 | 23.7 | 20.6 | 18.9 | 18.2 |
+| model | 3 | 46.2 | 49.6 | 40.3 | 43.6 | 43.2 |
+| compare | 3 | 26.9 | 28.5 | 22.5 | 26.1 | 25.4 |
+| ripple | 3 | 17.2 | 14.3 | 14.9 | 11.6 | 11.7 |
+| quadrature | 20 mismatch samples | 1.8 | 1.6 | 1.3 | 1.5 | 1.5 |
+| power | 1 (tt) | | | | 32.7 | 34.6 |
+| flow (its own CPU-minutes) | 1 | | 15.2 | 13.8 | 15.0 | 13.5 |
 
-In 1d270b1's runs the two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine; the user time is lower on two cores because each simulation runs faster with fewer beside it. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. The power bench's logic, 19 625 MOSFETs, is now the largest single run. The budget stands in signoff/pending as cpu-budget.
+The final tree differs from 0c11b3d by a procedure that the model and power benches now share, with both decks unchanged to the byte, by make power's exit at other N, by the datasheet's paths to the power runs, by the settling row's records and by documents. This landing's two-core run gave every figure of its 8-core run to the printed digit (spec/values.csv of both runs compared) and took 89.0 minutes, within CI's 120 on this machine. In 1d270b1's runs the two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine; the user time is lower on two cores because each simulation runs faster with fewer beside it. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. The power bench's logic, 19 625 MOSFETs, is now the largest single run. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
@@ -242,7 +244,7 @@ The tests, then the whole sign-off of each configuration, as CI runs them:
 | `make power CORNER=tt FCW=24 N=4` | the power bench at one corner, FCW and N, about 40 minutes at N = 4 (8 of them the analog bursts, the rest the logic) |
 | `make logic` | the logic bench and the reset test |
 | `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then the flow bench's figures (flow/README.md), about 9 minutes |
-| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff (`SIGNOFF_RESULTS=DIR` for another run); it runs `signoff run` on both configurations first where their results are missing (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where those runs are missing |
+| `make datasheet` | doc/datasheet.rst and its plots from the sign-off run in build/signoff (`SIGNOFF_RESULTS=DIR` for another run); it runs `signoff run` on both configurations first where their results are missing (about 30 minutes on 8 cores), and the power bench at N = 2 and 16 where those runs are missing (about 40 and 60 minutes) |
 | `make crossings` | every block's shortest bench at the six crossings of benches/crossings.toml, outside CI, about an hour |
 
 `make loop BEHAVIOURAL="ring dac"` runs the loop with those blocks as their stand-ins in benches/behavioural, which served the bring-up (doc/bring_up.rst). A wrong CORNER, FCW or N stops with the values allowed. Every target that runs for minutes first prints what it runs and about how long it takes. The times above are wall times on the machine named under Simulation time, one core a run and four for the flow, each made from a clean clone (`make loop`, `bench`, `ripple`, `model` and `flow` side by side). `make bench` at tt names dac_ring as missed, because `signoff sim` judges every row of a bench at the corner asked for, and the crossing row crossing_slow_cold_fine, which sign-off holds at ss_hot and -40 C, reads about 157 MHz at tt and -40 C against its 130.
