@@ -138,10 +138,10 @@ The power bench (benches/power.tcl) measures the average power from the 1.8 V ra
 | total | 980 | 1510.9 | 996.1 | 491.7 |
 
 The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4:
-- the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz, because the DAC's output copy was tripled for the drawn ring (The drawn ring); the architecture's budget already expected about 180 uW from the landed currents;
+- the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz. The architecture's 115 uW is for the run alone, and it already expected about 180 uW from the currents landed then; the DAC's output copy was tripled for the drawn ring since (The drawn ring);
 - the counter and flop by 14.4 uW, 86 % of it in the run cycle, where its 355 MOSFETs count 600 MHz edges;
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
-- the logic by 16.0 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, the least in the sleep cycles, where only REF's edges move its 135 flip-flops.
+- the logic by 16.0 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
 
 At N = 2 the average, 1.51 mW, is above the 1.5 mW that the specification sets at N = 4; at N = 16 it is 0.49 mW, of which the DAC, LDO and bias, always on, are 289 uW. At N = 4 the total is 16 uW over the budget's 980 uW and a third over the goal of 0.75 mW; the ring is the lever. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
