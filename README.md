@@ -171,6 +171,7 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | 1d270b1, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
 | this landing, 0c11b3d, with the power bench | 8 | 167.7 | 36.3 |
 | this landing, 0c11b3d | 2 (`taskset -c 0,1`) | 172.0 | 89.0 |
+| this landing, final tree 4fd0ea8 (the changes listed below), machine otherwise idle | 8 | 162.6 | 35.9 |
 
 The two runs of this landing are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
@@ -186,7 +187,7 @@ The two runs of this landing are the baseline of the leaner counter, which must 
 | power | 1 (tt) | | | | 32.7 | 34.6 |
 | flow (its own CPU-minutes) | 1 | | 15.2 | 13.8 | 15.0 | 13.5 |
 
-The final tree differs from 0c11b3d by a procedure that the model and power benches now share, with both decks unchanged to the byte, by make power's exit at other N, by the datasheet's paths to the power runs, by the settling row's records and by documents. This landing's two-core run gave every figure of its 8-core run to the printed digit (spec/values.csv of both runs compared) and took 89.0 minutes, within CI's 120 on this machine. In 1d270b1's runs the two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine; the user time is lower on two cores because each simulation runs faster with fewer beside it. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. The power bench's logic, 19 625 MOSFETs, is now the largest single run. The budget stands in signoff/pending as cpu-budget.
+The final tree differs from 0c11b3d by a procedure that the model and power benches now share, with both decks unchanged to the byte, by make power's exit at other N, by the datasheet's paths to the power runs, by the settling row's records and by documents. The final tree's clean-clone run ended with the same verdicts and the same spec/values.csv. This landing's two-core run gave every figure of its 8-core run to the printed digit (spec/values.csv of both runs compared) and took 89.0 minutes, within CI's 120 on this machine. In 1d270b1's runs the two-core run gave every figure of the 8-core run to the printed digit, the flow's included, and stayed within CI's 120 minutes on this machine; the user time is lower on two cores because each simulation runs faster with fewer beside it. What is left is mostly bursts of the whole top on transistors: 816 MOSFETs, at about 30 time points a nanosecond while the ring runs, with 28 % of the points rejected on truncation error and about four Newton iterations a point. The rows at three corners need about 50 of them a corner (loop 11, model 19, compare 11, ripple 8) and nextburst's two copies. Looser tolerances cut the points but moved the ring by 0.07 to 3.3 %, and a reltol of 2e-3 with trtol halved to keep the step control cut the iterations by only 1 % (doc/design_failures.rst). The counter is the largest cost in a burst: a second copy of it on the same ring output raised the transient load time of one open-loop burst at tt from 77 to 112 s (scratch run, extracted ring), so it takes about 45 % of every burst, and 78 of its 355 MOSFETs only decode the static last-count inputs. The power bench's logic, 19 625 MOSFETs, is now the largest single run. The budget stands in signoff/pending as cpu-budget.
 
 ## The drawn ring
 
