@@ -1071,3 +1071,30 @@ Supply current ringing under the trapezoidal rule
     integrates with Gear and a largest step of 4 ns, a tenth of a REF
     period: 1 512 s of analysis against 1 052 s with the trapezoidal rule
     (scratch runs at tt; the latter before the flattening).
+
+Test inputs of the datasheet dropped by .gitignore
+    The made-up power logs in tests/cases/power are named command.log, and
+    the project's .gitignore drops every *.log, so a commit left them out
+    and CI's datasheet tests failed on a clean clone after 37 s. The
+    inputs were written again and .gitignore keeps logs under tests/cases.
+
+Datasheet looked for the power runs in the wrong folder
+    make datasheet read power-tt-24-N/command.log, but signoff sim writes
+    a bench's log under spec/power/tt in its output folder, so the first
+    real runs at N = 2 and 16 were not found. doc/datasheet.py and the
+    Makefile now read power-tt-24-N/spec/power/tt/command.log.
+
+make power failed at N = 2
+    signoff sim judges the power row at whatever N the bench ran, and at
+    N = 2 the bench read 1.511 mW against the 1.5 mW that the
+    specification sets at N = 4, so make power, and make datasheet after
+    it, stopped on a finished run. make power now exits 0 at any N or FCW
+    but N = 4 and FCW = 24 when the bench printed its figures, and says
+    why.
+
+Release refused the settling row
+    signoff run --release on 0c11b3d refused settling_model, open without
+    records of its attempts. The three attempts are now records in
+    doc/attempts, named as out of reach in signoff/kapwake.toml; the
+    release was not run again after that change.
+

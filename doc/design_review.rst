@@ -481,8 +481,9 @@ stands in signoff/pending.
        share from the synthesised netlist alone.
      - The power bench is built and takes the logic's share from the
        synthesised netlist alone (benches/power.tcl). That netlist is
-       19 625 MOSFETs, not the 4 400 planned, so its run at tt costs about
-       29 CPU-minutes beside about 8 for the analog bursts. The leaner
+       19 625 MOSFETs, not the 4 400 planned: in the 8-core CI run of
+       0c11b3d the bench took 32.7 minutes of ngspice time at tt, 24.5 of
+       analysis in the logic and 7.0 in the analog bursts. The leaner
        counter is not built (signoff/pending, cpu-budget).
    * - F4
      - moderate
