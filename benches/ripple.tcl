@@ -212,7 +212,7 @@ if {[info script] ne $::argv0} {
 }
 
 # At tt the last edge moves most at the low end of the band (21.8 ps at
-# FCW = 15 against 18.5 ps at FCW = 24), so the row is judged there.
+# FCW = 15 against 19.1 ps at FCW = 24), so the row is judged there.
 set fcw [top::setting KAPWAKE_FCW 15]
 set folder $::env(SIGNOFF_DIR)
 set header $::env(SIGNOFF_HEADER)
@@ -354,7 +354,17 @@ foreach node {ina1 ya2 yb1 yb3 ya4} {
 foreach node {inb1 ya1 yb2 ya3 yb4} {
     append stopped ".nodeset v(xring.$node)=0\n"
 }
+
+# The burst window must be closed as well. With REF low the window's slave
+# latch in the phase generator and the counter's enable flop hold either
+# state at DC, and gmin stepping drops nodesets. Left free, the window
+# settled open at ff_cold (vreg 10 mV low) and at its latch's balance point
+# at the codes of FCW = 24 at tt (vreg 6 mV low). In this deck alone each
+# latch's keeper node is held closed through 100 ohm, which carries no
+# current once the latch agrees. The runs start unheld from the solution.
 set output [top::ngspice $folder operating_point "$text
+rheldwindow xpgen.s1 0 100
+rheldenable xcount.xen.m 0 100
 $stopped.control
 set num_threads=1
 option klu

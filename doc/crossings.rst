@@ -247,83 +247,83 @@ rejection at 10 MHz for VDD from 1.68 to 1.74 V, a droop of at most 15 mV
 from the fourth cycle and a quiescent current of at most 60 uA. The bench
 includes the bias, so vreg follows its reference.
 
-The rows are from the present design, in which a 270 kohm resistor from the
-first stage's output to the mirror's diode node sets the first stage's gain
-in place of the lag-lead network. vreg therefore lies on a load line, and
-from the sleep load at the run's own supply to full load at 1.68 V it falls
-by 14 to 26 mV, against 4 to 14 mV with the lag-lead network.
+The rows are from the present design. A 270 kohm resistor from the first
+stage's output to the mirror's diode node sets the first stage's gain in
+place of the lag-lead network, so vreg lies on a load line, and from the
+sleep load at the run's own supply to full load at 1.68 V it falls by 14 to
+26 mV. The gate stage runs at twice its former current (the sink xmm at 2:1
+with xmn, the replica diode xmd at 1:50 of the pass), which moves the gate's
+pole up, and the lead across the upper divider resistor is 0.3 pF. The LDO
+takes the bias's half-size output and mirrors its tail from it at about
+4:1, so its tail current is the same as before (within 0.7 % at the
+corners).
 
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
 run             process  VDD     temp   passives  vreg (V)  vreg at 1.68 V (V)  rejection, 1.68 to 1.74 V (dB)  droop (mV)  quiescent (uA)  result
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
-tt              tt       1.8 V   27 C   typical   1.508     1.488               40.5                            13.1        31.7            pass
-ss_hot          ss       1.71 V  105 C  high      1.529     1.514               42.9                            14.6        31.6            pass
-ff_cold         ff       1.89 V  -40 C  low       1.502     1.476               33.7                            11.9        32.1            pass
-ss_cold         ss       1.71 V  -40 C  high      1.535     1.521               38.8                            12.5        29.2            pass
-ff_hot_low      ff       1.71 V  105 C  low       1.493     1.478               38.6                            15.5        37.0            fail, droop
-ss_lowrc_hot    ss       1.71 V  105 C  low       1.573     1.557               31.4                            15.5        41.2            fail, rejection, droop
-ss_lowrc_cold   ss       1.71 V  -40 C  low       1.568     1.553               33.4                            13.3        37.4            pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      1.470     1.445               37.1                            11.3        24.6            pass
-ff_highrc_hot   ff       1.71 V  105 C  high      1.451     1.436               44.7                            14.6        28.2            pass
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+tt              tt       1.8 V   27 C   typical   1.508     1.488               41.6                            11.6        34.2            pass
+ss_hot          ss       1.71 V  105 C  high      1.529     1.514               45.0                            12.4        34.0            pass
+ff_cold         ff       1.89 V  -40 C  low       1.502     1.476               34.6                            11.0        34.3            pass
+ss_cold         ss       1.71 V  -40 C  high      1.535     1.520               39.1                            11.6        32.8            pass
+ff_hot_low      ff       1.71 V  105 C  low       1.493     1.478               40.3                            13.3        39.1            pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       1.573     1.557               33.4                            13.5        44.1            pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1.567     1.553               34.3                            12.5        41.4            pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      1.470     1.444               37.6                            10.1        26.6            pass
+ff_highrc_hot   ff       1.71 V  105 C  high      1.451     1.436               46.1                            12.2        29.9            pass
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
 
-vreg holds at 1.68 V and full load in every run, with the pass device's gate
-between 0.63 and 1.02 V, and the quiescent current stays far inside its
-budget. Two crossings miss.
+vreg holds at 1.68 V and full load in every run, and every run meets the
+budgets. The lowest rejection is 33.4 dB and the largest droop 13.5 mV,
+both at ss, 1.71 V, 105 C with low passives, where vreg sits 123 mV below
+the 1.68 V trough. Before the gate stage was doubled the same runs read
+31.4 dB and 15.5 mV there, and 15.5 mV at ff_hot_low. The three attempts
+are recorded under crossings-ldo in doc/attempts. In a loop-gain deck broken at xm1's
+gate (full load, 1.68 V, scratch) the phase margin is 75.9, 67.5 and 84.2
+degrees at tt, ss_hot and ff_cold against 71.0, 64.5 and 77.1 before, and at
+least 64.4 degrees at every crossing. The quiescent current rose by 1.7 to
+4.0 uA.
 
-At ss, 1.71 V and 105 C with low passives the rejection is 31.4 dB, 1.6 dB
-short. vreg sits at 1.557 V at 1.68 V there and leaves 123 mV across the
-pass device, and the same run gives 40.9 dB at 1.74 V, so the loss is at
-the ripple trough. The lag-lead network held 33.7 dB at about the same
-headroom (vreg 1.556 V), so we read the miss as less loop gain at 10 MHz
-from the resistive first stage than from the network.
-
-The droop is 15.5 mV at both 105 C crossings with low passives (ff_hot_low
-and ss_lowrc_hot), 0.5 mV over its budget. It grows by 2 to 4 mV from
--40 to 105 C and by 0.6 to 0.9 mV from high to low passives, where the
-resistor that sets the first stage's gain and the MIM part of the output
-capacitor are both at their low ends. The 105 C runs with high passives
-read 14.6 mV.
-
-The rejection is also close to its budget at ff_cold (33.7 dB) and at ss
-with low passives and -40 C (33.4 dB). Note that vreg spans 1.45 to 1.57 V
-over the crossings against 1.50 to 1.53 V over the corners, because vref
-moves with the resistors' spread. The DAC's currents are V/R of vreg, so
-the band runs at the crossings see that spread as well. An LDO run takes
-about 0.2 CPU-minutes.
+Note that vreg spans 1.44 to 1.57 V over the crossings against 1.50 to
+1.53 V over the corners, because vref moves with the resistors' spread. The
+DAC's currents are V/R of vreg, so the band runs at the crossings see that
+spread as well. An LDO run takes about 0.2 CPU-minutes. The runs are
+build/signoff/l1-ldo-RUN of the design change, made without mismatch
+samples.
 
 Bias (benches/bias.sp)
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The budget is a start at every corner and at most 30 uA from VDD.
 
-The rows were rerun on the present design. Neither the bias nor its bench
-has changed since the first runs, and every figure came out as before. A
-bias run takes a few CPU-seconds.
+The LDO output is half the DAC output (xp3 at half width) and the LDO
+mirrors it back to its former tail, because every branch of the bias scales
+with 1/R and the full-size outputs drew 30.8 uA at ss, 1.71 V, 105 C with
+low passives. The core, the reference branch and the DAC output are as
+before, and vref and the DAC output read the same as before to the last
+printed digit in every run below. A bias run takes a few CPU-seconds.
 
-==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
-run             process  VDD     temp   passives  supply current (uA)  each output (uA)  vref (V)  started  result
-==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
-tt              tt       1.8 V   27 C   typical   21.0                 8.37              0.746     1        pass
-ss_hot          ss       1.71 V  105 C  high      22.8                 9.12              0.755     1        pass
-ff_cold         ff       1.89 V  -40 C  low       19.7                 7.75              0.744     1        pass
-ss_cold         ss       1.71 V  -40 C  high      15.3                 6.08              0.763     1        pass
-ff_hot_low      ff       1.71 V  105 C  low       28.4                 11.34             0.735     1        pass
-ss_lowrc_hot    ss       1.71 V  105 C  low       30.8                 12.35             0.775     1        fail
-ss_lowrc_cold   ss       1.71 V  -40 C  low       20.8                 8.29              0.778     1        pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      14.6                 5.70              0.730     1        pass
-ff_highrc_hot   ff       1.71 V  105 C  high      21.0                 8.38              0.716     1        pass
-==============  =======  ======  =====  ========  ===================  ================  ========  =======  ======
+==============  =======  ======  =====  ========  ===================  ===================  ========  =======  ======
+run             process  VDD     temp   passives  supply current (uA)  LDO / DAC out (uA)   vref (V)  started  result
+==============  =======  ======  =====  ========  ===================  ===================  ========  =======  ======
+tt              tt       1.8 V   27 C   typical   16.9                 4.19 / 8.37          0.746     1        pass
+ss_hot          ss       1.71 V  105 C  high      18.2                 4.56 / 9.12          0.755     1        pass
+ff_cold         ff       1.89 V  -40 C  low       15.8                 3.88 / 7.75          0.744     1        pass
+ss_cold         ss       1.71 V  -40 C  high      12.3                 3.04 / 6.08          0.763     1        pass
+ff_hot_low      ff       1.71 V  105 C  low       22.7                 5.68 / 11.34         0.735     1        pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       24.6                 6.18 / 12.35         0.775     1        pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       16.7                 4.15 / 8.29          0.778     1        pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      11.7                 2.85 / 5.70          0.730     1        pass
+ff_highrc_hot   ff       1.71 V  105 C  high      16.9                 4.20 / 8.38          0.716     1        pass
+==============  =======  ======  =====  ========  ===================  ===================  ========  =======  ======
 
-At ss, 1.71 V and 105 C with low passives the bias draws 30.8 uA, 0.8 uA
-over its budget, because every branch current scales with 1/R. It starts
-and its references are sound there, so nothing downstream breaks. Halving
-the reference branch (xp5 at half width, xr2 twice as long) brings the
-current to 30.0 uA, but with xn3 at half width vref rose by 48 mV (the
-narrower device has another threshold), and with xn3 twice as long and xr2
-retrimmed, vref still moved by up to 17 mV at the hot and cold ends.
-vref sets vreg and with it the band, so the bias is left unchanged and this
-miss stands until the change can be made together with the band.
+The largest draw is 24.6 uA at ss_lowrc_hot, against 30.8 uA before. Two
+earlier changes that halved the reference branch moved vref by 48 and
+17 mV and were dropped. The three attempts are recorded under
+crossings-bias in doc/attempts. The twice
+larger mirror gain raises the LDO tail's current noise from 40 to 54 nA rms
+(1 kHz to 100 MHz, .noise on a scratch copy of the LDO bench at tt), but the
+tail is common to both inputs of the first stage, and vreg's noise moved by
+0.3 %. The runs are build/signoff/l1-bias-RUN.
 
 DAC and ring
 ------------

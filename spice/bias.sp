@@ -13,8 +13,8 @@ xp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16
 xcv vp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1                                     ; 1.8 pF ties the mirror gate to vdd, so 10 MHz ripple leaves Vsg alone
 
 * current outputs
-xp3 ib_ldo vp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=7.54 as=11.31 pd=1.16 ps=29.47 nf=4  ; 8.5 uA at tt, keeps the total under 30 uA when fast and hot
-xp4 ib_dac vp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=7.54 as=11.31 pd=1.16 ps=29.47 nf=4  ; matches xp3
+xp3 ib_ldo vp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 ad=3.77 as=5.66 pd=0.58 ps=14.16 nf=2  ; half of xp4, 4.2 uA at tt, keeps the total under 30 uA at ss, 105 C, low passives; the LDO mirror restores its tail
+xp4 ib_dac vp vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=7.54 as=11.31 pd=1.16 ps=29.47 nf=4  ; 8.4 uA at tt, fingers as xp3
 
 * reference branch
 xp5 vr0 vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1      ; core current into the reference
