@@ -49,7 +49,10 @@ Pass at L 0.15
 Bias current over budget at fast and hot
     With 10 uA outputs the bias drew 33.9 uA at ff, 105 C and 1.71 V. The
     outputs were scaled to 8.4 uA at tt, so the DAC and LDO tails see 6 to
-    11.6 uA over the corners and crossings.
+    11.6 uA over the corners and crossings. With low passives at ss, 1.71 V
+    and 105 C the bias still drew 30.8 uA. Halving the reference branch
+    moved vref by 17 to 48 mV. The LDO output is now half the DAC output and
+    the LDO mirrors its tail back at about 4:1, for 24.6 uA at most.
 
 Reference line regulation
     With an L 0.5 mirror, vreg fell 15 to 24 mV from the corner supply to
@@ -63,7 +66,19 @@ Fixed-gain first stage at the hot crossings
     123 mV below it, and the lag-lead network had held 33.7 dB at the same
     headroom, so the fixed-gain stage leaves less loop gain at 10 MHz. The
     droop grows by 2 to 4 mV from -40 to 105 C and by 0.6 to 0.9 mV more
-    with low passives. Not mended (signoff/pending, crossings-ldo).
+    with low passives. More tail current with a smaller resistor fixed the
+    droop but left 31.9 dB and cost phase margin, and a 1:50 gate replica
+    with a 405 kohm resistor lost 0.6 dB at ss with low passives and -40 C.
+    Running the gate stage at twice the current (the sink at 2:1 with xmn,
+    the replica at 1:50) moved the gate's pole up without moving vreg, and a
+    0.3 pF lead spent that margin: 33.4 dB and 13.5 mV at ss, 1.71 V, 105 C
+    with low passives, and every crossing met in the LDO bench. In the
+    clean-clone CI run of 363d0f7, with the DAC's faster reference, the
+    model bench then read N = 16 against N = 2 as 0.196 % at tt (0.039 %
+    without the LDO change), with a regulator step of 0.29 % against
+    -0.007 % in its fit, and the compare bench stopped at tt with the
+    transistors 0.18 % off 575 MHz before the step. The LDO was set back,
+    and the miss stands (signoff/pending, crossings-ldo).
 
 Loop logic
 ----------
@@ -649,6 +664,17 @@ Ripple bench found no DC solution at ff_cold
     solution that the runs take as a nodeset now starts from the code
     search's hold voltages and the ring's stopped state, at reltol 1e-3.
 
+Ripple bench's operating point with the window open
+    With REF low, the window's slave latch in the phase generator and the
+    counter's enable flop hold either state at DC, and gmin stepping drops
+    nodesets. At ff_cold the operating point settled with the window open
+    (vreg 10 mV low), and at the codes of FCW = 24 at tt with the latch at
+    its balance point (vreg 6 mV low), where the bench read 18.5 ps against
+    19.1 ps with the latch closed. The operating-point deck alone now holds
+    both latches closed through 100 ohm. The held nodes are named by
+    instance (xpgen.s1, xcount.xen.m), so a redesign of either block must
+    rename them.
+
 Planted circuit faults that the rows do not catch
     The compensation capacitor returned to vreg or to runb read 0.39 and
     0.85 % on ring_start at tt on the extracted ring, because the start
@@ -790,6 +816,22 @@ Settling row at ff_cold is the simulator's scatter
     step the same bursts read 376.88 to 376.93 MHz and settle to 0.0032 %,
     and with reltol 1e-4 to 0.0052 %, at 2.6 and 2.2 times the CPU. The
     bench keeps the loop's step control, so the row stays open.
+
+DAC reference behind vreg at N = 2
+    The model bench read N = 16 against N = 2 as 0.137 % at tt and took
+    the change over the first long sleep as the hold capacitors' droop, so
+    its figure net of droop was zero by construction. Bursts at N = 4, 8
+    and 16 at the same codes read alike (622.70, 622.72 and 622.78 MHz), all
+    about 0.1 % above N = 2 (622.06 MHz), because every preset refreshes the
+    hold capacitors before the start, and PRESET never falls at N = 2 or 3.
+    vreg sags about 13 mV in a burst and recovers over the next 40 ns, and
+    the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with
+    200 fF) followed it with about 15 ns, so at N = 2 every burst began with
+    the reference about 1 mV low. Units of l 30 settle it within a few ns
+    for 7 uA more from vreg. The model bench now runs a burst at N = 4
+    between N = 2 and N = 16 at the same codes, which separates the step at
+    every N of 4 or more from a droop that grows with the sleep (scratch
+    runs and hand runs of the model bench at tt, extracted ring).
 
 Looser tolerances for a burst
     In a scratch copy of the CI run's model bench deck at tt (extracted

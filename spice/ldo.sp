@@ -18,16 +18,16 @@ xmb o1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 * 30 ohm below the crossover, so every run starts from the same vreg whatever N is. The
 * lag-lead network to vdd that this replaces settled over microseconds after every change
 * of the average load.
-xrz o1 a vss sky130_fd_pr__res_high_po_0p35 l=300                                                    ; 270 kOhm, 67 degrees at full load at ss_hot; 300 kOhm left the top without an operating point at ff_cold
+xrz o1 a vss sky130_fd_pr__res_high_po_0p35 l=300                                                    ; 270 kOhm, 62 degrees at full load at ss_hot; 300 kOhm left the top without an operating point at ff_cold
 
 * second stage
 xm3 d3 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; same L as xmb, so o1 idles near node a
 xmn d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1           ; low-impedance hand-off to ground
 
 * gate drive
-xmm c d3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=4.64 pd=0.58 ps=17.16 nf=2           ; 2:1 with xmn, so xm3 still carries 1/100 of the pass current and vreg stays put
+xmm c d3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1            ; 1:1 with xmn, about 10 uA at full load
 xmc g vref c vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1        ; cascode keeps vdd ripple on g out of the sink current
-xmd g g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=1.45 as=2.9 pd=0.58 ps=11.16 nf=2            ; 1:50 replica of the pass; twice the gm of 1:100 moves the g pole up for phase margin and holds g to vdd at 10 MHz
+xmd g g vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1            ; 1:100 replica of the pass, holds g to vdd at 10 MHz
 
 * pass
 xmp vreg g vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 ad=72.5 as=75.4 pd=14.5 ps=35.1 nf=50         ; L 0.18 cuts DIBL at the 160 mV drop, W keeps vdsat below it at ss_hot
@@ -35,7 +35,7 @@ xmp vreg g vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 ad=72.5 as=75.4 pd=14.5 
 * feedback divider
 xrt vreg fb vss sky130_fd_pr__res_high_po_0p35 l=60.5                                                ; vreg = 2.01 vref, 1.50 V at tt
 xrb fb vss vss sky130_fd_pr__res_high_po_0p35 l=60                                                   ; 55 kOhm, 14 uA divider
-xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1                                         ; 0.3 pF lead spends the margin from xmd on loop gain at 10 MHz; 0.35 pF cost 3 degrees at ff, 105 C, high passives
+xcff vreg fb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1                                         ; 0.2 pF lead at the loop crossover
 
 * output capacitor, MIM stacked over thin-oxide gate
 xco vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=64 m=64                                       ; 116 pF of MIM over xcm, 0.058 mm2
