@@ -564,22 +564,13 @@ proc step_share {before first settled} {
     return [expr {($first - $before) / ($settled - $before)}]
 }
 
-# Change of a burst's frequency with PRESET low before it, from bursts at
-# the same codes at N = 2, 4 and 16. PRESET never falls at N = 2, sleeps one
-# REF period at N = 4 and 13 at N = 16, so the change splits into a step at
-# every N of 4 or more (offset) and the hold capacitors' droop, which grows
-# with the sleep. Both are fractions of the N = 2 frequency, and the burst
-# at N sleeping s seconds runs at n2 x (1 + offset + droop_per_s x s).
-proc sleep_split {n2 n4 n16} {
-    global ref_period
-    foreach value [list $n2 $n4 $n16] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "sleep split: burst frequency '$value' is no positive number"
-        }
+# Fractional frequency change a second of sleep with PRESET low, from two
+# bursts at the same codes whose sleeps differ by extra seconds
+proc droop {short long extra} {
+    if {$extra <= 0} {
+        error "droop: the second burst must sleep longer"
     }
-    set droop_per_s [expr {($n16 - $n4) / $n2 / (12 * $ref_period)}]
-    set offset [expr {($n4 - $n2) / $n2 - $droop_per_s * $ref_period}]
-    return [list $offset $droop_per_s]
+    return [expr {($long / $short - 1) / $extra}]
 }
 
 proc json_numbers {values} {
@@ -625,7 +616,7 @@ proc base_params {marks} {
         generated_by "tclsh benches/model.tcl [lindex $argv 0] (signoff sim signoff/kapwake.toml [lindex $argv 0] --corner $corner)" \
         ref_hz [expr {1.0 / $ref_period}]]
     set params [dict merge $params [tuning $marks]]
-    return [dict merge $params [dict create burst_scale 1 share_n2 1 share_n3 1 droop_per_s 0 sleep_offset 0 \
+    return [dict merge $params [dict create burst_scale 1 share_n2 1 share_n3 1 droop_per_s 0 \
         edge0_delay_s 0 count_close_s 0 startup_deviation {} lock_offset_15_s 0 lock_offset_24_s 0 \
         settling_size_15 0 settling_size_24 0 settling_tau_s 1e-6 \
         jitter [dict create period_s 0 burst_frequency 0 edge0_s 0]]]
@@ -716,9 +707,9 @@ proc stepped {fine size} {
 # one at the lock codes of each end of the FCW range. Each has seven bursts
 # at N = 4 at its codes (the regulator's settling, the lock-point offset
 # and the start-up error). The run at FCW = 24 goes on with a step of 64
-# fine codes at N = 2, a second burst there (settled at N = 2), one at N = 4
-# and one at N = 16 at the same codes (the step at every N of 4 or more and
-# the droop over the sleep), and the step back at N = 4.
+# fine codes at N = 2, a second burst there (settled at N = 2), two bursts
+# at N = 16 (the first gives the droop over one long sleep, the second the
+# settled frequency at N = 16), and the step back at N = 4.
 proc measure_params {} {
     global folder ref_period
     set params [base_params {0 16 32 64 96 127}]
@@ -730,7 +721,7 @@ proc measure_params {} {
 
     set high [stepped $fine 64]
     set steps [lrepeat 7 [list 4 $coarse $fine]]
-    lappend steps [list 2 $coarse $high] [list 2 $coarse $high] [list 4 $coarse $high] [list 16 $coarse $high] \
+    lappend steps [list 2 $coarse $high] [list 2 $coarse $high] [list 16 $coarse $high] [list 16 $coarse $high] \
         [list 4 $coarse $fine]
     lassign [open_loop bursts_24 [burst_plan [expr {3 * $ref_period}] $steps] 20 23] found f
     lassign [open_loop bursts_15 [burst_plan [expr {3 * $ref_period}] [lrepeat 7 [list 4 $coarse15 $fine15]]] 12 14] \
@@ -743,15 +734,15 @@ proc measure_params {} {
         [list [since_first $found15] $f15]]] tau fits
     lassign $fits fit24 fit15
 
-    # N = 2 against N = 16 at the stepped codes, with the burst at N = 4
-    # between them to tell the droop from the step at every N of 4 or more
+    # N = 2 against N = 16 at the stepped codes; the droop is the first
+    # long sleep's change
     lassign [lrange $f 6 11] f7 f8 f9 f10 f11 f12
-    lassign [sleep_split $f9 $f10 $f11] offset droop_per_s
+    set droop_per_s [droop $f9 $f10 [expr {13 * $ref_period}]]
     set droop_16 [expr {$droop_per_s * 13 * $ref_period}]
     set settling_n [expr {abs($f11 / $f9 - 1) * 100}]
-    set d4 [expr {1 + $offset + $droop_per_s * $ref_period}]
+    set d4 [expr {1 + $droop_per_s * $ref_period}]
     set share_n2 [step_share [expr {$f7 / $d4}] $f8 $f9]
-    set share_n3 [step_share [expr {$f11 / (1 + $offset + $droop_16)}] [expr {$f12 / $d4}] [expr {$f7 / $d4}]]
+    set share_n3 [step_share [expr {$f11 / (1 + $droop_16)}] [expr {$f12 / $d4}] [expr {$f7 / $d4}]]
 
     # the whole top against the tuning curve, settled at N = 4
     set curve [python_model frequency $path $coarse $fine]
@@ -767,7 +758,7 @@ proc measure_params {} {
     set offset15 [burst::mean [lmap burst [lrange $found15 2 end] {lock_offset $burst 12 $aperture}]]
 
     set params [dict merge $params [edge_params [lrange $found 0 6] 23] [dict create \
-        burst_scale $burst_scale share_n2 $share_n2 share_n3 $share_n3 droop_per_s $droop_per_s sleep_offset $offset \
+        burst_scale $burst_scale share_n2 $share_n2 share_n3 $share_n3 droop_per_s $droop_per_s \
         lock_offset_15_s $offset15 lock_offset_24_s $offset24 \
         settling_size_15 [lindex $fit15 1] settling_size_24 [lindex $fit24 1] settling_tau_s $tau]]
     write_params $path $params
@@ -775,7 +766,7 @@ proc measure_params {} {
     return [dict merge $params [dict create lock_coarse $lock_coarse lock_fine $lock_fine \
         settling_pct [expr {max($settling_24, $settling_15)}] settling_24_pct $settling_24 settling_15_pct $settling_15 \
         settling_n_pct $settling_n droop_16_pct [expr {$droop_16 * 100}] \
-        settled_n_net_pct [expr {($f11 / $f9 - 1 - $droop_16) * 100}]]]
+        settled_n_net_pct [expr {(($f11 / $f9) / (1 + $droop_16) - 1) * 100}]]]
 }
 
 # Jitter estimate at the lock codes: the ring's own noise accumulates period
@@ -850,16 +841,16 @@ proc model_bench {} {
     set path [file join $folder params.json]
     write_params $path $params
     puts "note: parameters in $path"
-    foreach key {burst_scale share_n2 share_n3 droop_per_s sleep_offset edge0_delay_s count_close_s lock_offset_15_s lock_offset_24_s
+    foreach key {burst_scale share_n2 share_n3 droop_per_s edge0_delay_s count_close_s lock_offset_15_s lock_offset_24_s
                  settling_size_15 settling_size_24 settling_tau_s} {
         puts [format "note: %s %.6g" $key [dict get $params $key]]
     }
     puts [format "note: settling at fixed codes %.4f %% at FCW = 24, %.4f %% at FCW = 15" \
         [dict get $figures settling_24_pct] [dict get $figures settling_15_pct]]
+    puts [format "note: N = 16 against N = 2 net of the droop %+.4f %%" [dict get $figures settled_n_net_pct]]
     puts [format "settling_pct = %.4f" [dict get $figures settling_pct]]
     puts [format "settling_n_pct = %.4f" [dict get $figures settling_n_pct]]
     puts [format "droop_16_pct = %.4f" [dict get $figures droop_16_pct]]
-    puts [format "settling_n_net_pct = %.4f" [expr {abs([dict get $figures settled_n_net_pct])}]]
     puts [format "regulator_size_24_pct = %.4f" [expr {100 * [dict get $params settling_size_24]}]]
     puts [format "regulator_size_15_pct = %.4f" [expr {100 * [dict get $params settling_size_15]}]]
     puts [format "regulator_tau_ns = %.1f" [expr {1e9 * [dict get $params settling_tau_s]}]]
@@ -988,7 +979,7 @@ proc compare_params {} {
     set aperture [aperture {*}[preset_point $coarse $fine]]
     set offset [burst::mean [lmap burst [lrange $found 0 1] {lock_offset $burst 20 $aperture}]]
     set params [dict merge $params [edge_params [lrange $found 0 1] 22] [dict create \
-        burst_scale [expr {$f2 / $curve}] share_n2 $share share_n3 $share droop_per_s 0 sleep_offset 0 \
+        burst_scale [expr {$f2 / $curve}] share_n2 $share share_n3 $share droop_per_s 0 \
         lock_offset_15_s $offset lock_offset_24_s $offset \
         settling_size_15 $shortfall settling_size_24 $shortfall settling_tau_s [expr {$n * $ref_period / 10}]]]
     write_params $path $params

@@ -251,44 +251,55 @@ The rows are from the present design. A 270 kohm resistor from the first
 stage's output to the mirror's diode node sets the first stage's gain in
 place of the lag-lead network, so vreg lies on a load line, and from the
 sleep load at the run's own supply to full load at 1.68 V it falls by 14 to
-26 mV. The gate stage runs at twice its former current (the sink xmm at 2:1
-with xmn, the replica diode xmd at 1:50 of the pass), which moves the gate's
-pole up, and the lead across the upper divider resistor is 0.3 pF. The LDO
-takes the bias's half-size output and mirrors its tail from it at about
-4:1, so its tail current is the same as before (within 0.7 % at the
-corners).
+26 mV. The LDO takes the bias's half-size output and mirrors its tail from
+it at about 4:1, so its tail current is the same as before (within 0.7 % at
+the corners), and every figure moved by at most 0.3 dB and 0.2 mV against
+the full-size output.
 
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
 run             process  VDD     temp   passives  vreg (V)  vreg at 1.68 V (V)  rejection, 1.68 to 1.74 V (dB)  droop (mV)  quiescent (uA)  result
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
-tt              tt       1.8 V   27 C   typical   1.508     1.488               41.6                            11.6        34.2            pass
-ss_hot          ss       1.71 V  105 C  high      1.529     1.514               45.0                            12.4        34.0            pass
-ff_cold         ff       1.89 V  -40 C  low       1.502     1.476               34.6                            11.0        34.3            pass
-ss_cold         ss       1.71 V  -40 C  high      1.535     1.520               39.1                            11.6        32.8            pass
-ff_hot_low      ff       1.71 V  105 C  low       1.493     1.478               40.3                            13.3        39.1            pass
-ss_lowrc_hot    ss       1.71 V  105 C  low       1.573     1.557               33.4                            13.5        44.1            pass
-ss_lowrc_cold   ss       1.71 V  -40 C  low       1.567     1.553               34.3                            12.5        41.4            pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      1.470     1.444               37.6                            10.1        26.6            pass
-ff_highrc_hot   ff       1.71 V  105 C  high      1.451     1.436               46.1                            12.2        29.9            pass
-==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  ======
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
+tt              tt       1.8 V   27 C   typical   1.508     1.488               40.3                            13.0        31.7            pass
+ss_hot          ss       1.71 V  105 C  high      1.529     1.514               42.8                            14.5        31.7            pass
+ff_cold         ff       1.89 V  -40 C  low       1.502     1.476               33.5                            11.9        32.0            pass
+ss_cold         ss       1.71 V  -40 C  high      1.535     1.521               38.6                            12.4        29.2            pass
+ff_hot_low      ff       1.71 V  105 C  low       1.493     1.478               38.4                            15.4        37.1            fail, droop
+ss_lowrc_hot    ss       1.71 V  105 C  low       1.573     1.557               31.4                            15.3        41.6            fail, rejection, droop
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1.568     1.553               33.3                            13.1        37.6            pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      1.470     1.444               36.8                            11.4        24.5            pass
+ff_highrc_hot   ff       1.71 V  105 C  high      1.451     1.436               44.4                            14.7        28.1            pass
+==============  =======  ======  =====  ========  ========  ==================  ==============================  ==========  ==============  =====================
 
-vreg holds at 1.68 V and full load in every run, and every run meets the
-budgets. The lowest rejection is 33.4 dB and the largest droop 13.5 mV,
-both at ss, 1.71 V, 105 C with low passives, where vreg sits 123 mV below
-the 1.68 V trough. Before the gate stage was doubled the same runs read
-31.4 dB and 15.5 mV there, and 15.5 mV at ff_hot_low. The three attempts
-are recorded under crossings-ldo in doc/attempts. In a loop-gain deck broken at xm1's
-gate (full load, 1.68 V, scratch) the phase margin is 75.9, 67.5 and 84.2
-degrees at tt, ss_hot and ff_cold against 71.0, 64.5 and 77.1 before, and at
-least 64.4 degrees at every crossing. The quiescent current rose by 1.7 to
-4.0 uA.
+vreg holds at 1.68 V and full load in every run, and the quiescent current
+stays far inside its budget. Two crossings miss.
 
-Note that vreg spans 1.44 to 1.57 V over the crossings against 1.50 to
-1.53 V over the corners, because vref moves with the resistors' spread. The
-DAC's currents are V/R of vreg, so the band runs at the crossings see that
-spread as well. An LDO run takes about 0.2 CPU-minutes. The runs are
-build/signoff/l1-ldo-RUN of the design change, made without mismatch
-samples.
+At ss, 1.71 V and 105 C with low passives the rejection is 31.4 dB, 1.6 dB
+short. vreg sits at 1.557 V at 1.68 V there and leaves 123 mV across the
+pass device, and the same run gives 40.7 dB at 1.74 V, so the loss is at
+the ripple trough. The lag-lead network held 33.7 dB at about the same
+headroom, so we read the miss as less loop gain at 10 MHz from the
+resistive first stage than from the network. The droop is 15.4 and
+15.3 mV at the two 105 C crossings with low passives, 0.3 to 0.4 mV over
+its budget. It grows by 2 to 4 mV from -40 to 105 C and by about 0.7 mV
+from high to low passives, where the resistor that sets the first stage's
+gain and the MIM part of the output capacitor are both at their low ends.
+
+A gate stage at twice the current (the sink xmm at 2:1 with xmn, the
+replica diode xmd at 1:50 of the pass) with a 0.3 pF lead met every
+crossing in this bench, with 33.4 dB and 13.5 mV at ss_lowrc_hot and at
+least 64.4 degrees of phase margin (loop-gain deck broken at xm1's gate,
+scratch). Together with the DAC's faster reference it broke the model
+bench's settling between N = 2 and N = 16 and the compare bench in CI, so
+it was set back. The three attempts are recorded under crossings-ldo in
+doc/attempts.
+
+The rejection is also close to its budget at ff_cold (33.5 dB) and at ss
+with low passives and -40 C (33.3 dB). Note that vreg spans 1.44 to 1.57 V
+over the crossings against 1.50 to 1.53 V over the corners, because vref
+moves with the resistors' spread. The DAC's currents are V/R of vreg, so
+the band runs at the crossings see that spread as well. An LDO run takes
+about 0.2 CPU-minutes. The runs are build/signoff/b3-ldo-RUN, made without
+mismatch samples.
 
 Bias (benches/bias.sp)
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -16,9 +16,7 @@ Parameter file (JSON, one corner, written by benches/model.tcl):
     burst_scale         settled burst frequency in the whole top over ring_hz at the same codes
     share_n2            share of a code step's frequency change seen in the next burst at N = 2
     share_n3            the same for N of 3 and more
-    sleep_offset        fractional frequency change at every N of 4 or more, where PRESET falls
-                        between bursts (none at N = 2 and 3)
-    droop_per_s         further fractional change per second with PRESET low (N - 3 REF periods)
+    droop_per_s         fractional frequency change per second with PRESET low (N - 3 REF periods)
     edge0_delay_s       ring edge 0 after the REF start edge
     count_close_s       the counter's window close less edge 0 less one REF period
     startup_deviation   fractional deviation of ring periods 1, 2, ... from the settled period
@@ -54,8 +52,8 @@ FINE_CODES = 512
 FINE_MID = 256
 COUNT_MAX = 63
 
-SCALARS = ("ref_hz", "burst_scale", "share_n2", "share_n3", "sleep_offset", "droop_per_s", "edge0_delay_s",
-           "count_close_s", "lock_offset_15_s", "lock_offset_24_s", "settling_size_15", "settling_size_24", "settling_tau_s")
+SCALARS = ("ref_hz", "burst_scale", "share_n2", "share_n3", "droop_per_s", "edge0_delay_s", "count_close_s",
+           "lock_offset_15_s", "lock_offset_24_s", "settling_size_15", "settling_size_24", "settling_tau_s")
 N_MAX = 16
 JITTER = ("period_s", "burst_frequency", "edge0_s")
 
@@ -121,8 +119,6 @@ def check_params(params):
     for key in ("lock_offset_15_s", "lock_offset_24_s"):
         if abs(params[key]) > 2e-9:
             raise ParameterError(f"{key} is {params[key]}, more than 2 ns")
-    if abs(params["sleep_offset"]) > 0.05:
-        raise ParameterError(f"sleep_offset is {params['sleep_offset']}, more than 5 %")
     for key in ("settling_size_15", "settling_size_24"):
         if abs(params[key]) > 0.2:
             raise ParameterError(f"{key} is {params[key]}, more than 20 %")
@@ -241,9 +237,8 @@ class Analog:
         return self.params["share_n2"] if n <= 2 else self.params["share_n3"]
 
     def droop(self, n):
-        if n <= 3:
-            return 0.0
-        return self.params["sleep_offset"] + self.params["droop_per_s"] * (n - 3) * self.ref_period
+        sleep = max(0, n - 3) * self.ref_period
+        return self.params["droop_per_s"] * sleep
 
     def between_ends(self, frequency, low, high):
         """Interpolate a value measured at FCW = 15 (low) and 24 (high) with the ring's period."""

@@ -110,23 +110,20 @@ xrf9b fl9 dfx vss sky130_fd_pr__res_high_po_0p35 l=35.3
 xrfout fn9 a vss sky130_fd_pr__res_high_po_0p35 l=325.6 ; 9 units and their heads
 
 * reference for node a: 4/7 of vreg sets the code-0 current near a tenth of full scale
-* Units of l 30 let the reference follow vreg's sag in a burst and its recovery after it
-* within a few ns. At l 60 it lagged vreg by about 1 mV at the start of a burst at N = 2,
-* which ran the ring 0.08 % slower there than at N = 16.
-xrdt0 vreg dv1 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdt1 dv1 dv2 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdt2 dv2 dv3 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdt3 dv3 dv4 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdt4 dv4 dv5 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdt5 dv5 vref vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb0 vref dw1 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb1 dw1 dw2 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb2 dw2 dw3 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb3 dw3 dw4 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb4 dw4 dw5 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb5 dw5 dw6 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb6 dw6 dw7 vss sky130_fd_pr__res_high_po_1p41 l=30
-xrdb7 dw7 vss vss sky130_fd_pr__res_high_po_1p41 l=30
+xrdt0 vreg dv1 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdt1 dv1 dv2 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdt2 dv2 dv3 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdt3 dv3 dv4 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdt4 dv4 dv5 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdt5 dv5 vref vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb0 vref dw1 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb1 dw1 dw2 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb2 dw2 dw3 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb3 dw3 dw4 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb4 dw4 dw5 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb5 dw5 dw6 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb6 dw6 dw7 vss sky130_fd_pr__res_high_po_1p41 l=60
+xrdb7 dw7 vss vss sky130_fd_pr__res_high_po_1p41 l=60
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF against kickback from the pair
 
 * opamp

@@ -31,7 +31,6 @@ def made_up(**changes):
         "burst_scale": 1.0,
         "share_n2": 1.0,
         "share_n3": 1.0,
-        "sleep_offset": 0.0,
         "droop_per_s": 0.0,
         "edge0_delay_s": 0.0,
         "count_close_s": 0.0,
@@ -204,29 +203,6 @@ def test_next_burst_share_and_droop():
     # 13 REF periods of sleep at N = 16 lower it by 1e3 x 520 ns = 0.052 %
     ring.burst(50, 256, 23, 16)
     assert 1 / (ring.edges[5] - ring.edges[4]) == pytest.approx(before * (1 - 520e-9 * 1e3))
-
-
-@pytest.mark.parametrize("offset", [0.001, -0.002])
-def test_sleep_offset_only_where_preset_falls(offset):
-    ring = analog.Analog(made_up(sleep_offset=offset, droop_per_s=2e3))
-    settled = ring.frequency(50, 256)
-    read = {}
-    for n in (2, 3, 4, 16):
-        ring.burst(50, 256, 23, n)
-        read[n] = 1 / (ring.edges[5] - ring.edges[4])
-    assert read[2] == pytest.approx(settled)
-    assert read[3] == pytest.approx(settled)
-    assert read[4] == pytest.approx(settled * (1 + offset + 2e3 * 40e-9))
-    assert read[16] == pytest.approx(settled * (1 + offset + 2e3 * 520e-9))
-
-
-def test_sleep_offset_missing_or_large():
-    params = made_up()
-    del params["sleep_offset"]
-    with pytest.raises(analog.ParameterError, match="sleep_offset"):
-        analog.check_params(params)
-    with pytest.raises(analog.ParameterError, match="sleep_offset"):
-        analog.check_params(made_up(sleep_offset=0.1))
 
 
 @pytest.mark.parametrize("size", [0.01, -0.004])

@@ -71,26 +71,11 @@ check "share falling" {[near [step_share 610e6 601e6 600e6] 0.9 1e-9]}
 check "share above one" {[near [step_share 600e6 611e6 610e6] 1.1 1e-9]}
 fails "share of no step" {step_share 600e6 600e6 600.001e6} "*too small*"
 
-# step at N of 4 or more and droop, from the same codes at N = 2, 4 and 16:
-# 600 MHz at N = 2, +0.1 % at any N of 4 or more, -500 /s over the sleep
-proc sleep_case {offset droop} {
-    set n4 [expr {600e6 * (1 + $offset + $droop * 40e-9)}]
-    set n16 [expr {600e6 * (1 + $offset + $droop * 520e-9)}]
-    return [sleep_split 600e6 $n4 $n16]
-}
-lassign [sleep_case 1e-3 -500] offset droop
-check "sleep offset" {[near $offset 1e-3 1e-9]}
-check "sleep droop" {[near $droop -500 1e-3]}
-lassign [sleep_case -1e-3 500] offset droop
-check "sleep offset negative" {[near $offset -1e-3 1e-9]}
-check "sleep droop rising" {[near $droop 500 1e-3]}
-lassign [sleep_split 600e6 600.6e6 600.6e6] offset droop
-check "sleep offset alone" {[near $offset 1e-3 1e-9] && [near $droop 0 1e-9]}
-lassign [sleep_split 600e6 600e6 600.36e6] offset droop
-check "droop alone, not taken as offset" {[near $droop [expr {0.36e6 / 600e6 / 480e-9}] 1e-3] && [near $offset -5e-5 1e-9]}
-fails "sleep split garbled" {sleep_split 600e6 x 600e6} "*no positive number*"
-fails "sleep split missing" {sleep_split 600e6 600e6 {}} "*no positive number*"
-fails "sleep split negative" {sleep_split 600e6 -600e6 600e6} "*no positive number*"
+# droop from the same codes after a short and a long sleep
+check "droop falling" {[near [droop 600e6 599.7e6 480e-9] [expr {-0.3e6 / 600e6 / 480e-9}] 1e-6]}
+check "droop rising" {[near [droop 599.7e6 600e6 480e-9] [expr {0.3e6 / 599.7e6 / 480e-9}] 1e-6]}
+fails "droop without a longer sleep" {droop 600e6 599.7e6 0} "*sleep longer*"
+fails "droop garbled" {droop 600e6 x 480e-9}
 
 # Edges from a table: REF rising at 40 ns, a ring at 600 MHz from 40.1 ns,
 # the flop's clock 250 ps after edge 24, the replica 300 ps after the stop.

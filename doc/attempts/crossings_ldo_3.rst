@@ -47,4 +47,15 @@ to 2.9 ps at tt, 11.0 to 8.5 ps at ff_cold) and the shares of the
 references (17 and 22 ps) and the output buffer (12 and 8 to 9 ps) stayed,
 so the rise comes from the three paths adding more nearly in phase. At tt
 the shares sum to 34.5 ps against a whole-rail figure of 21.8 ps before and
-to 31.6 against 30.4 ps now. Kept.
+to 31.6 against 30.4 ps now. 
+In the clean-clone CI run of 363d0f7, which also carried the DAC
+reference divider of l 30 units (settling-n, attempt 5), the model bench
+read N = 16 against N = 2 as 0.196 % at tt, against 0.039 % in a hand run
+of the same DAC with the former LDO, and the fit of its regulator step
+gave 0.29 % against -0.007 %. The compare bench stopped at tt with the
+transistors 0.18 % off 575 MHz before the step, more than its 0.1 %, and
+the ripple bench read 36.2, 37.7 and 35.5 ps at tt, ss_hot and ff_cold
+(30.4 ps at tt in a hand run with the former DAC reference). That run was
+stopped once those had failed. Not kept: the settling between N = 2 and
+N = 16 and the compare bench are rows of the corners, so the LDO was set
+back and the miss at the crossings stays listed.
