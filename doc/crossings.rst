@@ -61,8 +61,11 @@ crossing. The three corners come from signoff/kapwake.toml and are listed
 first for comparison. The budgets are those of the architecture, in its
 "Blocks" and "Budgets" sections.
 
-The tables of the early/late flop, LDO, bias and nextburst are from the
-present design and were run without mismatch samples (``--samples 0``).
+The tables of the LDO and bias are from the present design, and those of
+the early/late flop and nextburst from the design before the bias's LDO
+output was halved. That change leaves vref and the DAC's bias current the
+same to the last printed digit in every bias run, so those two tables were
+not rerun. Every table was run without mismatch samples (``--samples 0``).
 Where the bench holds the ring (flop and nextburst), the ring is the netlist
 extracted from its layout, and the other blocks are schematics. The
 counter, phase generator, output buffer and level shifter were not rerun.

@@ -815,7 +815,11 @@ Settling row at ff_cold is the simulator's scatter
     drifting smoothly, so nothing analog alternates. With a 20 ps largest
     step the same bursts read 376.88 to 376.93 MHz and settle to 0.0032 %,
     and with reltol 1e-4 to 0.0052 %, at 2.6 and 2.2 times the CPU. The
-    bench keeps the loop's step control, so the row stays open.
+    bench keeps the loop's step control, so the row stays open. With the
+    DAC's reference divider at l 30 units (not kept, see "DAC reference
+    behind vreg at N = 2") the row read 0.029 % at ff_cold in the
+    clean-clone CI run of c64623d, so the divider's recovery between
+    bursts may take part in this miss as well.
 
 DAC reference behind vreg at N = 2
     The model bench read N = 16 against N = 2 as 0.137 % at tt and took
@@ -828,10 +832,15 @@ DAC reference behind vreg at N = 2
     the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with
     200 fF) followed it with about 15 ns, so at N = 2 every burst began with
     the reference about 1 mV low. Units of l 30 settle it within a few ns
-    for 7 uA more from vreg. The model bench now runs a burst at N = 4
-    between N = 2 and N = 16 at the same codes, which separates the step at
-    every N of 4 or more from a droop that grows with the sleep (scratch
-    runs and hand runs of the model bench at tt, extracted ring).
+    for 7 uA more from vreg and brought the figure to 0.033, 0.075 and
+    0.020 % at tt, ss_hot and ff_cold, but in the clean-clone CI run of
+    c64623d the compare bench's transistors ran 0.139 % off 575 MHz before
+    the step at ff_cold, against its 0.1 %, and the ripple row rose from
+    about 20 ps to 33 to 36 ps. The divider is back at l 60 and the figure
+    stays open (signoff/pending, settling-n). A bench with a burst at N = 4
+    between N = 2 and N = 16 separates the step at every N of 4 or more
+    from a droop that grows with the sleep, but its model change was run at
+    tt alone and did not land.
 
 Looser tolerances for a burst
     In a scratch copy of the CI run's model bench deck at tt (extracted

@@ -300,6 +300,12 @@ stands in signoff/pending.
        settles the same bursts to 0.0032 % (scratch copies of the CI run's
        ff_cold deck, extracted top). Listed in signoff/pending after
        three attempts, with the N = 2 against N = 16 figure (settling-n).
+       That figure (0.137 % at tt) is not droop: bursts at N = 4, 8 and 16
+       read alike, and at N = 2 the DAC's reference divider is still
+       recovering from the last burst. A faster divider brought it to
+       0.033 to 0.075 % but failed the compare bench at ff_cold in the
+       clean-clone CI run of c64623d, so settling-n stays open with five
+       recorded attempts.
    * - D2
      - serious
      - The settled loop at FCW = 15 locked 72 ps late at tt while FCW = 24

@@ -28,7 +28,10 @@ Result: at tt, N = 16 against N = 2 reads 0.122 % with a droop of -0.0014 %,
 so 0.123 % net of droop against -0.003 % before (model bench, extracted
 ring; before from the CI run and from build/signoff/model-tt, after from
 build/signoff/model-tt-split). The other rows at tt hold (locked 27 bursts
-against 24, cold start 21, relock 18, no false unlock). Kept: the row now
-reads a miss at tt that the old split hid. The bench change alone was not
-run at ss_hot and ff_cold; with attempt 5 it reads 0.050 and 0.034 % net of
-droop there.
+against 24, cold start 21, relock 18, no false unlock). The bench change alone was not run at ss_hot and ff_cold.
+
+Not landed. The model's new sleep step moves every model row, and alone it
+was run at tt only, where the locked output rose at burst 27 against 24
+(limit 30, and 26 at ff_cold before). The bench is as before, and this
+record keeps what the split showed: the change between N = 2 and N = 16 is
+a step at every N of 4 or more, not droop.

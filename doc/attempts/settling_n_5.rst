@@ -38,4 +38,17 @@ nextburst-tt-dacref, and a scratch copy of its deck with the old divider),
 and the step onto the hold capacitors when PRESET falls reads 2.75 to
 3.33 mV on vn and 0.56 to 0.79 mV on vp against 2.60 to 3.30 and 0.64 to
 0.86 mV (scratch copies of the FCW = 24 deck at tt). All from the extracted
-ring. Kept.
+ring. 
+
+In the clean-clone CI run of c64623d (this divider, attempt 4's bench and
+the bias with its half-size LDO output) the model bench read N = 16
+against N = 2 as 0.033, 0.075 and 0.020 % at tt, ss_hot and ff_cold (net of
+droop 0.049, 0.062 and 0.017 %), the settling row 0.029, 0.014 and 0.029 %,
+and the locked output rose at burst 25, 25 and 24. The compare bench then
+stopped at ff_cold: at the codes that the open-loop bursts put at 575 MHz
+the transistor loop ran 576.3 and 575.3 MHz, 0.139 % off before the step
+against its 0.1 %. The ripple row rose to 33.1, 32.5 and 35.5 ps at tt,
+ss_hot and ff_cold (limit 60), from 21.8, 18.3 and 18.0 ps, because the
+faster divider also passes more of vreg's 10 MHz ripple to the DAC. The
+run was stopped once the compare bench had failed. Not kept: the divider
+is back at l 60 units, and the row stays listed.

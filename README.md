@@ -118,7 +118,7 @@ The logic goes through the kit's stock OpenROAD flow (`make flow`, flow/README.m
 
 ### Settling to the burst load
 
-The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run), each burst from the third after enable stays within 0.040, 0.016 and 0.052 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. N = 16 against N = 2 at the same codes reads 0.137, 0.026 and 0.027 %, of which the first long sleep gives 0.140, 0.023 and 0.021 %. The bench takes that as the hold capacitors' droop, but it cannot tell the droop from a shift of the regulator with N, so the budget's 0.1 % net of droop stays open (signoff/pending, settling-n). In a scratch run of the LDO and bias with burst loads, vreg differs by 0.15 mV (about 0.02 %) between N = 2 and N = 16. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.1, 14.6 and 11.9 mV of droop and 40.5, 42.9 and 33.7 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck).
+The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run), each burst from the third after enable stays within 0.040, 0.016 and 0.052 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. N = 16 against N = 2 at the same codes reads 0.137, 0.026 and 0.027 % against 0.1 %, and the bench takes the change over the first long sleep (0.140, 0.023 and 0.021 %) as the hold capacitors' droop. That reading is wrong. In hand runs at tt, bursts at N = 4, 8 and 16 at the same codes read alike, all about 0.1 % above N = 2, because every preset refreshes the hold capacitors before the start and PRESET never falls at N = 2. There each burst starts only 40 ns after the last, while the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with 200 fF, about 15 ns) is still recovering from vreg's 13 mV sag in that burst, about 1 mV low. A divider of l 30 units brought the figure to 0.033, 0.075 and 0.020 % in a clean-clone CI run (c64623d), but there the compare bench's transistors ran 0.139 % off 575 MHz before the step at ff_cold, against its 0.1 %, and the ripple row rose from about 20 to 33 to 36 ps, so the divider is as before and the row stays open (signoff/pending, settling-n, with five recorded attempts). In that run the settling row read 0.029 % at ff_cold, so the reference's recovery may take part in the miss that we put down to the simulator. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.0, 14.5 and 11.9 mV of droop and 40.3, 42.8 and 33.5 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. At two crossings it misses by 0.3 to 0.4 mV of droop and 1.6 dB of rejection (doc/crossings.rst). A gate stage at twice the current with a 0.3 pF lead met every crossing in that bench, but in the CI run of 363d0f7, together with the faster divider, it raised N = 16 against N = 2 to 0.196 % at tt, so it was set back (signoff/pending, crossings-ldo). Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck).
 
 ### Power
 
@@ -154,10 +154,10 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 | `make loop FCW=15` at tt | locked at coarse 13 and fine 256 to 257, 0.009 % frequency error, 0.74 % period error, lock point -2.3 ps (72 ps late before the replica fix), locked output up at burst 7, 14.6 CPU-minutes |
 | `make loop N=2` at tt | locked at coarse 38 and fine 249 to 250, 0.008 % frequency error, 0.77 % period error, lock point +5.6 ps (0.217 % before the LDO fix), locked output up at burst 7, 16.4 CPU-minutes |
 | `make loop N=16` at tt | locked at coarse 38 and fine 248 to 249, 0.012 % frequency error, 0.96 % period error, lock point +13.4 ps, locked output up at burst 7, 23.5 CPU-minutes |
-| ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on this landing before the row moved to the codes of FCW = 15. At tt the FCW = 15 codes are worse (21.8 ps), at ss_hot and ff_cold the FCW = 24 codes, so the row does not yet judge the worse end at every corner (signoff/pending, ripple-band) |
+| ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on an earlier landing, before the row moved to the codes of FCW = 15. At tt that run started from an operating point with the window latch at its balance point and vreg 6 mV low; with the latch held closed the same bench reads 19.1 ps (hand run). The FCW = 15 codes are worse at tt (21.8 ps) and ff_cold (18.0 ps), the FCW = 24 codes at ss_hot (24.6 ps at four phases in a hand run), so the row does not judge the worse end there (signoff/pending, ripple-band, with three recorded attempts) |
 | dac_ring at the four passives crossings (its runs of `make crossings`, without mismatch samples) | every row met (doc/crossings.rst) |
 | ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
-| the early/late flop, LDO, bias and nextburst benches at the six crossings (`make crossings`), present design | doc/crossings.rst: the flop and nextburst meet their budgets everywhere (smallest next-burst share 104.3 %). The LDO reads 15.5 mV of droop against 15 at ff and at ss with low passives, both at 1.71 V and 105 C, and 31.4 dB of rejection against 33 at the latter (signoff/pending, crossings-ldo). The bias draws 30.8 uA against 30 uA there (crossings-bias). The counter, phase generator, output buffer and level shifter are unchanged since their crossings runs |
+| the early/late flop, LDO, bias and nextburst benches at the six crossings (`make crossings`) | doc/crossings.rst: the flop and nextburst meet their budgets everywhere (smallest next-burst share 104.3 %), on the design before the bias's LDO output was halved, which leaves vref and the DAC's current unchanged. The bias now draws at most 24.6 uA against its 30 uA (30.8 uA before, at ss, 1.71 V, 105 C with low passives). The LDO reads 15.4 and 15.3 mV of droop against 15 at ff and at ss with low passives, both at 1.71 V and 105 C, and 31.4 dB of rejection against 33 at the latter (signoff/pending, crossings-ldo, three recorded attempts). The counter, phase generator, output buffer and level shifter are unchanged since their crossings runs |
 
 ### Simulation time
 
