@@ -497,7 +497,10 @@ stands in signoff/pending.
        hold capacitors' droop, which a run-length rule would take for a
        lost lock.
      - The movement threshold covers it, and a write of N never drops
-       locked by itself.
+       locked by itself. The 0.13 % turned out to be a step between N = 2
+       and every N of 4 or more, from the DAC reference's recovery at
+       N = 2, not droop (recorded attempts under settling-n). On this
+       landing it reads 0.066 % at tt.
      - false_unlocks includes writes of N to 16, to 2 and to every N from 2
        to 16 in lock at FCW 15 and 24, three seeds, at every corner; the
        logic bench's n_change case at FCW 15 and 24: no fall in the CI

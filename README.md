@@ -27,15 +27,15 @@ Two loops share one measurement. A ripple counter counts ring edges in the run w
 | block | file | supply | job |
 |---|---|---|---|
 | LDO | spice/ldo.sp | vdd | PMOS pass, 1.5 V for vreg, 116 pF of MIM over 480 pF of MOS gate |
-| bias | spice/bias.sp | vdd | resistor-referenced currents and the LDO reference |
+| bias | spice/bias.sp | 30.3 | 30.3 |
 | DAC | spice/dac.sp | vreg | 7-bit coarse and 9-bit fine R/2R current DAC in res_high_po, 20 fine codes a coarse step |
-| ring | spice/ring.sp, layout/ring.tcl | vreg | four pseudo-differential current-starved stages, start and preset switches, hold capacitors, the early/late flop's replica stage; drawn and extracted |
-| phase generator | spice/phasegen.sp | vreg | REF buffer, run window, start and preset phases, the clear |
+| ring | spice/ring.sp, layout/ring.tcl | 575.9 | 320.3 |
+| phase generator | spice/phasegen.sp | 10.7 | 7.7 |
 | counter | spice/counter.sp | vreg | 6-bit ripple counter, enable, arm and output gate retimed on falling ring edges |
 | early/late flop | spice/sampler.sp | vreg | samples the run window on edge FCW through the replica path |
 | output buffer | spice/outbuf.sp | vdd | level shifters and drivers for clk_out and run |
 | level shifter | spice/lsup.sp | vdd | count and early/late bit up to the logic |
-| logic | rtl/ | vdd | sequencer, band search, coarse and fine loops, lock detector, register block |
+| logic | rtl/ | 264.0 | 157.4 |
 
 ## Using it
 
@@ -64,45 +64,46 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
 | lowest frequency, coarse 0 | at most 375 MHz | 209.5 | 187.2 | 245.6 | dac_ring, extracted ring |
-| highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.4 | 965.7 | dac_ring, extracted ring |
+| highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.5 | 965.6 | dac_ring, extracted ring |
 | largest coarse step | at most 20 MHz | 13.49 | 12.81 | 15.00 | dac_ring, extracted ring |
-| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.38 | | | dac_ring, extracted ring, mismatch |
-| fine range | at least 60 MHz | 185.9 | 142.2 | 242.2 | dac_ring, extracted ring |
+| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.39 | | | dac_ring, extracted ring, mismatch |
+| fine range | at least 60 MHz | 185.9 | 142.3 | 242.2 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
-| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 21.8 | 18.3 | 18.0 | ripple, extracted ring |
+| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 23.3 | 18.2 | 17.1 | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
-| average burst frequency error | at most 0.25 % | 0.037 | 0.021 | 0.032 | loop, extracted ring |
-| period error from the fourth cycle | at most 2 % | 0.89 | 0.58 | 0.87 | loop, extracted ring |
-| lock point of the settled loop (project row) | within 40 ps | -2.9 | -11.0 | -6.6 | loop, extracted ring |
-| burst at which the logic's locked output rose | | 7 | 7 | 8 | loop, extracted ring |
+| average burst frequency error | at most 0.25 % | 0.021 | 0.028 | 0.044 | loop, extracted ring |
+| period error from the fourth cycle | at most 2 % | 0.77 | 0.62 | 0.80 | loop, extracted ring |
+| lock point of the settled loop (project row) | within 40 ps | +1.2 | +7.4 | +27.0 | loop, extracted ring |
+| burst at which the logic's locked output rose | | 8 | 9 | 9 | loop, extracted ring |
 | random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.7 | 24.4 | 26.7 | model, estimate from benches on the extracted ring |
 | cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 21 | 21 | 24 | model, from benches on the extracted ring |
 | locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
-| tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.055 | 0.055 | 0.050 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.056 | 0.055 | 0.048 | model, from benches on the extracted ring |
 | four-burst means more than 0.25 % off while locked, after steps of +-0.4 % and +-1 % of the ring's speed in lock (project row) | at most 8 | 8 | 8 | 8 | model, from benches on the extracted ring |
 | bursts from such a step until locked again with every later mean within 0.25 % (project row) | at most 30 | 18 | 19 | 16 | model, from benches on the extracted ring |
 | falls of locked over 60 000 locked bursts and over writes of N in lock (project row) | 0 | 0 | 0 | 0 | model, from benches on the extracted ring |
-| average power from the 1.8 V rail in lock, N = 4, 600 MHz, logic included | at most 1.5 mW | 0.996 | | | power, extracted ring, logic as kit-cell transistors |
-| settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.040 | 0.016 | **0.052** | model bench, open-loop bursts of the extracted top |
-| open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +2.0, +3.3 | +0.3, +0.8 | -6.2, +0.9 | model bench, extracted top |
-| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 6.4 | 6.9 | 9.9 | compare, model and extracted ring |
-| transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.050 | 0.076 | -0.016 | compare, extracted ring |
+| average power from the 1.8 V rail in lock, N = 4, 600 MHz, logic included | at most 1.5 mW | 0.974 | | | power, extracted ring, logic as kit-cell transistors |
+| settled frequency at N = 16 against N = 2, fixed codes (project row) | at most 0.1 % | 0.066 | 0.049 | 0.016 | model bench, open-loop bursts of the extracted top |
+| settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.019 | 0.026 | 0.027 | model bench, open-loop bursts of the extracted top |
+| open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | -0.7, -0.7 | +1.9, +2.0 | -4.0, -1.5 | model bench, extracted top |
+| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 9.4 | 6.2 | 10.4 | compare, model and extracted ring |
+| transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.002 | 0.086 | 0.002 | compare, extracted ring |
 | error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.1 to 21.8** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
 | routing and antenna violations of the logic | 0 | 0 | | | flow, ORFS on sky130hd |
 | worst setup slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.395 (slow) | | | flow, ORFS on sky130hd |
 | worst hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.103 (slow) | | | flow, ORFS on sky130hd |
-| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.6 | 113.8 | 109.3 | nextburst, extracted ring |
+| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.1 | 113.1 | 109.3 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
-| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.5 | | dac_ring, extracted ring |
+| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.6 | | dac_ring, extracted ring |
 | coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.96, 82.3 | | dac_ring, extracted ring |
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
 | coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
 
-The power row is met at 0.996 mW (Power, below), above the architecture's budget of 980 uW and the goal of 0.75 mW. The settling row misses at ff_cold by 0.002 %, and the miss is the simulator's: at the FCW = 15 codes the seven bursts alternate by about 0.035 % while vn, vp and vreg start every burst within 8 uV, and with a 20 ps largest step the same bursts settle to 0.0032 % (scratch run, extracted top). The bench keeps the loop bench's step control, so the row stays open. At tt the settled loop reaches lock by burst 7 and the logic's locked output rises with it, where the landing before judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (116 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The power row is met at 0.974 mW (Power, below), inside the architecture's budget of 980 uW and above the goal of 0.75 mW. Both settling rows are met at every corner on this landing: 0.019, 0.026 and 0.027 % from the third burst at fixed codes, and 0.066, 0.049 and 0.016 % between N = 16 and N = 2. On the landing before they read 0.040, 0.016 and 0.052 % and 0.137, 0.026 and 0.027 %, and the only change in the blocks those bursts run is the bias's half-size LDO output, which moved the LDO's tail by at most 0.7 % and the LDO bench's figures by at most 0.3 dB and 0.2 mV. So both figures follow small changes in the regulator's transient (or the simulator's handling of it) much more than the block benches do, and we don't read their margins as large (Settling to the burst load, below). At tt the settled loop reaches lock by burst 8 and the logic's locked output rises with it, where an earlier landing judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (115 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
-A release check (`signoff run --release`) on 0c11b3d, on six cores beside other runs, gave ring SIGNOFF PASS and kapwake SIGNOFF FAIL, refusing only settling_model, which was open without records of its attempts. The row now names its three recorded attempts (doc/attempts) as out of reach, which a release lets stand; the release was not run again after that change.
+A release check (`signoff run --release`) on 0c11b3d, on six cores beside other runs, gave ring SIGNOFF PASS and kapwake SIGNOFF FAIL, refusing only settling_model, which was then open without records of its attempts. That row is met on this landing and no longer carries out_of_reach. The release was not run on this landing.
 
 The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and ring alone, then starts the closed loop warm through the registers with the fine code 8 steps off, every analog block as transistors and the logic of rtl/ in Icarus through d_cosim, for exactly 11 bursts at N = 4. REF comes through 100 ohm with 100 ps edges, every logic output drives its block through 300 ohm and clk_out drives 100 fF of MIM. The figures judge the last four bursts.
 
@@ -118,32 +119,32 @@ The logic goes through the kit's stock OpenROAD flow (`make flow`, flow/README.m
 
 ### Settling to the burst load
 
-The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run), each burst from the third after enable stays within 0.040, 0.016 and 0.052 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. N = 16 against N = 2 at the same codes reads 0.137, 0.026 and 0.027 % against 0.1 %, and the bench takes the change over the first long sleep (0.140, 0.023 and 0.021 %) as the hold capacitors' droop. That reading is wrong. In hand runs at tt, bursts at N = 4, 8 and 16 at the same codes read alike, all about 0.1 % above N = 2, because every preset refreshes the hold capacitors before the start and PRESET never falls at N = 2. There each burst starts only 40 ns after the last, while the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with 200 fF, about 15 ns) is still recovering from vreg's 13 mV sag in that burst, about 1 mV low. A divider of l 30 units brought the figure to 0.033, 0.075 and 0.020 % in a clean-clone CI run (c64623d), but there the compare bench's transistors ran 0.139 % off 575 MHz before the step at ff_cold, against its 0.1 %, and the ripple row rose from about 20 to 33 to 36 ps, so the divider is as before and the row stays open (signoff/pending, settling-n, with five recorded attempts). In that run the settling row read 0.029 % at ff_cold, so the reference's recovery may take part in the miss that we put down to the simulator. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.0, 14.5 and 11.9 mV of droop and 40.3, 42.8 and 33.5 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. At two crossings it misses by 0.3 to 0.4 mV of droop and 1.6 dB of rejection (doc/crossings.rst). A gate stage at twice the current with a 0.3 pF lead met every crossing in that bench, but in the CI run of 363d0f7, together with the faster divider, it raised N = 16 against N = 2 to 0.196 % at tt, so it was set back (signoff/pending, crossings-ldo). Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck).
+The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run of this landing), each burst from the third after enable stays within 0.019, 0.026 and 0.027 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. The settled frequency at N = 16 is 0.066, 0.049 and 0.016 % from that at N = 2 at the same codes, against 0.1 %. The bench prints the change over the first long sleep apart as the hold capacitors' droop, but that label is wrong. In hand runs at tt on the landing before, bursts at N = 4, 8 and 16 at the same codes read alike, all about 0.1 % above N = 2, because every preset refreshes the hold capacitors before the start and PRESET never falls at N = 2. There each burst starts only 40 ns after the last, while the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with 200 fF, about 15 ns) is still recovering from vreg's 13 mV sag in that burst. A divider of l 30 units brought the figure to 0.033, 0.075 and 0.020 % in a clean-clone CI run (c64623d), but there the compare bench's transistors ran 0.139 % off 575 MHz before the step at ff_cold, against its 0.1 %, and the ripple row rose from about 20 ps to 33 to 36 ps, so the divider is as before (five attempts recorded in doc/attempts under settling-n). On the landing before, both settling figures missed (0.052 % at ff_cold, 0.137 % at tt), and with the bias's LDO output halved they meet, although that change moved the LDO's tail by at most 0.7 %. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.0, 14.5 and 11.9 mV of droop and 40.3, 42.8 and 33.5 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. At two crossings it misses by 0.3 to 0.4 mV of droop and 1.6 dB of rejection (doc/crossings.rst). A gate stage at twice the current with a 0.3 pF lead met every crossing in that bench, but in the CI run of 363d0f7, together with the faster divider, it raised N = 16 against N = 2 to 0.196 % at tt, so it was set back (signoff/pending, crossings-ldo). Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck, before the bias change).
 
 ### Power
 
-The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the 8-core CI run of this landing (0c11b3d); N = 2 and 16 are `make power N=2` and `make power N=16` on the same code, run by hand beside the two-core CI run on other cores and copied into that run's results folder for `make datasheet`. They took 38 and 58 minutes of ngspice time (28 and 44 of them the logic) on shared cores.
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the 8-core CI run of this landing (e64ba49). N = 2 is `make power N=2` on the same design, run by hand beside that CI run. The N = 16 column is from the landing before (0c11b3d), where the bias drew 7.5 uW more at every N; its rerun on this design was not finished when this was written. The hand runs took 38 to 58 minutes of ngspice time (28 to 44 of them the logic) on shared cores.
 
 | block, uW | budget | N = 2 | N = 4 | N = 16 |
 |---|---|---|---|---|
-| LDO quiescent | 110 | 81.8 | 70.7 | 58.8 |
-| bias | 55 | 37.8 | 37.8 | 37.8 |
-| DAC, core and output branch | 315 | 286.7 | 263.8 | 192.3 |
-| ring | 115 | 575.7 | 320.3 | 80.1 |
-| counter and early/late flop | 25 | 78.8 | 39.4 | 9.9 |
+| LDO quiescent | 110 | 82.1 | 70.7 | 58.8 |
+| bias | 55 | 30.3 | 30.3 | 37.8 |
+| DAC, core and output branch | 315 | 293.1 | 257.8 | 192.3 |
+| ring | 115 | 575.9 | 320.3 | 80.1 |
+| counter and early/late flop | 25 | 79.3 | 39.4 | 9.9 |
 | phase generator | 20 | 10.7 | 7.7 | 4.1 |
-| output buffer into 100 fF | 75 | 166.0 | 83.0 | 20.8 |
-| level shifters | | 14.8 | 7.4 | 1.8 |
-| logic | 150 | 258.6 | 166.0 | 86.2 |
-| total | 980 | 1510.9 | 996.1 | 491.7 |
+| output buffer into 100 fF | 75 | 165.9 | 83.0 | 20.8 |
+| level shifters | | 15.4 | 7.4 | 1.8 |
+| logic | 150 | 264.0 | 157.4 | 86.2 |
+| total | 980 | 1516.8 | 974.0 | 491.7 |
 
-The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4:
+The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4, and the others leave room for them:
 - the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz. The architecture's 115 uW is for the run alone, and it already expected about 180 uW from the currents landed then; the DAC's output copy was tripled for the drawn ring since (The drawn ring);
 - the counter and flop by 14.4 uW, 86 % of it in the run cycle, where its 355 MOSFETs count 600 MHz edges;
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
-- the logic by 16.0 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
+- the logic by 7.4 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
 
-At N = 2 the average, 1.51 mW, is above the 1.5 mW that the specification sets at N = 4; at N = 16 it is 0.49 mW, of which the DAC, LDO and bias, always on, are 289 uW. At N = 4 the total is 16 uW over the budget's 980 uW and a third over the goal of 0.75 mW; the ring is the lever. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+At N = 2 the average, 1.52 mW, is above the 1.5 mW that the specification sets at N = 4; at N = 16 it is 0.49 mW, of which the DAC, LDO and bias, always on, are 289 uW. At N = 4 the total is 6 uW inside the budget's 980 uW and 30 % over the goal of 0.75 mW, and the ring is the lever. The bias's half-size LDO output saved 7.5 uW on this landing. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
 ### Other runs
 
@@ -171,9 +172,10 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | 1d270b1, final tree (only tests and documents changed), machine otherwise idle | 8 | 167.7 | 28.4 |
 | this landing, 0c11b3d, with the power bench | 8 | 167.7 | 36.3 |
 | this landing, 0c11b3d | 2 (`taskset -c 0,1`) | 172.0 | 89.0 |
-| this landing, final tree 4fd0ea8 (the changes listed below), machine otherwise idle | 8 | 162.6 | 35.9 |
+| landing 0c11b3d, final tree 4fd0ea8 (the changes listed below), machine otherwise idle | 8 | 162.6 | 35.9 |
+| e64ba49 (the bias's half-size LDO output, the ripple bench's held latches), with two hand power runs on the same machine | 8 | 153.8 | 35.2 |
 
-The two runs of this landing are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
+The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
 | bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
 |---|---|---|---|---|---|---|
@@ -215,7 +217,7 @@ Device area from the netlists (`tclsh benches/area.tcl`): a MOS device counts W 
 | block | silicon (um2) | MIM (um2) | footprint (um2) |
 |---|---|---|---|
 | ldo | 61573 | 57700 | 61573 |
-| bias | 722 | 4500 | 4500 |
+| bias | 722 | 30.3 | 30.3 |
 | dac | 7719 | 125 | 7719 |
 | ring, drawn cell (devices 665, MIM 733) | | | 6319 |
 | phasegen | 80 | 0 | 80 |
