@@ -59,7 +59,7 @@ While `locked` is high, a run of fine steps the same way means the ring has move
 
 ## Results
 
-The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots are still those of the CI run of 0c11b3d, the landing before, with its power runs at N = 2 and 16. They were not made again on this landing, because the power run at N = 16 on this design had not finished.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
