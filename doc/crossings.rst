@@ -301,8 +301,8 @@ with low passives and -40 C (33.3 dB). Note that vreg spans 1.44 to 1.57 V
 over the crossings against 1.50 to 1.53 V over the corners, because vref
 moves with the resistors' spread. The DAC's currents are V/R of vreg, so
 the band runs at the crossings see that spread as well. An LDO run takes
-about 0.2 CPU-minutes. The runs are build/signoff/b3-ldo-RUN, made without
-mismatch samples.
+about 0.2 CPU-minutes. The runs are build/signoff/crossings-ldo-RUN of
+commit 44d1e2c, made without mismatch samples.
 
 Bias (benches/bias.sp)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -337,7 +337,7 @@ crossings-bias in doc/attempts. The twice
 larger mirror gain raises the LDO tail's current noise from 40 to 54 nA rms
 (1 kHz to 100 MHz, .noise on a scratch copy of the LDO bench at tt), but the
 tail is common to both inputs of the first stage, and vreg's noise moved by
-0.3 %. The runs are build/signoff/l1-bias-RUN.
+0.3 %. The runs are build/signoff/crossings-bias-RUN of commit 44d1e2c.
 
 DAC and ring
 ------------

@@ -1143,6 +1143,13 @@ make power failed at N = 2
     but N = 4 and FCW = 24 when the bench printed its figures, and says
     why.
 
+A met row left on the pending list
+    With the bias's half-size LDO output the settling row read 0.019 to
+    0.027 % in the clean-clone CI run of c45e966, and signoff failed the
+    run because nothing failed under the pending row that still listed it.
+    The row left the pending list and its out_of_reach entry, and the next
+    run (e64ba49) passed.
+
 Release refused the settling row
     signoff run --release on 0c11b3d refused settling_model, open without
     records of its attempts. The three attempts are now records in

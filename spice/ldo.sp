@@ -7,7 +7,7 @@ xm0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=1 ad=2.25 as=3.37 pd=1.16 ps=9.5 nf=4       ; 14.3 uA tail at tt as before; at 0.12 V it does not follow the W ratio, so W is trimmed, not 4x
 
 * first stage
-xm1 a fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 ps=11.74 nf=4           ; weak inversion for gm at 8.5 uA
+xm1 a fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 ps=11.74 nf=4           ; weak inversion for gm at about 7 uA, half the tail
 xm2 o1 vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=2.9 as=4.35 pd=1.16 ps=11.74 nf=4        ; matches xm1
 xma a a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1              ; mirror load, L 0.5 for gain
 xmb o1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1             ; matches xma
