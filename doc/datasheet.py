@@ -482,9 +482,12 @@ die-to-die link on SKY130 at 1.8 V. It is a duty-cycled all-digital PLL.
 Every N cycles of the 25 MHz reference (N = 2 to 16) it presets its ring
 oscillator for one cycle, runs it for one cycle and sleeps for the rest. The
 codes stay in registers and the ring bias stays on two hold capacitors while
-it sleeps. During the run, clk_out carries exactly FCW clock cycles at
+it sleeps. Once locked is high, clk_out carries exactly FCW clock cycles at
 FCW x 25 MHz (FCW = 15 to 24, so 375 to 600 MHz) beside the link's data
-burst, and never a runt. A low-dropout regulator gives the ring and its
+burst in every run, and never a runt. During the band search and
+acquisition a trial with the ring slow carries fewer, because the ring stops
+one edge after the run window closes, so a link should wait for locked
+before it sends data on run. A low-dropout regulator gives the ring and its
 timing blocks their own 1.5 V rail (vreg), which keeps supply noise from
 digital neighbours out of the ring.
 
@@ -739,6 +742,13 @@ column gives the bench and what it simulated: the extracted ring, the
 schematic, the model fed from benches on the extracted ring, the RTL in
 Icarus or the stock OpenROAD flow. Stretch rows gate nothing. A row that is
 open stands in signoff/pending with its reason.
+
+The dac_ring bench simulates the ring at nine coarse codes (0, 16, 32 ...
+112 and 127) and takes every other code's frequency from a quadratic in the
+DAC's current through the nearest three. The coarse-step figures below
+(coarse_step, crossing_slow_cold_step and crossing_fast_hot_step) are
+therefore interpolated between those nine codes, and the steps at codes 0
+to 2, where the tuning curve is steepest, are not simulated one by one.
 
 {rows}
 Tuning

@@ -1,6 +1,6 @@
 # kapwake
 
-kapwake is the burst-mode forwarded-clock source for the transmit side of a chiplet die-to-die link on SKY130 at 1.8 V. It is a duty-cycled all-digital PLL after Drago et al., "A 200 uA Duty-Cycled PLL for Wireless Sensor Nodes in 65 nm CMOS" (IEEE JSSC, 2010), sections II and III. Every N reference cycles (REF = 25 MHz, N = 2 to 16) it presets its ring for one cycle, runs it for one cycle and sleeps for the rest. During the run the output carries exactly FCW cycles at FCW x 25 MHz (FCW = 15 to 24, 375 to 600 MHz). The codes stay in registers and the ring bias stays on two hold capacitors while it sleeps.
+kapwake is the burst-mode forwarded-clock source for the transmit side of a chiplet die-to-die link on SKY130 at 1.8 V. It is a duty-cycled all-digital PLL after Drago et al., "A 200 uA Duty-Cycled PLL for Wireless Sensor Nodes in 65 nm CMOS" (IEEE JSSC, 2010), sections II and III. Every N reference cycles (REF = 25 MHz, N = 2 to 16) it presets its ring for one cycle, runs it for one cycle and sleeps for the rest. Once `locked` is high, the output carries exactly FCW cycles at FCW x 25 MHz (FCW = 15 to 24, 375 to 600 MHz) in every run. During the band search and acquisition a trial with the ring slow carries fewer, because the ring stops one edge after the run window closes, so a link should wait for `locked` before it sends data on `run`. The codes stay in registers and the ring bias stays on two hold capacitors while it sleeps.
 
 Two loops share one measurement. A ripple counter counts ring edges in the run window, and a subtractor with a dead band of [-1, 1) counts steers the 7-bit coarse bank. An early/late flop clocked by edge FCW steps the 9-bit fine bank bang-bang, with a gain that shifts from 64 codes in acquisition down to 1/8 code in tracking and, once locked, doubles again on a run of steps the same way, so that the loop follows a ring that has moved. At cold start a successive-approximation search sets the coarse code in seven bursts.
 
@@ -65,7 +65,7 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 |---|---|---|---|---|---|
 | lowest frequency, coarse 0 | at most 375 MHz | 209.5 | 187.2 | 245.6 | dac_ring, extracted ring |
 | highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.5 | 965.6 | dac_ring, extracted ring |
-| largest coarse step | at most 20 MHz | 13.49 | 12.81 | 15.00 | dac_ring, extracted ring |
+| largest coarse step, interpolated between nine simulated codes | at most 20 MHz | 13.49 | 12.81 | 15.00 | dac_ring, extracted ring |
 | smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.39 | | | dac_ring, extracted ring, mismatch |
 | fine range | at least 60 MHz | 185.9 | 142.3 | 242.2 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
@@ -97,9 +97,11 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
 | code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.6 | | dac_ring, extracted ring |
-| coarse step, fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.96, 82.3 | | dac_ring, extracted ring |
+| coarse step (interpolated between nine simulated codes), fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.96, 82.3 | | dac_ring, extracted ring |
 | code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
-| coarse step, fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
+| coarse step (interpolated between nine simulated codes), fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
+
+The dac_ring bench simulates the ring at nine coarse codes (0, 16, 32 ... 112 and 127) and takes every other code's frequency from a quadratic in the DAC's current through the nearest three. Its coarse-step figures are therefore interpolated between those nine codes, and the steps at codes 0 to 2, where the tuning curve is steepest, are not simulated one by one.
 
 The power row is met at 0.974 mW (Power, below), inside the architecture's budget of 980 uW and above the goal of 0.75 mW. Both settling rows are met at every corner on this landing: 0.019, 0.026 and 0.027 % from the third burst at fixed codes, and 0.066, 0.049 and 0.016 % between N = 16 and N = 2. On the landing before they read 0.040, 0.016 and 0.052 % and 0.137, 0.026 and 0.027 %, and the only change in the blocks those bursts run is the bias's half-size LDO output, which moved the LDO's tail by at most 0.7 % and the LDO bench's figures by at most 0.3 dB and 0.2 mV. So both figures follow small changes in the regulator's transient (or the simulator's handling of it) much more than the block benches do, and we don't read their margins as large (Settling to the burst load, below). At tt the settled loop reaches lock by burst 8 and the logic's locked output rises with it, where an earlier landing judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (115 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
