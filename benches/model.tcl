@@ -582,7 +582,7 @@ proc write_params {path params} {
     dict for {key value} $params {
         if {$key in {corner generated_by}} {
             lappend fields $key [json::write string $value]
-        } elseif {$key eq "jitter"} {
+        } elseif {$key in {jitter_15 jitter_24}} {
             lappend fields $key [json::write object {*}[dict map {name number} $value {format %.10g $number}]]
         } elseif {[llength $value] > 1 || $key eq "startup_deviation"} {
             lappend fields $key [json_numbers $value]
@@ -619,7 +619,8 @@ proc base_params {marks} {
     return [dict merge $params [dict create burst_scale 1 share_n2 1 share_n3 1 droop_per_s 0 \
         edge0_delay_s 0 count_close_s 0 startup_deviation {} lock_offset_15_s 0 lock_offset_24_s 0 \
         settling_size_15 0 settling_size_24 0 settling_tau_s 1e-6 \
-        jitter [dict create period_s 0 burst_frequency 0 edge0_s 0]]]
+        jitter_15 [dict create period_s 0 burst_frequency 0 edge0_s 0] \
+        jitter_24 [dict create period_s 0 burst_frequency 0 edge0_s 0]]]
 }
 
 # Open-loop bursts {t n coarse fine} from t0 on, one for each {n coarse
@@ -763,7 +764,9 @@ proc measure_params {} {
         settling_size_15 [lindex $fit15 1] settling_size_24 [lindex $fit24 1] settling_tau_s $tau]]
     write_params $path $params
     lassign [python_model codes $path 24] lock_coarse lock_fine
+    lassign [python_model codes $path 15] lock_coarse_15 lock_fine_15
     return [dict merge $params [dict create lock_coarse $lock_coarse lock_fine $lock_fine \
+        lock_coarse_15 $lock_coarse_15 lock_fine_15 $lock_fine_15 \
         settling_pct [expr {max($settling_24, $settling_15)}] settling_24_pct $settling_24 settling_15_pct $settling_15 \
         settling_n_pct $settling_n droop_16_pct [expr {$droop_16 * 100}] \
         settled_n_net_pct [expr {(($f11 / $f9) / (1 + $droop_16) - 1) * 100}]]]
@@ -772,20 +775,44 @@ proc measure_params {} {
 # Jitter estimate at the lock codes: the ring's own noise accumulates period
 # by period, the start edge moves edge 0, and the rest (DAC, bias, mirrors,
 # regulator) is frozen over a burst and moves its frequency. The output
-# buffer adds to the figure but not to the flop's decision.
+# buffer adds to the figure but not to the flop's decision. Each FCW's runs
+# go in a folder of their own, jitter_FCW.
 proc jitter_params {coarse fine fcw} {
     global root python ref_period
     if {![file readable $::jitter_script]} {
         error "no [file tail $::jitter_script]: the jitter estimate can't run"
     }
-    source $::jitter_script
-    set path [jitter::measure $coarse $fine $fcw]
+    if {![namespace exists ::jitter]} {
+        source $::jitter_script
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set own [file join $folder jitter_$fcw]
+    file mkdir $own
+    set ::env(SIGNOFF_DIR) $own
+    set status [catch {jitter::measure $coarse $fine $fcw} path options]
+    set ::env(SIGNOFF_DIR) $folder
+    if {$status} {
+        return -options $options $path
+    }
     set status [catch {exec $python [file join $root model jitter.py] $path 2>@1} output]
     if {$status} {
         error "model/jitter.py failed: $output"
     }
     lassign [jitter_split $output $fcw] total fields
-    return [list $total $fields $::jitter::analysis_seconds $output]
+    return [list $total $fields $output]
+}
+
+# The worse of the two ends' totals, each a number
+proc worse_end {totals} {
+    if {[llength $totals] == 0} {
+        error "no jitter estimate to compare"
+    }
+    foreach total $totals {
+        if {![string is double -strict $total] || [string match -nocase *n* $total] || $total < 0} {
+            error "jitter total '$total' is no figure"
+        }
+    }
+    return [tcl::mathfunc::max {*}$totals]
 }
 
 # The model's noise from the printed estimate: the total, and the per-period,
@@ -823,18 +850,33 @@ proc jitter_split {output fcw} {
 # The model bench: every block measurement, the jitter estimate and the model
 proc model_bench {} {
     global folder
-    set fcw 24
     set failed ""
     set params [measure_params]
-    if {[catch {jitter_params [dict get $params lock_coarse] [dict get $params lock_fine] $fcw} jitter]} {
-        set failed $jitter
-        set jitter [list "" [dict create period_s 0 burst_frequency 0 edge0_s 0] 0.0 ""]
+    set before $top::analysis_seconds
+    set totals {}
+    set jitter_output ""
+    foreach fcw {15 24} suffix {_15 ""} {
+        set codes [list [dict get $params lock_coarse$suffix] [dict get $params lock_fine$suffix]]
+        if {[catch {jitter_params {*}$codes $fcw} jitter]} {
+            set failed "at FCW = $fcw: $jitter"
+            dict set params jitter_$fcw [dict create period_s 0 burst_frequency 0 edge0_s 0]
+            continue
+        }
+        lassign $jitter total fields output
+        dict set params jitter_$fcw $fields
+        lappend totals $total
+        puts "note: jitter estimate at FCW = $fcw, coarse [lindex $codes 0], fine [lindex $codes 1]"
+        foreach line [split $output \n] {
+            if {[regexp {^jitter_(\w+_ps\s*=.*)$} $line -> rest]} {
+                append jitter_output "note: jitter_${fcw}_$rest\n"
+            }
+        }
+        append jitter_output [format "jitter_%d_ps = %s\n" $fcw $total]
     }
-    lassign $jitter jitter_ps jitter_fields jitter_seconds jitter_output
-    dict set params jitter $jitter_fields
+    set jitter_seconds [expr {$top::analysis_seconds - $before}]
     set figures [dict create]
-    foreach key {lock_coarse lock_fine settling_pct settling_24_pct settling_15_pct settling_n_pct droop_16_pct
-                 settled_n_net_pct} {
+    foreach key {lock_coarse lock_fine lock_coarse_15 lock_fine_15 settling_pct settling_24_pct settling_15_pct
+                 settling_n_pct droop_16_pct settled_n_net_pct} {
         dict set figures $key [dict get $params $key]
         dict unset params $key
     }
@@ -858,11 +900,7 @@ proc model_bench {} {
     puts [format "lock_offset_24_ps = %.2f" [expr {[dict get $params lock_offset_24_s] * 1e12}]]
     puts [format "share_n2_pct = %.2f" [expr {100 * [dict get $params share_n2]}]]
     puts [format "share_n3_pct = %.2f" [expr {100 * [dict get $params share_n3]}]]
-    foreach line [split $jitter_output \n] {
-        if {[regexp {^jitter_\w+_ps\s*=} $line]} {
-            puts "note: $line"
-        }
-    }
+    puts -nonewline $jitter_output
 
     puts [python_model run $path]
     puts [count_figures [python_model locked $path] locked_bursts]
@@ -871,18 +909,13 @@ proc model_bench {} {
         puts stderr "jitter estimate: $failed"
     }
     # the jitter runs count in top::analysis_seconds too
-    if {[info exists ::jitter::analysis_seconds]} {
-        set jitter_seconds $::jitter::analysis_seconds
-    }
     puts [format "note: analysis time %.2f CPU-minutes for the block measurements, %.2f for the jitter estimate" \
         [expr {($top::analysis_seconds - $jitter_seconds) / 60}] [expr {$jitter_seconds / 60}]]
     if {$failed ne ""} {
         exit 1
     }
-    if {$jitter_ps ne ""} {
-        puts "note: model.jitter_ps is an estimate from the impulse sensitivity function and .noise"
-        puts "jitter_ps = $jitter_ps"
-    }
+    puts "note: model.jitter_ps is an estimate from the impulse sensitivity function and .noise, the worse of FCW = 15 and 24"
+    puts "jitter_ps = [worse_end $totals]"
 }
 
 # The output of a python -m model command that prints whole-number figures,

@@ -27,9 +27,10 @@ Parameter file (JSON, one corner, written by benches/model.tcl):
     settling_size_24    the settled bursts at the lock codes of FCW = 15 and 24 (the regulator
                         settling to the burst load), interpolated like the offset
     settling_tau_s      time constant of that settling
-    jitter              period_s (white, each ring period), burst_frequency (fractional,
-                        frozen over a burst) and edge0_s (edge 0), all rms; an estimate
-                        from the impulse sensitivity function and .noise
+    jitter_15           period_s (white, each ring period), burst_frequency (fractional,
+    jitter_24           frozen over a burst) and edge0_s (edge 0), all rms, at the lock
+                        codes of FCW = 15 and 24; an estimate from the impulse sensitivity
+                        function and .noise, interpolated like the offset
 
 The DAC current of (coarse, fine) is the coarse current plus the fine sweep's
 change from mid-scale, each interpolated linearly between its codes, and the
@@ -56,6 +57,7 @@ SCALARS = ("ref_hz", "burst_scale", "share_n2", "share_n3", "droop_per_s", "edge
            "lock_offset_15_s", "lock_offset_24_s", "settling_size_15", "settling_size_24", "settling_tau_s")
 N_MAX = 16
 JITTER = ("period_s", "burst_frequency", "edge0_s")
+JITTER_ENDS = ("jitter_15", "jitter_24")
 
 
 class ParameterError(ValueError):
@@ -88,7 +90,7 @@ def check_params(params):
     if not isinstance(params, dict):
         raise ParameterError("parameters must be a JSON object")
     for key in ("corner", "coarse_codes", "coarse_current_a", "fine_codes", "fine_current_a", "fine_coarse",
-                "ring_current_a", "ring_hz", "startup_deviation", "jitter") + SCALARS:
+                "ring_current_a", "ring_hz", "startup_deviation") + JITTER_ENDS + SCALARS:
         if key not in params:
             raise ParameterError(f"missing key {key}")
 
@@ -131,13 +133,29 @@ def check_params(params):
     if deviation:
         _numbers(params, "startup_deviation")
 
-    jitter = params["jitter"]
-    if not isinstance(jitter, dict):
-        raise ParameterError("jitter must be an object")
-    for key in JITTER:
-        if _number(jitter, key, "jitter.") < 0:
-            raise ParameterError(f"jitter.{key} is negative")
+    for end in JITTER_ENDS:
+        jitter = params[end]
+        if not isinstance(jitter, dict):
+            raise ParameterError(f"{end} must be an object")
+        for key in JITTER:
+            if _number(jitter, key, f"{end}.") < 0:
+                raise ParameterError(f"{end}.{key} is negative")
     return params
+
+
+def between_ends(ref_hz, frequency, low, high):
+    """Interpolate a value measured at FCW = 15 (low) and 24 (high) with the ring's period.
+
+    Beyond the two ends the nearer end's value holds.
+    """
+    share = (1.0 / frequency - 1.0 / (24 * ref_hz)) / (1.0 / (15 * ref_hz) - 1.0 / (24 * ref_hz))
+    return high + (low - high) * np.clip(share, 0.0, 1.0)
+
+
+def jitter_at(params, frequency):
+    """The three jitter terms (rms) at a burst frequency, from the estimates at both ends."""
+    return {key: between_ends(params["ref_hz"], frequency, params["jitter_15"][key], params["jitter_24"][key])
+            for key in JITTER}
 
 
 def fit_settling(runs, points=400):
@@ -215,7 +233,7 @@ class Analog:
         self.deviation = np.zeros(COUNT_MAX)
         startup = np.asarray(params["startup_deviation"], dtype=float)[:COUNT_MAX]
         self.deviation[:len(startup)] = startup
-        self.jitter = params["jitter"]
+        self.noise = True
         self.offset = 0.0
         self.since_enable = None
         self.previous = None
@@ -241,10 +259,7 @@ class Analog:
         return self.params["droop_per_s"] * sleep
 
     def between_ends(self, frequency, low, high):
-        """Interpolate a value measured at FCW = 15 (low) and 24 (high) with the ring's period."""
-        ref = self.params["ref_hz"]
-        share = (1.0 / frequency - 1.0 / (24 * ref)) / (1.0 / (15 * ref) - 1.0 / (24 * ref))
-        return high + (low - high) * np.clip(share, 0.0, 1.0)
+        return between_ends(self.params["ref_hz"], frequency, low, high)
 
     def lock_offset(self, frequency):
         return self.between_ends(frequency, self.params["lock_offset_15_s"], self.params["lock_offset_24_s"])
@@ -274,11 +289,14 @@ class Analog:
 
         # ring edges 0 to 63 from the start edge
         shape = np.shape(frequency)
-        jitter = self.jitter
+        if self.noise:
+            jitter = jitter_at(self.params, frequency)
+        else:
+            jitter = dict.fromkeys(JITTER, 0.0)
         frozen = 1.0 + jitter["burst_frequency"] * self.rng.standard_normal(shape)
         period = (1.0 / (frequency * frozen))[..., None]
         periods = period * (1.0 + self.deviation)
-        periods = periods + jitter["period_s"] * self.rng.standard_normal(shape + (COUNT_MAX,))
+        periods = periods + np.asarray(jitter["period_s"])[..., None] * self.rng.standard_normal(shape + (COUNT_MAX,))
         edge0 = self.params["edge0_delay_s"] + jitter["edge0_s"] * self.rng.standard_normal(shape)
         edges = np.concatenate([edge0[..., None], edge0[..., None] + np.cumsum(periods, axis=-1)], axis=-1)
         self.edges = edges

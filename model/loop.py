@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import logic as registers
-from .analog import Analog, FINE_CODES
+from .analog import Analog, FINE_CODES, jitter_at
 from .logic import Logic
 
 FCW_RANGE = range(15, 25)
@@ -24,7 +24,7 @@ def run(params, fcw, n, bursts, seed=1, setup=None, noise=True, offsets=None, wr
     """
     ring = Analog(params, seed=seed)
     if not noise:
-        ring.jitter = {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0}
+        ring.noise = False
     chip = Logic()
     chip.write(registers.FCW, fcw)
     chip.write(registers.N, n)
@@ -104,9 +104,9 @@ def lock_codes(ring, target):
 
 
 def edge_sigma(params, fcw):
-    """rms random error of edge FCW against edge 0, from the jitter estimate."""
-    jitter = params["jitter"]
+    """rms random error of edge FCW against edge 0, from the jitter estimate at that FCW."""
     ref = 1.0 / params["ref_hz"]
+    jitter = jitter_at(params, fcw / ref)
     return math.sqrt(fcw * jitter["period_s"] ** 2 + (ref * jitter["burst_frequency"]) ** 2)
 
 
@@ -223,7 +223,7 @@ def step_run(params, coarse, fine, before=4, after=8, fcw_from=23, fcw_to=24, n=
     ring_setup = warm_setup(coarse, fine, fcw_from, n)
     ring = Analog(params)
     if not noise:
-        ring.jitter = {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0}
+        ring.noise = False
     chip = Logic()
     ring_setup(chip, ring)
     frequencies = []

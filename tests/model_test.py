@@ -40,8 +40,14 @@ def made_up(**changes):
         "settling_size_15": 0.0,
         "settling_size_24": 0.0,
         "settling_tau_s": 1e-6,
-        "jitter": {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0},
+        "jitter_15": {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0},
+        "jitter_24": {"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0},
     }
+    # jitter= sets both ends alike
+    if "jitter" in changes:
+        jitter = changes.pop("jitter")
+        changes.setdefault("jitter_15", jitter)
+        changes.setdefault("jitter_24", jitter)
     params.update(changes)
     return params
 
@@ -296,6 +302,42 @@ def test_period_jitter_accumulates():
     assert spread == pytest.approx(2e-12 * 4, rel=0.05)
 
 
+def quiet_but(**terms):
+    return dict({"period_s": 0.0, "burst_frequency": 0.0, "edge0_s": 0.0}, **terms)
+
+
+@pytest.mark.parametrize("low, high", [(4e-4, 1e-4), (1e-4, 4e-4)])
+def test_jitter_follows_the_band(low, high):
+    params = made_up(jitter_15=quiet_but(burst_frequency=low), jitter_24=quiet_but(burst_frequency=high))
+    # each end's own figure, and the nearer end's beyond them
+    for frequency, expected in ((375e6, low), (600e6, high), (300e6, low), (700e6, high)):
+        assert analog.jitter_at(params, frequency)["burst_frequency"] == pytest.approx(expected)
+    # in between it follows the period: 0.4 of the way from 600 to 375 MHz in period
+    between = 1 / (1 / 600e6 + 0.4 * (1 / 375e6 - 1 / 600e6))
+    assert analog.jitter_at(params, between)["burst_frequency"] == pytest.approx(high + 0.4 * (low - high))
+    # and the model's bursts carry it: frozen noise spreads edge 16 by burst_frequency x 16 periods
+    for frequency, expected in ((375e6, low), (600e6, high)):
+        ring = ring_at(frequency, jitter_15=params["jitter_15"], jitter_24=params["jitter_24"])
+        ring.burst(np.full(4000, 50), np.full(4000, 256), 23, 4)
+        spread = np.std(ring.edges[:, 16] - ring.edges[:, 0])
+        assert spread == pytest.approx(expected * 16 / frequency, rel=0.05)
+
+
+@pytest.mark.parametrize("low, high", [(4e-4, 1e-4), (1e-4, 4e-4)])
+def test_edge_sigma_takes_its_fcw(low, high):
+    params = made_up(jitter_15=quiet_but(burst_frequency=low), jitter_24=quiet_but(burst_frequency=high))
+    assert loop.edge_sigma(params, 15) == pytest.approx(low / REF)
+    assert loop.edge_sigma(params, 24) == pytest.approx(high / REF)
+
+
+def test_quiet_ring_carries_no_noise():
+    params = made_up(jitter={"period_s": 2e-12, "burst_frequency": 1e-3, "edge0_s": 1e-12})
+    ring = analog.Analog(params, seed=1)
+    ring.noise = False
+    ring.burst(np.full(100, 50), np.full(100, 256), 23, 4)
+    assert np.ptp(ring.edges[:, 16] - ring.edges[:, 0]) < 1e-15
+
+
 # parameter file
 
 def test_parameter_file_round_trip(tmp_path):
@@ -305,7 +347,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["lock_offset_15_s", "lock_offset_24_s", "settling_size_15", "settling_tau_s",
-                                 "count_close_s", "jitter", "ring_hz", "fine_codes", "share_n2"])
+                                 "count_close_s", "jitter_15", "jitter_24", "ring_hz", "fine_codes", "share_n2"])
 def test_parameter_file_missing_key(tmp_path, key):
     params = made_up()
     del params[key]
@@ -326,7 +368,9 @@ def test_parameter_file_missing_key(tmp_path, key):
     ("fine_current_a", [1e-6]),
     ("share_n3", 0.0),
     ("burst_scale", 0.2),
-    ("jitter", {"period_s": 1e-12, "burst_frequency": 0.0}),
+    ("jitter_15", {"period_s": 1e-12, "burst_frequency": 0.0}),
+    ("jitter_24", {"period_s": 1e-12, "burst_frequency": -1e-4, "edge0_s": 0.0}),
+    ("jitter_24", [1e-12, 0.0, 0.0]),
 ])
 def test_parameter_file_garbled_value(tmp_path, key, value):
     path = tmp_path / "params.json"

@@ -174,6 +174,16 @@ check "jitter ring white per period" {[near [dict get $fields period_s] [expr {3
 fails "jitter garbled" {jitter_split "jitter_ps = 20\njitter_ring_ps = nan" 24} "*printed*"
 fails "jitter no total" {jitter_split "jitter_ring_ps = 12" 24} "*no jitter_ps*"
 fails "jitter no sources" {jitter_split "jitter_ps = 12" 24} "*no source*"
+# the FCW = 15 estimate spreads its frozen term over 14 periods of 1/375 MHz
+lassign [jitter_split "jitter_ps = 20.0\njitter_dac_bias_ps = 7.0" 15] total fields
+check "jitter frozen at FCW = 15" {[near [dict get $fields burst_frequency] [expr {7e-12 / (14 / 15.0 * 40e-9)}] 1e-12]}
+
+# the row takes the worse of the two ends, whichever it is
+check "worse end low" {[worse_end {59.0 25.7}] == 59.0}
+check "worse end high" {[worse_end {25.7 59.0}] == 59.0}
+fails "worse end none" {worse_end {}} "*no jitter*"
+fails "worse end garbled" {worse_end {25.7 nan}} "*no figure*"
+fails "worse end negative" {worse_end {-3 25.7}} "*no figure*"
 
 # compare: each side's change from its own bursts before the step, worst
 # burst in % of 25 MHz. Transistors from 575.1 MHz, model from 574.1 MHz:
@@ -234,7 +244,8 @@ check "since first" {[since_first [list [dict create start 1e-7] [dict create st
 # parameter file round trip
 set params_path [file join [pwd] build model_test_params.json]
 write_params $params_path [dict create corner tt generated_by "a test" ref_hz 25e6 ring_hz {1e8 2e8 3e8} \
-    startup_deviation {} lock_offset_24_s -21e-12 jitter [dict create period_s 1e-12 burst_frequency 0 edge0_s 0]]
+    startup_deviation {} lock_offset_24_s -21e-12 jitter_15 [dict create period_s 3e-12 burst_frequency 0 edge0_s 0] \
+    jitter_24 [dict create period_s 1e-12 burst_frequency 0 edge0_s 0]]
 set handle [open $params_path r]
 set read [json::json2dict [read $handle]]
 close $handle
@@ -242,7 +253,8 @@ check "params corner" {[dict get $read corner] eq "tt"}
 check "params list" {[llength [dict get $read ring_hz]] == 3}
 check "params empty list" {[dict get $read startup_deviation] eq ""}
 check "params number" {[near [dict get $read lock_offset_24_s] -21e-12 1e-20]}
-check "params jitter" {[near [dict get $read jitter period_s] 1e-12 1e-20]}
+check "params jitter" {[near [dict get $read jitter_24 period_s] 1e-12 1e-20]}
+check "params jitter at FCW = 15" {[near [dict get $read jitter_15 period_s] 3e-12 1e-20]}
 
 # The coarse staircase's pulse sources count one code each 200 ns: read at
 # the middle of every step, the weighted sum of the bits is the step number.

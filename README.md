@@ -75,8 +75,8 @@ The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simula
 | period error from the fourth cycle | at most 2 % | 0.77 | 0.62 | 0.80 | loop, extracted ring |
 | lock point of the settled loop (project row) | within 40 ps | +1.2 | +7.4 | +27.0 | loop, extracted ring |
 | burst at which the logic's locked output rose | | 8 | 9 | 9 | loop, extracted ring |
-| random jitter of the last edge, estimate | at most 30 ps (stretch 20) | 25.7 | 24.4 | 26.7 | model, estimate from benches on the extracted ring |
-| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 21 | 21 | 24 | model, from benches on the extracted ring |
+| random jitter of the last edge, estimate, the worse of the lock codes of FCW = 15 and 24 | at most 30 ps (stretch 20) | **59.0 (fails at FCW = 15)** | **64.7 (fails at FCW = 15)** | **54.2 (fails at FCW = 15)** | model bench by hand (`signoff sim`, model), estimate from benches on the extracted ring; 25.7, 24.3 and 26.7 ps at FCW = 24, and 76.4 ps at ff, 1.71 V, 105 C |
+| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | **59 (fails, noise of FCW = 15)** | **59 (fails)** | **59 (fails)** | model bench by hand, with each FCW's noise taken from the nearer end of the band |
 | locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
 | tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.056 | 0.055 | 0.048 | model, from benches on the extracted ring |
 | four-burst means more than 0.25 % off while locked, after steps of +-0.4 % and +-1 % of the ring's speed in lock (project row) | at most 8 | 8 | 8 | 8 | model, from benches on the extracted ring |
