@@ -62,18 +62,15 @@ first for comparison. The budgets are those of the architecture, in its
 "Blocks" and "Budgets" sections.
 
 The tables of the LDO and bias are from the present design, and those of
-the early/late flop and nextburst from the design before the bias's LDO
-output was halved. That change leaves vref and the DAC's bias current the
-same to the last printed digit in every bias run, so those two tables were
-not rerun. Every table was run without mismatch samples (``--samples 0``).
+the early/late flop, dac_ring and nextburst from the present design with
+the current-ladder DAC. Every table was run without mismatch samples
+(``--samples 0``).
 Where the bench holds the ring (flop and nextburst), the ring is the netlist
 extracted from its layout, and the other blocks are schematics. The
 counter, phase generator, output buffer and level shifter were not rerun.
 Their circuits and benches have not changed since their tables were made,
 and none of their benches holds the ring, so their tables stand as they
-are, on the schematic (junction areas and estimated wire loads). dac_ring
-was not rerun either, because its runs on the present design are already
-listed below.
+are, on the schematic (junction areas and estimated wire loads).
 
 Counter (benches/counter.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -153,29 +150,27 @@ replica path and is printed for reference only.
 
 The rows are from the present design, in which one pre-driver drives both
 replica halves, through an inverter to one and an always-on transmission
-gate to the other. The LDO has its 270 kohm first-stage resistor and the
-ring is extracted.
+gate to the other, and the DAC is the current ladder. The LDO has its
+270 kohm first-stage resistor and the ring is extracted. The corners are
+hand runs of ``signoff sim signoff/kapwake.toml sampler``, because no row
+of signoff/kapwake.toml reads this bench.
 
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
 run             process  VDD     temp   passives  resolve (ps)  capture hold (ps)  clear (ps)  cleared before start (ns)  sequence  switch point (ps)  result
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
-tt              tt       1.8 V   27 C   typical   538           1672               236         14.7                       1         904                pass
-ss_hot          ss       1.71 V  105 C  high      707           1943               291         14.6                       1         1020               pass
-ff_cold         ff       1.89 V  -40 C  low       667           1458               196         14.8                       1         818                pass
-ss_cold         ss       1.71 V  -40 C  high      852           2191               308         14.3                       1         1153               pass
-ff_hot_low      ff       1.71 V  105 C  low       500           1348               197         15.0                       1         779                pass
-ss_lowrc_hot    ss       1.71 V  105 C  low       594           1871               285         14.6                       1         952                pass
-ss_lowrc_cold   ss       1.71 V  -40 C  low       848           2089               292         14.4                       1         1076               pass
-ff_highrc_cold  ff       1.89 V  -40 C  high      457           1522               203         14.8                       1         828                pass
-ff_highrc_hot   ff       1.71 V  105 C  high      547           1410               204         14.9                       1         831                pass
+tt              tt       1.8 V   27 C   typical   630           1676               234         14.7                       1         909                pass
+ss_hot          ss       1.71 V  105 C  high      716           1947               291         14.6                       1         1026               pass
+ff_cold         ff       1.89 V  -40 C  low       661           1469               194         14.8                       1         804                pass
+ss_cold         ss       1.71 V  -40 C  high      681           2181               301         14.3                       1         1165               pass
+ff_hot_low      ff       1.71 V  105 C  low       667           1355               199         15.0                       1         783                pass
+ss_lowrc_hot    ss       1.71 V  105 C  low       598           1882               286         14.6                       1         958                pass
+ss_lowrc_cold   ss       1.71 V  -40 C  low       1023          2088               282         14.4                       1         1087               pass
+ff_highrc_cold  ff       1.89 V  -40 C  high      507           1530               202         14.8                       1         823                pass
+ff_highrc_hot   ff       1.71 V  105 C  high      656           1414               206         14.9                       1         837                pass
 ==============  =======  ======  =====  ========  ============  =================  ==========  =========================  ========  =================  ======
 
-Every run passes. The longest resolve time is 852 ps (ss_cold), far inside
-the 10 ns. The switch point lies 36 to 140 ps later than on the former
-replica drivers with the schematic ring. The new pre-driver is slower on
-purpose, to put the replica's edge on the flop's sampling instant, and the
-replica stage is now extracted with the ring. A flop run takes 1.7 to 2.5
-CPU-minutes.
+Every run passes. The longest resolve time is 1023 ps (ss_lowrc_cold), far inside
+the 10 ns.
 
 Phase generator (benches/phasegen.sp)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -422,43 +417,65 @@ specification's rows and that plan. The smallest coarse step of the
 nominal runs is 0.23 MHz (ss_lowrc_cold), so the bank stays monotonic
 there too. A passives run takes 1.5 to 3.2 CPU-minutes.
 
+The DAC is now the current ladder (doc/design_failures.rst, DAC current
+noise at the low end of the band). On it dac_ring ran again at every
+corner and crossing: the corners and the slowest and fastest crossings in
+the sign-off run of signoff/kapwake.toml on this design, the four passives
+crossings, and the slowest and fastest again, from benches/crossings.toml
+without mismatch samples. The slowest and fastest crossings read the same
+in both.
+
+==============  ==============  =====  ======  =========  ======  =========================
+run             crossing        low    high    max step   fine    result
+==============  ==============  =====  ======  =========  ======  =========================
+tt                              213.7  862.5   14.5       208.7   pass, fine above 130
+ss_hot                          201.4  783.4   12.7       156.5   pass, fine above 130
+ff_cold                         230.4  972.8   16.7       283.6   pass, fine above 130
+ss_cold         slowest         162.9  694.5   12.1       92.9    pass
+ff_hot_low      fastest         283.1  1045.0  17.5       353.3   pass, fine above 130
+ss_lowrc_hot    passives        262.4  862.1   15.9       250.6   pass, fine above 130
+ss_lowrc_cold   passives        216.9  767.3   14.7       161.8   pass, fine above 130
+ff_highrc_cold  passives        170.4  873.4   13.7       194.7   pass, fine above 130
+ff_highrc_hot   passives        214.4  941.9   14.4       236.3   pass, fine above 130
+==============  ==============  =====  ======  =========  ======  =========================
+
+Every run meets the specification's rows and the drawn-ring plan. The
+largest step, 17.5 MHz at the fastest crossing, is 1.7 MHz above the DAC
+before, and the fine range is 5 to 19 % wider, which the slowest
+crossing's 80 MHz floor asked for (doc/design_failures.rst). The smallest
+coarse step of these nominal runs is 0.55 MHz (ss_lowrc_cold).
+
 nextburst (share in the next burst, %)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows are from the present design, with the ring extracted from its
-layout and the LDO's 270 kohm first-stage resistor, on the deck that runs
-both copies on one fixed 50 ps grid at the default reltol. The corners are
-from the last CI run of signoff/kapwake.toml, and all six crossings from
+layout, the LDO's 270 kohm first-stage resistor and the current-ladder
+DAC, on the deck that runs both copies on one fixed 50 ps grid at the
+default reltol. The corners are from the sign-off run of
+signoff/kapwake.toml on this design, and all six crossings from
 benches/crossings.toml. The last column but one is the frequency change of
 a one-code step.
 
 ==============  ======  ======  =======  =======  ======  ===============  ======
 run             up 1    down 1  up 64    down 64  min     one code (MHz)   result
 ==============  ======  ======  =======  =======  ======  ===============  ======
-tt              117.4   115.6   116.4    117.4    115.6   0.414            pass
-ss_hot          113.8   120.0   118.2    120.9    113.8   0.366            pass
-ff_cold         111.6   112.4   109.3    109.8    109.3   0.298            pass
-ss_cold         111.6   119.9   114.1    115.1    111.6   0.279            pass
-ff_hot_low      114.6   115.3   114.0    114.5    114.0   0.355            pass
-ss_lowrc_hot    106.4   116.8   112.9    114.5    106.4   0.261            pass
-ss_lowrc_cold   105.7   106.7   105.1    104.3    104.3   0.398            pass
-ff_highrc_cold  119.8   120.4   119.3    120.5    119.3   0.302            pass
-ff_highrc_hot   113.3   111.8   116.6    116.1    111.8   0.351            pass
+tt              100.7   101.4   100.2    100.4    100.2   0.384            pass
+ss_hot          99.6    101.3   100.7    100.7    99.6    0.419            pass
+ff_cold         100.4   101.0   100.1    100.2    100.1   0.464            pass
+ss_cold         100.8   101.3   100.7    100.8    100.7   0.411            pass
+ff_hot_low      100.5   101.3   100.1    100.1    100.1   0.437            pass
+ss_lowrc_hot    99.8    100.9   99.8     99.8     99.8    0.416            pass
+ss_lowrc_cold   100.6   101.3   100.4    100.4    100.4   0.322            pass
+ff_highrc_cold  101.7   101.9   99.9     100.9    99.9    0.384            pass
+ff_highrc_hot   101.9   101.9   101.6    101.3    101.3   0.482            pass
 ==============  ======  ======  =======  =======  ======  ===============  ======
 
-Every run meets the budget, and the smallest share is 104.3 %
-(ss_lowrc_cold). Every share is now above 100 %, which means the first
-burst after a step moves 4 to 21 % further than the second. The budget is a
-floor, so this passes, but the loop sees a fine step up to a fifth larger
-in the burst that follows it. On the schematic ring with the lag-lead
-network the smallest shares were 90.8 to 100.5 % at the corners and
-crossings (deck at reltol 1e-4) and 92.2 to 97.6 % at the corners on the
-present deck. The overshoot came with the extracted ring and the new LDO
-first stage together, and these runs do not separate the two.
-
-A one-code share carries a few percent of numerical uncertainty. It moved
-by 3 to 6 points between 50 ps and 25 ps grids at ff_cold on the former
-design. A nextburst run takes 3.7 to 3.8 CPU-minutes.
+Every run meets the budget, and the smallest share is 99.6 % (ss_hot).
+With the DAC before, the first burst after a step moved 4 to 21 % further
+than the second (shares of 104.3 to 120.9 %); with the current ladder it
+moves within 2 % of the second. A one-code share carries a few percent of
+numerical uncertainty: it moved by 3 to 6 points between 50 ps and 25 ps
+grids at ff_cold on an earlier design.
 
 Loop at ss with low passives, hot
 ---------------------------------

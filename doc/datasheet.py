@@ -386,25 +386,38 @@ def area_section(results, ring_report):
 
 # Jitter
 
+JITTER_ENDS = (15, 24)
+
+
+def jitter_ends(log):
+    """Each end's sources and total from a model bench log: {fcw: ({source: ps}, total ps)}."""
+    notes = run.figures(log, notes=True)
+    printed = run.figures(log)
+    ends = {}
+    for fcw in JITTER_ENDS:
+        total = printed.get(f"jitter_{fcw}_ps")
+        if total is None:
+            raise ResultsError(f"{log} does not print jitter_{fcw}_ps")
+        missing = [key for key, _ in JITTER_SOURCES if f"jitter_{fcw}_{key}_ps" not in notes]
+        if missing:
+            raise ResultsError(f"{log} has no note of jitter_{fcw}_{missing[0]}_ps")
+        ends[fcw] = ({key: notes[f"jitter_{fcw}_{key}_ps"] for key, _ in JITTER_SOURCES}, total)
+    if printed.get("jitter_ps") != max(total for _, total in ends.values()):
+        raise ResultsError(f"{log}: jitter_ps is not the worse of the two ends")
+    return ends
+
+
 def jitter_section(results, corners):
     sys.path.insert(0, str(ROOT))
     from model.analog import Analog, load_params
     from model.loop import lock_codes
 
     rows = []
-    totals = []
     dither = []
     for corner in corners:
         folder = Path(results) / "kapwake" / "spec" / "model" / corner
-        notes = run.figures(folder / "command.log", notes=True)
-        total = run.figures(folder / "command.log").get("jitter_ps")
-        if total is None:
-            raise ResultsError(f"{folder}/command.log does not print jitter_ps")
-        missing = [key for key, _ in JITTER_SOURCES if f"jitter_{key}_ps" not in notes]
-        if missing:
-            raise ResultsError(f"{folder}/command.log has no note of jitter_{missing[0]}_ps")
-        rows.append([corner] + [f"{notes[f'jitter_{key}_ps']:.2f}" for key, _ in JITTER_SOURCES] + [f"{total:.1f}"])
-        totals.append(total)
+        for fcw, (sources, total) in jitter_ends(folder / "command.log").items():
+            rows.append([corner, str(fcw)] + [f"{sources[key]:.2f}" for key, _ in JITTER_SOURCES] + [f"{total:.1f}"])
 
         # one fine code at the lock codes moves edge FCW by FCW times the change of period
         ring = Analog(load_params(folder / "params.json"))
@@ -415,13 +428,14 @@ def jitter_section(results, corners):
             moves.append(f"{1e12 * step:.0f} ps (coarse {coarse}, fine {fine})")
         dither.append([corner] + moves)
 
-    header = ["corner"] + [label for _, label in JITTER_SOURCES] + ["total (root sum square)"]
+    header = ["corner", "FCW"] + [label for _, label in JITTER_SOURCES] + ["total (root sum square)"]
     return (
         "Random jitter of the last burst edge is an estimate, not a measurement. The model bench takes the "
         "impulse sensitivity function from small charge kicks in one transient and each source's noise from "
-        ".noise at the cycle's bias points (model, fed from benches on the extracted ring). The DAC and bias "
-        "noise is sampled at the preset and frozen over the burst, so it moves the whole burst's frequency and "
-        "dominates at every corner. Figures are ps rms.\n\n"
+        ".noise at the cycle's bias points (model, fed from benches on the extracted ring), at the lock codes "
+        "of FCW = 15 and of FCW = 24; the row judges the worse end. The DAC and bias noise is sampled at the "
+        "preset and frozen over the burst, so it moves the whole burst's frequency; its share is largest at "
+        "FCW = 15, where the least current sets the frequency. Figures are ps rms.\n\n"
         + list_table(header, rows)
         + "\nOn top of that, the tracking loop dithers between two fine codes in lock, and one fine code moves "
         "edge FCW by the amounts below from burst to burst. This is deterministic jitter of the last edge, peak "

@@ -415,6 +415,48 @@ Stale codes for the jitter estimate
     After the DAC changed, the estimate's fixed codes put the ring at
     691 MHz at ff_cold. The codes are now searched at each run.
 
+DAC current noise at the low end of the band
+    The estimate ran only at the lock codes of FCW = 24, where it read 24 to
+    27 ps. At the codes of FCW = 15 the same bench read 54.2 to 64.7 ps at
+    the corners and 76.4 ps at ff, 1.71 V, 105 C, and the model's cold start
+    took 59 bursts. The DAC's output carried about 19 pA per root hertz,
+    white well past 12.5 MHz: the voltage-mode ladders into a node at 4/7 of
+    vreg set the current as the difference of two larger ones, so the
+    ladders' and the divider's thermal noise, with the opamp's, came out
+    relative to the whole ladder current and then through an 18.6-times
+    copy. Frozen over each burst, about 0.2 % of the current at FCW = 15.
+    The coarse bank is now an R/2R current ladder from vss whose legs' tops
+    a cascode each holds at vreg/3, so every leg carries its share of
+    vl/R (about 86 uA) straight into node a or into a dump, and node a's
+    current reaches the ring through a 1:2 copy. The fine bank stays a
+    voltage ladder into node a, now held at vreg/2, where its span is small.
+    Scratch .noise of the output current into the stopped ring, weighted
+    as a burst of 37 ns and high-passed at the slowest tracking bandwidth,
+    gives 0.067 % at tt (coarse 13, fine 259) and 0.088 % at ff, 1.71 V,
+    105 C (coarse 4), against 0.213 and 0.275 % before; M1 and M2, in weak
+    inversion at these currents, are now the largest part.
+
+Bursts at N = 16 fast after the new DAC
+    The first cut of that DAC met the jitter rows (22.1, 21.6 and 23.0 ps
+    at the corners, 26.7 ps at ff, 1.71 V, 105 C, model bench by hand), but
+    its bursts at N = 16 ran 0.21, 0.23 and 0.16 % faster than at N = 2
+    against 0.1 %. With the output switched off in the sleep, vreg rose by
+    a few millivolts, and the DAC's current follows vreg through vl. Its leg
+    opamp, with a 2 pF Miller capacitor, took about 150 ns to follow a step
+    of vl, where the reference of the DAC before followed in about 40 ns.
+    In scratch runs of the model bench's burst deck, a DAC fed from a fixed
+    1.5 V read -0.02 % at tt, longer output devices and an output steered
+    into a dummy diode in the sleep changed little, a faster leg opamp
+    alone still read 0.10 to 0.12 % at ss_hot, and the faster opamp (a
+    first stage at 34 uA with 5.3 kohm degeneration, 290 fF, a second stage
+    at 42 uA) with the output left on through the sleep read 0.075 % at
+    ss_hot. That is the design now; it costs the noise of the faster opamp
+    (0.088 against 0.081 % at ff, 1.71 V, 105 C) and the output and the
+    ring's bias mirror through the sleep. In the sign-off run of this design
+    N = 16 reads 0.014, 0.061 and 0.018 % from N = 2, the jitter estimate
+    23.0, 23.2 and 23.2 ps at the corners and 28.6 ps at ff, 1.71 V, 105 C,
+    and the power at N = 4 1.304 mW against 0.974 mW before.
+
 Block benches at the crossings
 ------------------------------
 

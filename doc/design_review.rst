@@ -6,7 +6,8 @@ no part in it and worked concrete cases through it. A second review of the
 plan later added the cases S1 to S4, and the review of the first closed loop
 and of the plan for the remaining parts added L1 to L6 and P1 to P6, and
 the review of the drawn ring added D1 to D9. The review of the settled loop
-added E1 to E5, and the reviews of their fixes F1 to F5 and G1 to G4. The
+added E1 to E5, and the reviews of their fixes F1 to F5 and G1 to G4.
+The jitter estimate at both ends of the band added K1. The
 table keeps every failing case, how
 the design answers it, and the test or run that shows the answer. Where that
 test belongs to a part that is not built yet, the row says so, and the part
@@ -542,3 +543,9 @@ stands in signoff/pending.
        off inside the dead band, slower to pull in than a cold start.
      - CPC follows the band.
      - Not built (signoff/pending, fine-step).
+   * - K1
+     - serious
+     - At FCW = 15 the DAC's frozen current noise gave 54 to 76 ps of
+       last-edge jitter.
+     - Cascoded R/2R current ladder into an opamp-held node, copied 1:2.
+     - Rows jitter and jitter_fast_hot, the worse end.

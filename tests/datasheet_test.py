@@ -212,3 +212,45 @@ def test_power_log_with_a_garbled_figure_fails(tmp_path):
     path.write_text((POWER / "n4" / "command.log").read_text().replace("average_mw = 0.8", "average_mw = 0.8x"))
     with pytest.raises(ResultsError, match="not a number"):
         datasheet.read_power({4: path})
+
+
+# jitter at both ends of the band
+
+def jitter_log(tmp_path, ends, worst=None):
+    """A model bench log with every source at each end, scaled so that the ends differ."""
+    lines = []
+    for fcw, total in ends.items():
+        for index, (key, _) in enumerate(datasheet.JITTER_SOURCES):
+            lines.append(f"note: jitter_{fcw}_{key}_ps = {total / 10 + index}")
+        lines.append(f"jitter_{fcw}_ps = {total}")
+    lines.append(f"jitter_ps = {max(ends.values()) if worst is None else worst}")
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("low, high", [(25.5, 12.0), (12.0, 25.5)])
+def test_jitter_ends_reads_each_end_in_both_orders(tmp_path, low, high):
+    ends = datasheet.jitter_ends(jitter_log(tmp_path, {15: low, 24: high}))
+    assert ends[15][1] == low and ends[24][1] == high
+    assert ends[15][0]["ring_white"] == pytest.approx(low / 10)
+    assert ends[24][0]["output_buffer"] == pytest.approx(high / 10 + len(datasheet.JITTER_SOURCES) - 1)
+
+
+def test_jitter_total_that_is_not_the_worse_end_fails(tmp_path):
+    with pytest.raises(ResultsError, match="worse"):
+        datasheet.jitter_ends(jitter_log(tmp_path, {15: 25.5, 24: 12.0}, worst=12.0))
+
+
+def test_jitter_log_without_an_end_fails(tmp_path):
+    path = jitter_log(tmp_path, {15: 25.5, 24: 12.0})
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "jitter_24_ps" not in line))
+    with pytest.raises(ResultsError, match="jitter_24_ps"):
+        datasheet.jitter_ends(path)
+
+
+def test_jitter_log_without_a_source_fails(tmp_path):
+    path = jitter_log(tmp_path, {15: 25.5, 24: 12.0})
+    path.write_text(path.read_text().replace("note: jitter_15_ldo_ps", "note: jitter_15_ldx_ps"))
+    with pytest.raises(ResultsError, match="jitter_15_ldo_ps"):
+        datasheet.jitter_ends(path)

@@ -27,8 +27,8 @@ Two loops share one measurement. A ripple counter counts ring edges in the run w
 | block | file | supply | job |
 |---|---|---|---|
 | LDO | spice/ldo.sp | vdd | PMOS pass, 1.5 V for vreg, 116 pF of MIM over 480 pF of MOS gate |
-| bias | spice/bias.sp | 30.3 | 30.3 |
-| DAC | spice/dac.sp | vreg | 7-bit coarse and 9-bit fine R/2R current DAC in res_high_po, 20 fine codes a coarse step |
+| bias | spice/bias.sp | vdd | resistor-referenced currents and the LDO reference |
+| DAC | spice/dac.sp | vreg | 7-bit coarse R/2R current ladder with cascoded legs and 9-bit fine R/2R voltage ladder in res_high_po, summed at a node that an opamp holds at vreg/2 and copied 1:2 into the ring; about 16 fine codes a coarse step at tt |
 | ring | spice/ring.sp, layout/ring.tcl | 575.9 | 320.3 |
 | phase generator | spice/phasegen.sp | 10.7 | 7.7 |
 | counter | spice/counter.sp | vreg | 6-bit ripple counter, enable, arm and output gate retimed on falling ring edges |
@@ -59,51 +59,52 @@ While `locked` is high, a run of fine steps the same way means the ring has move
 
 ## Results
 
-The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots are still those of the CI run of 0c11b3d, the landing before, with its power runs at N = 2 and 16. They were not made again on this landing, because the power run at N = 16 on this design had not finished.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots are still those of the CI run of 0c11b3d, on the DAC before the current ladder, with its power runs at N = 2 and 16. They were not made again on this landing, because its power runs at N = 2 and 16 were not made; the generator (`make datasheet`) now reads the jitter estimate at both ends of the band.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| lowest frequency, coarse 0 | at most 375 MHz | 209.5 | 187.2 | 245.6 | dac_ring, extracted ring |
-| highest frequency, coarse 127 | at least 600 MHz | 863.2 | 789.5 | 965.6 | dac_ring, extracted ring |
-| largest coarse step, interpolated between nine simulated codes | at most 20 MHz | 13.49 | 12.81 | 15.00 | dac_ring, extracted ring |
-| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.39 | | | dac_ring, extracted ring, mismatch |
-| fine range | at least 60 MHz | 185.9 | 142.3 | 242.2 | dac_ring, extracted ring |
+| lowest frequency, coarse 0 | at most 375 MHz | 213.7 | 201.4 | 230.4 | dac_ring, extracted ring |
+| highest frequency, coarse 127 | at least 600 MHz | 862.5 | 783.4 | 972.8 | dac_ring, extracted ring |
+| largest coarse step, interpolated between nine simulated codes | at most 20 MHz | 14.48 | 12.75 | 16.67 | dac_ring, extracted ring |
+| smallest coarse step, mean less 3 sigma of 20 samples | at least 0 MHz | 0.13 | | | dac_ring, extracted ring, mismatch |
+| fine range | at least 60 MHz | 208.7 | 156.5 | 283.6 | dac_ring, extracted ring |
 | ring alone, period error from the fourth cycle at 600 MHz | at most 2 % | 0.067 | 0.195 | 0.091 | ring_start, extracted ring (signoff/ring.toml) |
-| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 23.3 | 18.2 | 17.1 | ripple, extracted ring |
+| last-edge movement under 30 mV of 10 MHz ripple, at the codes of FCW = 15 | at most 60 ps | 21.7 | 48.7 | 28.8 | ripple, extracted ring |
 | loop locked, last four bursts | 1 | 1 | 1 | 1 | loop, extracted ring |
-| average burst frequency error | at most 0.25 % | 0.021 | 0.028 | 0.044 | loop, extracted ring |
-| period error from the fourth cycle | at most 2 % | 0.77 | 0.62 | 0.80 | loop, extracted ring |
-| lock point of the settled loop (project row) | within 40 ps | +1.2 | +7.4 | +27.0 | loop, extracted ring |
-| burst at which the logic's locked output rose | | 8 | 9 | 9 | loop, extracted ring |
-| random jitter of the last edge, estimate, the worse of the lock codes of FCW = 15 and 24 | at most 30 ps (stretch 20) | **59.0 (fails at FCW = 15)** | **64.7 (fails at FCW = 15)** | **54.2 (fails at FCW = 15)** | model bench by hand (`signoff sim`, model), estimate from benches on the extracted ring; 25.7, 24.3 and 26.7 ps at FCW = 24, and 76.4 ps at ff, 1.71 V, 105 C |
-| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | **59 (fails, noise of FCW = 15)** | **59 (fails)** | **59 (fails)** | model bench by hand, with each FCW's noise taken from the nearer end of the band |
-| locked output from cold start, worst (project row) | at most 30 bursts | 24 | 24 | 26 | model, from benches on the extracted ring |
-| tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.056 | 0.055 | 0.048 | model, from benches on the extracted ring |
+| average burst frequency error | at most 0.25 % | 0.027 | 0.015 | 0.031 | loop, extracted ring |
+| period error from the fourth cycle | at most 2 % | 0.47 | 0.27 | 0.70 | loop, extracted ring |
+| lock point of the settled loop (project row) | within 40 ps | -5.9 | -2.3 | -12.5 | loop, extracted ring |
+| burst at which the logic's locked output rose | | 10 | 7 | 8 | loop, extracted ring |
+| random jitter of the last edge, estimate, the worse of the lock codes of FCW = 15 and 24 | at most 30 ps (stretch 20) | 23.0 | 23.2 | 23.2 | model bench, estimate from benches on the extracted ring; the worse end is FCW = 15 at every corner (13.8, 13.2 and 14.5 ps at FCW = 24) |
+| random jitter of the last edge at ff, 1.71 V, 105 C with low passives, the worse end (project row) | at most 30 ps | | | 28.6 | model bench at ff_cold with supply and temperature set, estimate from benches on the extracted ring |
+| cold start, worst over FCW 15 to 24 and N 2 to 16 | at most 30 bursts | 22 | 20 | 24 | model, from benches on the extracted ring, with each FCW's noise taken between the two ends of the band |
+| locked output from cold start, worst (project row) | at most 30 bursts | 27 | 24 | 29 | model, from benches on the extracted ring |
+| tracking bandwidth over REF/N, worst over N, through the logic | at most 0.1 | 0.089 | 0.080 | 0.090 | model, from benches on the extracted ring |
 | four-burst means more than 0.25 % off while locked, after steps of +-0.4 % and +-1 % of the ring's speed in lock (project row) | at most 8 | 8 | 8 | 8 | model, from benches on the extracted ring |
-| bursts from such a step until locked again with every later mean within 0.25 % (project row) | at most 30 | 18 | 19 | 16 | model, from benches on the extracted ring |
+| bursts from such a step until locked again with every later mean within 0.25 % (project row) | at most 30 | 16 | 21 | 16 | model, from benches on the extracted ring |
 | falls of locked over 60 000 locked bursts and over writes of N in lock (project row) | 0 | 0 | 0 | 0 | model, from benches on the extracted ring |
-| average power from the 1.8 V rail in lock, N = 4, 600 MHz, logic included | at most 1.5 mW | 0.974 | | | power, extracted ring, logic as kit-cell transistors |
-| settled frequency at N = 16 against N = 2, fixed codes (project row) | at most 0.1 % | 0.066 | 0.049 | 0.016 | model bench, open-loop bursts of the extracted top |
-| settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.019 | 0.026 | 0.027 | model bench, open-loop bursts of the extracted top |
-| open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | -0.7, -0.7 | +1.9, +2.0 | -4.0, -1.5 | model bench, extracted top |
-| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 9.4 | 6.2 | 10.4 | compare, model and extracted ring |
-| transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.002 | 0.086 | 0.002 | compare, extracted ring |
-| error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.1 to 21.8** | | | quadrature, extracted ring, mismatch |
+| average power from the 1.8 V rail in lock, N = 4, 600 MHz, logic included | at most 1.5 mW | 1.304 | | | power, extracted ring, logic as kit-cell transistors |
+| settled frequency at N = 16 against N = 2, fixed codes (project row) | at most 0.1 % | 0.014 | 0.061 | 0.018 | model bench, open-loop bursts of the extracted top |
+| settling at fixed codes from the third burst (project row) | at most 0.05 % | 0.019 | 0.007 | 0.030 | model bench, open-loop bursts of the extracted top |
+| open-loop lock point at FCW = 15 and 24 (project rows) | within 40 ps | +7.6, -0.8 | -8.6, -1.3 | -5.8, +2.7 | model bench, extracted top |
+| model against transistors after FCW 23 to 24, worst burst | at most 20 % of the step | 4.3 | 16.7 | 7.9 | compare, model and extracted ring |
+| transistors off 575 MHz before the step (the run fails over 0.1 %) | | 0.033 | 0.063 | 0.020 | compare, extracted ring |
+| error of the p2 to p4 spacing (through the start switch), 3 sigma about the mean of 20 samples | stretch, within 2 deg | **15.3 to 22.7** | | | quadrature, extracted ring, mismatch |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, RTL in Icarus |
 | routing and antenna violations of the logic | 0 | 0 | | | flow, ORFS on sky130hd |
 | worst setup slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.395 (slow) | | | flow, ORFS on sky130hd |
 | worst hold slack of the logic, slow and fast Liberty, 5 % derate | at least 0 ns | 0.103 (slow) | | | flow, ORFS on sky130hd |
-| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 115.1 | 113.1 | 109.3 | nextburst, extracted ring |
+| share of a fine step in the next burst at N = 2 (L1) | at least 90 % | 100.2 | 99.6 | 100.1 | nextburst, extracted ring |
 | decode margin at FCW = 17 | at least 0 ps | 1858 | 1761 | 1931 | counter, schematic |
 | decode margin at ss, 1.71 V, -40 C | at least 0 ps | | 1716 | | counter, schematic |
-| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 693.6 | | dac_ring, extracted ring |
-| coarse step (interpolated between nine simulated codes), fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 11.96, 82.3 | | dac_ring, extracted ring |
-| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 318.6 | dac_ring, extracted ring |
-| coarse step (interpolated between nine simulated codes), fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 15.84, 296.6 | dac_ring, extracted ring |
+| code 127 at ss, 1.71 V, -40 C | at least 600 MHz | | 694.5 | | dac_ring, extracted ring |
+| coarse step (interpolated between nine simulated codes), fine range at ss, 1.71 V, -40 C | at most 20 MHz, 80 to 130 MHz | | 12.15, 92.9 | | dac_ring, extracted ring |
+| code 0 at ff, 1.71 V, 105 C | at most 330 MHz | | | 283.1 | dac_ring, extracted ring |
+| coarse step (interpolated between nine simulated codes), fine range at ff, 1.71 V, 105 C | at most 20 MHz, at least 60 MHz | | | 17.52, 353.3 | dac_ring, extracted ring |
 
 The dac_ring bench simulates the ring at nine coarse codes (0, 16, 32 ... 112 and 127) and takes every other code's frequency from a quadratic in the DAC's current through the nearest three. Its coarse-step figures are therefore interpolated between those nine codes, and the steps at codes 0 to 2, where the tuning curve is steepest, are not simulated one by one.
 
-The power row is met at 0.974 mW (Power, below), inside the architecture's budget of 980 uW and above the goal of 0.75 mW. Both settling rows are met at every corner on this landing: 0.019, 0.026 and 0.027 % from the third burst at fixed codes, and 0.066, 0.049 and 0.016 % between N = 16 and N = 2. On the landing before they read 0.040, 0.016 and 0.052 % and 0.137, 0.026 and 0.027 %, and the only change in the blocks those bursts run is the bias's half-size LDO output, which moved the LDO's tail by at most 0.7 % and the LDO bench's figures by at most 0.3 dB and 0.2 mV. So both figures follow small changes in the regulator's transient (or the simulator's handling of it) much more than the block benches do, and we don't read their margins as large (Settling to the burst load, below). At tt the settled loop reaches lock by burst 8 and the logic's locked output rises with it, where an earlier landing judged bursts that were still following the regulator (0.198 % and -67 ps at tt). The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is now the error of one of them, p2 to p4, so its three sigma (1.1 degrees a sigma) measures mismatch. The signed worst of the four spacings, which it replaces, flipped between the two long ones from sample to sample and read -50.3 to +66.6 degrees. A fine step overshoots into the next burst at N = 2 (115 % at tt) since the DAC's output copy was tripled for the drawn ring. The row asks for at least 90 %, and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
+The coarse bank is an R/2R current ladder whose legs carry the output's current themselves, with cascodes that hold every leg's top at vreg/3, and node a's current reaches the ring through a 1:2 copy (doc/design_failures.rst, DAC current noise at the low end of the band). The DAC before it set its current as the difference of two ladder currents and copied it 18.6 times, so its thermal noise, frozen over each burst, gave 54 to 65 ps of last-edge jitter at the lock codes of FCW = 15 and 76 ps at ff, 1.71 V, 105 C. The jitter row now judges the worse of the lock codes of FCW = 15 and 24, and the project row jitter_fast_hot holds the same figure at ff, 1.71 V, 105 C with low passives, where the least current sets the frequency: 28.6 ps there, the DAC and bias 25.0 ps of it. The model takes each FCW's noise between the two ends, so the cold-start and step rows see the low end too. The DAC's output now runs through the sleep, because switching it off there let vreg rise and ran the bursts at N = 16 0.2 % fast against N = 2; with its leg opamp fast enough to follow vreg between bursts, N = 16 reads 0.014, 0.061 and 0.018 % from N = 2. The power row is met at 1.304 mW (Power, below), over the architecture's budget of 980 uW and the goal of 0.75 mW: the current ladder, its opamp and the output through the sleep cost about 0.33 mW against the DAC before. The quadrature stretch row misses because the start switch sits in the loop between stage 4 and stage 1 and lengthens the two spacings that run through it by about 18 degrees. Its figure is the error of one of them, p2 to p4, so its three sigma measures mismatch. A fine step reaches the next burst at N = 2 in full (99.6 to 100.2 %), and the model takes the measured share. Every open item stands in signoff/pending, which CI prints.
 
 A release check (`signoff run --release`) on 0c11b3d, on six cores beside other runs, gave ring SIGNOFF PASS and kapwake SIGNOFF FAIL, refusing only settling_model, which was then open without records of its attempts. That row is met on this landing and no longer carries out_of_reach. The release was not run on this landing.
 
@@ -111,42 +112,43 @@ The loop bench (benches/loop.tcl) finds preset codes from the LDO, bias, DAC and
 
 ### Loss of lock
 
-The dead band is a whole count (25 MHz, 4 % at 600 MHz), so the count alone can't see a ring that has moved by less than that. Before this rule, a 1 % step of the ring's speed in lock left about 80 four-burst means more than 0.25 % off with `locked` still high, and at 1/8 code a burst the fine loop had not come back 80 bursts later (model on the parameter files in tests/cases). Now the gain doubles on a run of steps once locked, and `locked` falls on the run's movement (Using it, above). The model bench steps the ring's speed by +-0.4 % and +-1 % in lock at FCW 15 and 24, N 2 to 16 and three seeds, through the model's copy of the logic. In the CI run at most 8 four-burst means were off while locked at every corner, the worst at FCW = 15 after +1 %, and the loop locked again with every later mean on target within 18, 19 and 16 bursts at tt, ss_hot and ff_cold. `locked` never fell in 10 000 locked bursts at FCW 15 and 24, N = 4, three seeds, nor over writes of N to 16, to 2 and to every N from 2 to 16 in lock, which move the ring by up to 0.13 % through the hold capacitors' droop. The logic bench puts the RTL through the same steps at every corner (60 cases, 0 failures), and it checks that `locked` falls at the capture of a fine-end handover and never on a write of N.
+The dead band is a whole count (25 MHz, 4 % at 600 MHz), so the count alone can't see a ring that has moved by less than that. Before this rule, a 1 % step of the ring's speed in lock left about 80 four-burst means more than 0.25 % off with `locked` still high, and at 1/8 code a burst the fine loop had not come back 80 bursts later (model on the parameter files in tests/cases). Now the gain doubles on a run of steps once locked, and `locked` falls on the run's movement (Using it, above). The model bench steps the ring's speed by +-0.4 % and +-1 % in lock at FCW 15 and 24, N 2 to 16 and three seeds, through the model's copy of the logic. In the CI run at most 8 four-burst means were off while locked at every corner, and the loop locked again with every later mean on target within 16, 21 and 16 bursts at tt, ss_hot and ff_cold. `locked` never fell in 10 000 locked bursts at FCW 15 and 24, N = 4, three seeds, nor over writes of N to 16, to 2 and to every N from 2 to 16 in lock, which move the ring by up to 0.13 % through the hold capacitors' droop. The logic bench puts the RTL through the same steps at every corner (60 cases, 0 failures), and it checks that `locked` falls at the capture of a fine-end handover and never on a write of N.
 
-The tracking bandwidth is now measured through the logic, gain rule included. It reads 0.055, 0.055 and 0.050 of REF/N against 0.034, 0.033 and 0.023 with the fixed 1/8-code loop that the model used before, because a step of one code at FCW = 15 starts runs that double the gain. The rows judge FCW 15 and 24. In between, the same model reads 9 to 10 off means after a 1 % step at FCW 17 to 20, where the thresholds, set in codes, fit the fine step less well (signoff/pending, lock-midband). The attempts that missed are in doc/design_failures.rst, "Loss of lock".
+The tracking bandwidth is now measured through the logic, gain rule included. It reads 0.089, 0.080 and 0.090 of REF/N in the CI run, because a step of one code at FCW = 15 starts runs that double the gain. The rows judge FCW 15 and 24. In between, the thresholds, set in codes, fit the fine step less well (signoff/pending, lock-midband). The attempts that missed are in doc/design_failures.rst, "Loss of lock".
 
-The loop bench now runs 10 ns past its last burst's capture and reads `locked` after each capture. At tt, ss_hot and ff_cold `locked` rose at burst 7, 7 and 8 of 11, as before. At ss, 1.71 V, 105 C with low passives, where the bench used to report that `locked` never rose, it now rises at the capture of burst 11 (hand run, doc/crossings.rst).
+The loop bench now runs 10 ns past its last burst's capture and reads `locked` after each capture. At tt, ss_hot and ff_cold `locked` rose at burst 10, 7 and 8 of 11 in the CI run. At ss, 1.71 V, 105 C with low passives, where the bench used to report that `locked` never rose, it now rises at the capture of burst 11 (hand run, doc/crossings.rst).
 
 The logic goes through the kit's stock OpenROAD flow (`make flow`, flow/README.md) with REF at 40 % duty, the count arriving 3 ns and the early/late bit 12 ns after the edge that closes the run window, and both captured 16 ns after it. In the CI run it routed with no violation, and the worst slack with a 5 % derate was 0.395 ns for setup and 0.103 ns for hold, both at the slow corner (ss_n40C_1v60). The early/late bit reaches the state flops through one kit multiplexer with 1.05 ns of setup slack (hand run of `make flow` on the same RTL). The synthesised netlist is left in build/flow for the power bench.
 
 ### Settling to the burst load
 
-The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run of this landing), each burst from the third after enable stays within 0.019, 0.026 and 0.027 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts. The settled frequency at N = 16 is 0.066, 0.049 and 0.016 % from that at N = 2 at the same codes, against 0.1 %. The bench prints the change over the first long sleep apart as the hold capacitors' droop, but that label is wrong. In hand runs at tt on the landing before, bursts at N = 4, 8 and 16 at the same codes read alike, all about 0.1 % above N = 2, because every preset refreshes the hold capacitors before the start and PRESET never falls at N = 2. There each burst starts only 40 ns after the last, while the DAC's reference divider (4/7 of vreg, fourteen units of l 60 with 200 fF, about 15 ns) is still recovering from vreg's 13 mV sag in that burst. A divider of l 30 units brought the figure to 0.033, 0.075 and 0.020 % in a clean-clone CI run (c64623d), but there the compare bench's transistors ran 0.139 % off 575 MHz before the step at ff_cold, against its 0.1 %, and the ripple row rose from about 20 ps to 33 to 36 ps, so the divider is as before (five attempts recorded in doc/attempts under settling-n). On the landing before, both settling figures missed (0.052 % at ff_cold, 0.137 % at tt), and with the bias's LDO output halved they meet, although that change moved the LDO's tail by at most 0.7 %. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.0, 14.5 and 11.9 mV of droop and 40.3, 42.8 and 33.5 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. At two crossings it misses by 0.3 to 0.4 mV of droop and 1.6 dB of rejection (doc/crossings.rst). A gate stage at twice the current with a 0.3 pF lead met every crossing in that bench, but in the CI run of 363d0f7, together with the faster divider, it raised N = 16 against N = 2 to 0.196 % at tt, so it was set back (signoff/pending, crossings-ldo). Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck, before the bias change).
+The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to the mirror's diode node) instead of the lag-lead network that settled over microseconds, so vreg sits on a load line of about 30 ohm and every burst sees the same vreg from the first after enable. In the model bench's open-loop bursts at fixed codes on the extracted top (CI run of this landing), each burst from the third after enable stays within 0.019, 0.007 and 0.030 % of the last two at tt, ss_hot and ff_cold, against 0.20 % at tt with the lag-lead network in a scratch run of the same bursts on an earlier landing. The settled frequency at N = 16 is 0.014, 0.061 and 0.018 % from that at N = 2 at the same codes, against 0.1 %. The bench prints the change over the first long sleep apart as the hold capacitors' droop, but that label is wrong. The DAC's current follows vreg, which sits a few millivolts higher after a long sleep. The DAC's output therefore runs through the sleep, so that the rail carries the same load whatever N is, and its leg opamp follows a step of vreg/3 to 95 % in 40 ns (doc/design_failures.rst, Bursts at N = 16 fast after the new DAC). Earlier attempts at this figure on the DAC before are recorded in doc/attempts under settling-n. The LDO bench (`make bench BENCH=ldo`, by hand) reads 13.0, 14.5 and 11.9 mV of droop and 40.3, 42.8 and 33.5 dB of rejection at 10 MHz at tt, ss_hot and ff_cold, against 15 mV and 33 dB in the architecture, with a quiescent current of about 32 uA. At two crossings it misses by 0.3 to 0.4 mV of droop and 1.6 dB of rejection (doc/crossings.rst). A gate stage at twice the current with a 0.3 pF lead met every crossing in that bench, but in the CI run of 363d0f7, on the DAC before with a faster reference divider, it raised N = 16 against N = 2 to 0.196 % at tt, so it was set back (signoff/pending, crossings-ldo). Phase margin at full load is 66, 62 and 69 degrees (scratch loop-gain deck, before the bias change).
 
 ### Power
 
-The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the 8-core CI run of this landing (e64ba49). N = 2 is `make power N=2` on the same design, run by hand beside that CI run. The N = 16 column is from the landing before (0c11b3d), where the bias drew 7.5 uW more at every N; its rerun on this design was not finished when this was written. The hand runs took 38 to 58 minutes of ngspice time (28 to 44 of them the logic) on shared cores.
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing. The N = 2 and N = 16 columns are from hand runs on the DAC before the current ladder (N = 2 with `make power N=2` on e64ba49, N = 16 on 0c11b3d, where the bias drew 7.5 uW more); they were not rerun on this DAC, whose core draws about 150 uA more at every N and whose output runs through the sleep, so both would read higher now.
 
-| block, uW | budget | N = 2 | N = 4 | N = 16 |
+| block, uW | budget | N = 2, DAC before | N = 4 | N = 16, DAC before |
 |---|---|---|---|---|
-| LDO quiescent | 110 | 82.1 | 70.7 | 58.8 |
+| LDO quiescent | 110 | 82.1 | 81.4 | 58.8 |
 | bias | 55 | 30.3 | 30.3 | 37.8 |
-| DAC, core and output branch | 315 | 293.1 | 257.8 | 192.3 |
-| ring | 115 | 575.9 | 320.3 | 80.1 |
+| DAC, core and output branch | 315 | 293.1 | 541.7 | 192.3 |
+| ring | 115 | 575.9 | 349.9 | 80.1 |
 | counter and early/late flop | 25 | 79.3 | 39.4 | 9.9 |
 | phase generator | 20 | 10.7 | 7.7 | 4.1 |
 | output buffer into 100 fF | 75 | 165.9 | 83.0 | 20.8 |
-| level shifters | | 15.4 | 7.4 | 1.8 |
-| logic | 150 | 264.0 | 157.4 | 86.2 |
-| total | 980 | 1516.8 | 974.0 | 491.7 |
+| level shifters | | 15.4 | 7.5 | 1.8 |
+| logic | 150 | 264.0 | 163.1 | 86.2 |
+| total | 980 | 1516.8 | 1304.0 | 491.7 |
 
-The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.009 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Four blocks are over their lines of the budget at N = 4, and the others leave room for them:
-- the ring by 205.3 uW, 76 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz. The architecture's 115 uW is for the run alone, and it already expected about 180 uW from the currents landed then; the DAC's output copy was tripled for the drawn ring since (The drawn ring);
+The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.002 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Five blocks are over their lines of the budget at N = 4:
+- the DAC by 226.7 uW, 25 % of it drawn in the run cycle: the current ladder carries about 86 uA whatever the code, its leg opamp 76 uA, and the output runs through the sleep (Results, above);
+- the ring by 234.9 uW, 69 % of it drawn in the run cycle: about 0.54 mA from the rail while it runs at 600 MHz. The architecture's 115 uW is for the run alone, and it already expected about 180 uW from the currents landed then; the ring's bias mirror now also runs through the sleep with the DAC's output (Results, above);
 - the counter and flop by 14.4 uW, 86 % of it in the run cycle, where its 355 MOSFETs count 600 MHz edges;
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
-- the logic by 7.4 uW. In a scratch run of the same deck single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
+- the logic by 13.1 uW. In a scratch run of the same deck on an earlier landing single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
 
-At N = 2 the average, 1.52 mW, is above the 1.5 mW that the specification sets at N = 4; at N = 16 it is 0.49 mW, of which the DAC, LDO and bias, always on, are 289 uW. At N = 4 the total is 6 uW inside the budget's 980 uW and 30 % over the goal of 0.75 mW, and the ring is the lever. The bias's half-size LDO output saved 7.5 uW on this landing. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24.5 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+At N = 4 the total, 1.304 mW, is within the specification's 1.5 mW, 324 uW over the budget's 980 uW and 74 % over the goal of 0.75 mW; the DAC and the ring are the levers. On the DAC before, N = 2 read 1.52 mW and N = 16 0.49 mW. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
 ### Other runs
 
@@ -154,13 +156,13 @@ These were made by hand with `signoff sim` outside CI on the design of this land
 
 | run | result |
 |---|---|
-| `make loop FCW=15` at tt | locked at coarse 13 and fine 256 to 257, 0.009 % frequency error, 0.74 % period error, lock point -2.3 ps (72 ps late before the replica fix), locked output up at burst 7, 14.6 CPU-minutes |
-| `make loop N=2` at tt | locked at coarse 38 and fine 249 to 250, 0.008 % frequency error, 0.77 % period error, lock point +5.6 ps (0.217 % before the LDO fix), locked output up at burst 7, 16.4 CPU-minutes |
-| `make loop N=16` at tt | locked at coarse 38 and fine 248 to 249, 0.012 % frequency error, 0.96 % period error, lock point +13.4 ps, locked output up at burst 7, 23.5 CPU-minutes |
+| `make loop FCW=15` at tt | locked at coarse 12 and fine 264 to 265, 0.043 % frequency error, 0.54 % period error, lock point -18.0 ps (its bursts dither between about -50 and +15 ps, one fine code apart), locked output up at burst 7, 7.5 minutes of ngspice analysis |
+| `make loop N=2` at tt | locked at coarse 38 and fine 264 to 265, 0.007 % frequency error, 0.43 % period error, lock point +7.3 ps, locked output up at burst 8, 8.0 minutes of ngspice analysis |
+| `make loop N=16` at tt | locked at coarse 38 and fine 263 to 264, 0.004 % frequency error, 0.48 % period error, lock point +5.2 ps, locked output up at burst 7, 10.5 minutes of ngspice analysis |
 | ripple at the codes of FCW = 24, the figure alone | 18.5, 23.8 and 16.5 ps at tt, ss_hot and ff_cold, in a clean-clone run of .ci/run on an earlier landing, before the row moved to the codes of FCW = 15. At tt that run started from an operating point with the window latch at its balance point and vreg 6 mV low; with the latch held closed the same bench reads 19.1 ps (hand run). The FCW = 15 codes are worse at tt (21.8 ps) and ff_cold (18.0 ps), the FCW = 24 codes at ss_hot (24.6 ps at four phases in a hand run), so the row does not judge the worse end there (signoff/pending, ripple-band, with three recorded attempts) |
-| dac_ring at the four passives crossings (its runs of `make crossings`, without mismatch samples) | every row met (doc/crossings.rst) |
-| ripple with each path's share at tt (`make ripple`), on the schematic before the last DAC change and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
-| the early/late flop, LDO, bias and nextburst benches at the six crossings (`make crossings`) | doc/crossings.rst: the flop and nextburst meet their budgets everywhere (smallest next-burst share 104.3 %), on the design before the bias's LDO output was halved, which leaves vref and the DAC's current unchanged. The bias now draws at most 24.6 uA against its 30 uA (30.8 uA before, at ss, 1.71 V, 105 C with low passives). The LDO reads 15.4 and 15.3 mV of droop against 15 at ff and at ss with low passives, both at 1.71 V and 105 C, and 31.4 dB of rejection against 33 at the latter (signoff/pending, crossings-ldo, three recorded attempts). The counter, phase generator, output buffer and level shifter are unchanged since their crossings runs |
+| dac_ring, nextburst and the early/late flop at the six crossings (`make crossings`, without mismatch samples), on this landing's DAC | every row and budget met: band 162.9 to 1045 MHz, largest coarse step 17.5 MHz, fine range at least 92.9 MHz, smallest next-burst share 99.8 %, longest flop resolve time 1023 ps (doc/crossings.rst) |
+| ripple with each path's share at tt (`make ripple`), on the schematic, on a DAC two designs before the current ladder and with the bench's earlier single pacing sine | 4.2 ps through the ring, 7.0 ps through the references, 11.6 ps through the output buffer, against 28, 12 and 12 ps in the architecture's budget |
+| the LDO and bias benches at the six crossings (`make crossings`) | doc/crossings.rst: the bias now draws at most 24.6 uA against its 30 uA (30.8 uA before, at ss, 1.71 V, 105 C with low passives). The LDO reads 15.4 and 15.3 mV of droop against 15 at ff and at ss with low passives, both at 1.71 V and 105 C, and 31.4 dB of rejection against 33 at the latter (signoff/pending, crossings-ldo, three recorded attempts). The counter, phase generator, output buffer and level shifter are unchanged since their crossings runs |
 
 ### Simulation time
 
@@ -176,8 +178,9 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | this landing, 0c11b3d | 2 (`taskset -c 0,1`) | 172.0 | 89.0 |
 | landing 0c11b3d, final tree 4fd0ea8 (the changes listed below), machine otherwise idle | 8 | 162.6 | 35.9 |
 | e64ba49 (the bias's half-size LDO output, the ripple bench's held latches), with two hand power runs on the same machine | 8 | 153.8 | 35.2 |
+| this landing (the current-ladder DAC), `signoff run signoff/kapwake.toml` alone, without the build, tests and ring configuration, with niced hand runs beside it | 8 | 201.1 | 39.1 |
 
-The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. No two-core run was made on this landing. Its user time is below that of 0c11b3d on the same machine, which took 89.0 minutes under `taskset -c 0,1`, within CI's 120. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
+This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. No two-core run was made on this landing; at the ratio of 0c11b3d's two runs (89.0 minutes for 172.0 CPU-minutes) it would take about 105 minutes, an estimate and not a run, within CI's 120 but with little room (signoff/pending, cpu-budget). The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. No two-core run was made on this landing. Its user time is below that of 0c11b3d on the same machine, which took 89.0 minutes under `taskset -c 0,1`, within CI's 120. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
 | bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
 |---|---|---|---|---|---|---|
@@ -210,7 +213,7 @@ The plot is made by doc/plots/ring_layout.py with KLayout's Python module from t
 
 signoff/ring.toml signs the ring off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the row ring_settling (the ring alone, preset and started at 600 MHz, each period from the fourth against the burst mean) on the extracted netlist at every corner. Its last run ended in SIGNOFF PASS. In `make extract` of this layout each phase node carries 14.3 to 16.5 fF of wiring (ya4 and yb4 the most, for the crossed return to stage 1), and the replica's nodes are within 0.4 fF of stage 1's.
 
-The first drawn ring ran at 0.55 of its schematic at equal current, and its top end at ss_hot fell near 620 MHz. The stage sources, switching pairs, latch, bias diodes and replica were doubled and the DAC's output copy tripled, the dummy switches became one-sided, and a 20 fF capacitor from run to vp returns the charge that the larger sources' gates give up at the start (doc/design_failures.rst, "The drawn ring"). The RTL's defaults are unchanged: the DAC still gives 20 fine codes a coarse step, and a count is about four coarse steps near 600 MHz on the extracted ring (25 MHz against an average step of 5.2 MHz at tt, 656 MHz over 127 codes in the CI run's dac_ring).
+The first drawn ring ran at 0.55 of its schematic at equal current, and its top end at ss_hot fell near 620 MHz. The stage sources, switching pairs, latch, bias diodes and replica were doubled and the DAC's output copy tripled, the dummy switches became one-sided, and a 20 fF capacitor from run to vp returns the charge that the larger sources' gates give up at the start (doc/design_failures.rst, "The drawn ring"). The RTL's defaults are unchanged. RATIO stays 20 fine codes a coarse step, where the current-ladder DAC gives about 16 at tt, so a fine-end handover leaves the ring about a fifth of a coarse step off for the fine loop to take up; a count is about four coarse steps near 600 MHz on the extracted ring (25 MHz against an average step of 5.1 MHz at tt, 649 MHz over 127 codes in the CI run's dac_ring).
 
 ## Area
 
@@ -218,18 +221,18 @@ Device area from the netlists (`tclsh benches/area.tcl`): a MOS device counts W 
 
 | block | silicon (um2) | MIM (um2) | footprint (um2) |
 |---|---|---|---|
-| ldo | 61573 | 57700 | 61573 |
-| bias | 722 | 30.3 | 30.3 |
-| dac | 7719 | 125 | 7719 |
+| ldo | 61585 | 57700 | 61585 |
+| bias | 681 | 4500 | 4500 |
+| dac | 5411 | 892 | 5411 |
 | ring, drawn cell (devices 665, MIM 733) | | | 6319 |
 | phasegen | 80 | 0 | 80 |
 | counter | 195 | 0 | 195 |
 | sampler | 41 | 0 | 41 |
 | outbuf | 30 | 0 | 30 |
 | lsup (x7) | 21 | 0 | 21 |
-| total | | | 80477 |
+| total | | | 78182 |
 
-The IP takes about 0.080 mm2 against the architecture's 0.1 mm2, with the ring as drawn and the other blocks as device estimates. VREG's decoupling is 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate, where the first cut spent 0.3 mm2 on 600 pF of MIM (L5). Its gate area is 0.0576 mm2, but with the diffusion ends that the estimate adds the MOS capacitor counts 0.061 mm2, just over the 0.06 mm2 aimed at. The ripple row and the LDO bench's droop and rejection still hold with it.
+The IP takes about 0.078 mm2 against the architecture's 0.1 mm2, with the ring as drawn and the other blocks as device estimates. VREG's decoupling is 116 pF of MIM stacked over 480 pF of thin-oxide NMOS gate, where the first cut spent 0.3 mm2 on 600 pF of MIM (L5). Its gate area is 0.0576 mm2, but with the diffusion ends that the estimate adds the MOS capacitor counts 0.061 mm2, just over the 0.06 mm2 aimed at. The ripple row and the LDO bench's droop and rejection still hold with it.
 
 ## Building and testing
 
@@ -258,7 +261,7 @@ Four planted faults are patches in tests/faults/ that signoff applies to a copy 
 
 | patch | slip | row that catches it |
 |---|---|---|
-| dac_bits_swapped.patch | the coarse DAC's drivers of bits 4 and 6 swap gates | coarse_step (325 to 422 MHz against 20 in the CI run); in one model bench run at tt it also moved the model's cold start from 18 bursts to 61 |
+| dac_bits_swapped.patch | the steering switches of coarse DAC legs 4 and 6 take each other's code bits | coarse_step (280 to 364 MHz against 20 in the CI run) |
 | logic_dead_band.patch | the coarse loop's dead band is [-1, 1] counts instead of [-1, 1) | logic_bench |
 | ring_contact_missing.patch | the via3 that lands the crossed feedback from stage 4 on stage 1's start switches is left out | lvs of signoff/ring.toml |
 | ring_comp_cap_oversized.patch | the start compensation capacitor is drawn 6.6 um square (about 92 fF) instead of 3 um, in the schematic and the layout alike | ring_settling: 2.13, 2.44 and 3.01 % against 2 % in a hand run of the same faults check |
