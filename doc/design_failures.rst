@@ -457,6 +457,30 @@ Bursts at N = 16 fast after the new DAC
     23.0, 23.2 and 23.2 ps at the corners and 28.6 ps at ff, 1.71 V, 105 C,
     and the power at N = 4 1.304 mW against 0.974 mW before.
 
+Leg opamp dead from a shared node name
+    In the first operating point of the current-ladder DAC the leg opamp's
+    output node and the ladder's second node were both called n1, so the
+    opamp's output was tied to the ladder and vb sat at the rail with the
+    legs' tops at 0.60 V instead of 0.50 V. The opamp's nodes are now oa and
+    od. The code inverters were also named like the node-a opamp's pair
+    (xin1, xin2); ngspice kept both devices without a word, and they are now
+    xcn and xcp.
+
+No oscillation at coarse 0 and fine 0
+    The model bench's tuning run stopped with a failed measure: at coarse 0
+    and fine 0 the fine ladder draws more from node a than the base leg
+    gives, M1 turns off and the ring gets no current, where the DAC before
+    still gave 2.2 uA. A 308 kohm xhigh-poly floor from vreg into the output
+    now gives about 2 uA there, and the base leg was lengthened to keep
+    coarse 0 near its former 16.5 uA.
+
+Fine range below the slowest crossing's floor
+    With the fine ladder sized to the former fine span in current, dac_ring
+    read 78.3 MHz at ss, 1.71 V, -40 C against the plan's 80 to 130 MHz
+    (scratch run of signoff sim at ss_hot with temp -40). The fine units are
+    now 12 % shorter, for 92.9 MHz there in the sign-off run. The fine step
+    per code grew with it (signoff/pending, fine-step).
+
 Block benches at the crossings
 ------------------------------
 

@@ -86,13 +86,19 @@ def tree_commit():
 
 
 def run_description(results, generation=True):
-    """One line naming the run: folder, verdicts, the commit it was run on where known, and this tree's commit."""
+    """One line naming the run by its configurations, verdicts and the commit it ran on, and this tree's commit.
+
+    A run's folder is not named: it is a place on one machine, not a run that a reader can find again.
+    """
     results = Path(results)
     verdicts = ", ".join(f"{name} SIGNOFF {report(results, name)['verdict']}" for name in CONFIGURATIONS)
-    text = f"sign-off run in {shown_path(results)} ({verdicts})"
+    configurations = " and ".join(f"signoff/{name}.toml" for name in CONFIGURATIONS)
     top = git("rev-parse", "--show-toplevel", where=results) if results.is_dir() else None
     if top is not None and Path(top).resolve() != ROOT:
-        text += f" of a clone at commit {git('rev-parse', '--short=7', 'HEAD', where=results)}"
+        ran_on = f"commit {git('rev-parse', '--short=7', 'HEAD', where=results)}"
+    else:
+        ran_on = f"this tree ({tree_commit()})"
+    text = f"sign-off run of {configurations} on {ran_on} ({verdicts})"
     return text + (f", generated at commit {tree_commit()}" if generation else "")
 
 

@@ -254,3 +254,24 @@ def test_jitter_log_without_a_source_fails(tmp_path):
     path.write_text(path.read_text().replace("note: jitter_15_ldo_ps", "note: jitter_15_ldx_ps"))
     with pytest.raises(ResultsError, match="jitter_15_ldo_ps"):
         datasheet.jitter_ends(path)
+
+
+# naming the run
+
+def test_run_is_named_by_configuration_and_commit_not_by_folder(tmp_path):
+    from doc import results as run
+    folder = tmp_path / "scratch-folder"
+    for name, verdict in (("kapwake", "OPEN"), ("ring", "PASS")):
+        (folder / name).mkdir(parents=True)
+        (folder / name / "report.json").write_text(f'{{"verdict": "{verdict}", "figures": {{}}, "checks": []}}')
+    text = run.run_description(folder, generation=False)
+    assert "scratch-folder" not in text and str(tmp_path) not in text
+    assert "signoff/kapwake.toml and signoff/ring.toml" in text
+    assert "kapwake SIGNOFF OPEN, ring SIGNOFF PASS" in text
+
+
+def test_run_without_a_report_fails(tmp_path):
+    from doc import results as run
+    (tmp_path / "kapwake").mkdir()
+    with pytest.raises(ResultsError):
+        run.run_description(tmp_path)

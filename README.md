@@ -179,6 +179,7 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | landing 0c11b3d, final tree 4fd0ea8 (the changes listed below), machine otherwise idle | 8 | 162.6 | 35.9 |
 | e64ba49 (the bias's half-size LDO output, the ripple bench's held latches), with two hand power runs on the same machine | 8 | 153.8 | 35.2 |
 | this landing (the current-ladder DAC), `signoff run signoff/kapwake.toml` alone, without the build, tests and ring configuration, with niced hand runs beside it | 8 | 201.1 | 39.1 |
+| 1b8304c (the current-ladder DAC), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 206.4 | 38.3 |
 
 This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. No two-core run was made on this landing; at the ratio of 0c11b3d's two runs (89.0 minutes for 172.0 CPU-minutes) it would take about 105 minutes, an estimate and not a run, within CI's 120 but with little room (signoff/pending, cpu-budget). The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. No two-core run was made on this landing. Its user time is below that of 0c11b3d on the same machine, which took 89.0 minutes under `taskset -c 0,1`, within CI's 120. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
