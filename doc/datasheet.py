@@ -315,7 +315,9 @@ def power_section(power, label, override):
     text = (f"Average power from the 1.8 V rail in lock at FCW = {POWER_FCW} and tt, from the power bench "
             f"({label}). The logic's share comes from its synthesised netlist simulated alone with the inputs "
             "of a locked burst. The row at N = 4 is the sign-off run's, and N = 2 and 16 are runs of the "
-            "same bench by hand (``make power N=2`` and ``make power N=16``) into the same results folder.\n\n")
+            "same bench by hand (``make power N=2`` and ``make power N=16``) into the same results folder. The "
+            "specification's power row (1.5 mW) is set at N = 4 alone; at smaller N the ring, counter and output "
+            "buffer run more often, and a rail budgeted for N = 2 takes the N = 2 column.\n\n")
     if override is not None:
         text = (f"**The power figures below are test input from {run.shown_path(override)}, not from a run.**\n\n"
                 + text)
@@ -435,13 +437,15 @@ def jitter_section(results, corners):
         ".noise at the cycle's bias points (model, fed from benches on the extracted ring), at the lock codes "
         "of FCW = 15 and of FCW = 24; the row judges the worse end. The DAC and bias noise is sampled at the "
         "preset and frozen over the burst, so it moves the whole burst's frequency; its share is largest at "
-        "FCW = 15, where the least current sets the frequency. Figures are ps rms.\n\n"
+        "FCW = 15, where the least current sets the frequency. The row jitter_fast_hot (Results) takes the same "
+        "estimate at ff with low passives, 1.71 V and 105 C, where the DAC draws the least current over the supply "
+        "and temperature range. Figures are ps rms.\n\n"
         + list_table(header, rows)
         + "\nOn top of that, the tracking loop dithers between two fine codes in lock, and one fine code moves "
         "edge FCW by the amounts below from burst to burst. This is deterministic jitter of the last edge, peak "
         "to peak, and it is not part of the random estimate. It is the model's tuning curve at the lock codes "
-        "(model, fed from benches on the extracted ring). The review of the settled loop (E5) found 19 to 29 ps "
-        "at FCW = 24 and 57 to 73 ps at FCW = 15 at the corners, from the fine range of the same ring.\n\n"
+        "(model, fed from benches on the extracted ring). A fine bank whose step follows the coarse current, to hold "
+        "this to 20 ps at both ends of the band, is not built yet (signoff/pending, fine-step).\n\n"
         + list_table(["corner", "FCW = 24", "FCW = 15"], dither)
     )
 

@@ -7,7 +7,8 @@ plan later added the cases S1 to S4, and the review of the first closed loop
 and of the plan for the remaining parts added L1 to L6 and P1 to P6, and
 the review of the drawn ring added D1 to D9. The review of the settled loop
 added E1 to E5, and the reviews of their fixes F1 to F5 and G1 to G4.
-The jitter estimate at both ends of the band added K1. The
+The jitter estimate at both ends of the band added K1, and the review of
+the datasheet K2. The
 table keeps every failing case, how
 the design answers it, and the test or run that shows the answer. Where that
 test belongs to a part that is not built yet, the row says so, and the part
@@ -549,3 +550,10 @@ stands in signoff/pending.
        last-edge jitter.
      - Cascoded R/2R current ladder into an opamp-held node, copied 1:2.
      - Rows jitter and jitter_fast_hot, the worse end.
+   * - K2
+     - moderate
+     - The datasheet gave the DAC before the current ladder: 0.996 mW
+       against 1.304, jitter at FCW = 24 alone.
+     - Made again from a sign-off run of this tree, power at N = 2 and 16
+       included.
+     - make datasheet.
