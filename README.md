@@ -59,7 +59,7 @@ While `locked` is high, a run of fine steps the same way means the ring has move
 
 ## Results
 
-The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots are still those of the CI run of 0c11b3d, on the DAC before the current ladder, with its power runs at N = 2 and 16. They were not made again on this landing, because its power runs at N = 2 and 16 were not made; the generator (`make datasheet`) now reads the jitter estimate at both ends of the band.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots were made by `make datasheet` from a clean-clone .ci/run of 52ed18f, whose spec/values.csv equals the one quoted here, and from the power bench at N = 2 and 16 on the same tree.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -126,20 +126,20 @@ The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to t
 
 ### Power
 
-The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing. The N = 2 and N = 16 columns are from hand runs on the DAC before the current ladder (N = 2 with `make power N=2` on e64ba49, N = 16 on 0c11b3d, where the bias drew 7.5 uW more); they were not rerun on this DAC, whose core draws about 150 uA more at every N and whose output runs through the sleep, so both would read higher now.
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing. The N = 2 and N = 16 columns are from `make power N=2` and `make power N=16` on 52ed18f, whose netlists are this landing's.
 
-| block, uW | budget | N = 2, DAC before | N = 4 | N = 16, DAC before |
+| block, uW | budget | N = 2 | N = 4 | N = 16 |
 |---|---|---|---|---|
-| LDO quiescent | 110 | 82.1 | 81.4 | 58.8 |
-| bias | 55 | 30.3 | 30.3 | 37.8 |
-| DAC, core and output branch | 315 | 293.1 | 541.7 | 192.3 |
-| ring | 115 | 575.9 | 349.9 | 80.1 |
-| counter and early/late flop | 25 | 79.3 | 39.4 | 9.9 |
-| phase generator | 20 | 10.7 | 7.7 | 4.1 |
-| output buffer into 100 fF | 75 | 165.9 | 83.0 | 20.8 |
-| level shifters | | 15.4 | 7.5 | 1.8 |
-| logic | 150 | 264.0 | 163.1 | 86.2 |
-| total | 980 | 1516.8 | 1304.0 | 491.7 |
+| LDO quiescent | 110 | 90.3 | 81.4 | 74.6 |
+| bias | 55 | 30.3 | 30.3 | 30.3 |
+| DAC, core and output branch | 315 | 537.6 | 541.7 | 542.6 |
+| ring | 115 | 576.2 | 349.9 | 180.5 |
+| counter and early/late flop | 25 | 79.2 | 39.4 | 9.9 |
+| phase generator | 20 | 10.6 | 7.7 | 4.1 |
+| output buffer into 100 fF | 75 | 166.1 | 83.0 | 20.7 |
+| level shifters | | 15.4 | 7.5 | 1.9 |
+| logic | 150 | 253.5 | 163.1 | 85.3 |
+| total | 980 | 1759.1 | 1304.0 | 949.7 |
 
 The analog shares add up to the rail's current within 0.000 %, and the LDO's output capacitor gave up 0.002 % of the total over the window. The DAC's output current flows through the ring's bias diodes, so the DAC's share carries the ring's mirror current. Five blocks are over their lines of the budget at N = 4:
 - the DAC by 226.7 uW, 25 % of it drawn in the run cycle: the current ladder carries about 86 uA whatever the code, its leg opamp 76 uA, and the output runs through the sleep (Results, above);
@@ -148,7 +148,7 @@ The analog shares add up to the rail's current within 0.000 %, and the LDO's out
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
 - the logic by 13.1 uW. In a scratch run of the same deck on an earlier landing single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
 
-At N = 4 the total, 1.304 mW, is within the specification's 1.5 mW, 324 uW over the budget's 980 uW and 74 % over the goal of 0.75 mW; the DAC and the ring are the levers. On the DAC before, N = 2 read 1.52 mW and N = 16 0.49 mW. The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+At N = 4 the total, 1.304 mW, is within the specification's 1.5 mW, 324 uW over the budget's 980 uW and 74 % over the goal of 0.75 mW; the DAC and the ring are the levers. N = 2 reads 1.759 mW, above the 1.5 mW that the specification sets at N = 4 alone, and N = 16 0.950 mW: the DAC's 0.54 mW and the ring's bias mirror run through the sleep, so power falls less with N than on the DAC before (1.52 and 0.49 mW). The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
 ### Other runs
 
