@@ -59,7 +59,7 @@ While `locked` is high, a run of fine steps the same way means the ring has move
 
 ## Results
 
-The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots were made by `make datasheet` from a clean-clone .ci/run of 52ed18f, whose spec/values.csv equals the one quoted here, and from the power bench at N = 2 and 16 on the same tree.
+The ring is drawn in Magic (layout/ring.tcl) and every bench that uses it simulates the netlist that signoff extracts from that layout, with capacitance only. The other blocks are SPICE schematics with junction areas and estimated wire loads. Every figure below comes from the CI run of this landing on a clean clone (`signoff run` of signoff/kapwake.toml and signoff/ring.toml), or from the phase-domain model fed by those benches in the same run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The jitter is an estimate from the impulse sensitivity function and .noise, not a measurement of random jitter. doc/datasheet.rst and its plots were made by the steps of `make datasheet` (doc/datasheet.py and doc/plots/*.py) on the results of a clean-clone .ci/run of 52ed18f, whose spec/values.csv equals the one quoted here, and of the power bench at tt, FCW = 24 and N = 2 and 16 (`make power`) in that clone.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The LDO's first stage has a fixed gain (a 270 kohm resistor from its output to t
 
 ### Power
 
-The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing. The N = 2 and N = 16 columns are from `make power N=2` and `make power N=16` on 52ed18f, whose netlists are this landing's.
+The power bench (benches/power.tcl) measures the average power from the 1.8 V rail over two whole burst periods in lock at tt. First the whole analog top runs as transistors, the ring extracted, with a 0 V probe in every block's supply pin: preset codes from the ring alone, one trim of the fine code from three bursts, then six bursts at the lock codes with the regulator settled, of which the last two periods are averaged. Then the logic's netlist from ORFS synthesis, flattened, runs alone as the kit's cell transistors (2 208 cells, 19 625 MOSFETs), warm-started through the registers and fed the count and early/late bit of a locked burst; its locked output must be high over its window. The figures at N = 4 are from the CI run of this landing. The N = 2 and N = 16 columns are from `make power N=2` and `make power N=16` (tt, FCW = 24, extracted ring) on 52ed18f, whose netlists are this landing's.
 
 | block, uW | budget | N = 2 | N = 4 | N = 16 |
 |---|---|---|---|---|
@@ -148,7 +148,7 @@ The analog shares add up to the rail's current within 0.000 %, and the LDO's out
 - the output buffer by 8.0 uW, 99 % of it in the run cycle: the 100 fF alone takes 49 uW (C V^2 f over one REF cycle in four), the buffer's own stages the rest;
 - the logic by 13.1 uW. In a scratch run of the same deck on an earlier landing single REF periods of the window drew 66 to 310 uW, so even the quietest period of a burst period draws 40 % of the average; its 135 flip-flops take REF on every cycle.
 
-At N = 4 the total, 1.304 mW, is within the specification's 1.5 mW, 324 uW over the budget's 980 uW and 74 % over the goal of 0.75 mW; the DAC and the ring are the levers. N = 2 reads 1.759 mW, above the 1.5 mW that the specification sets at N = 4 alone, and N = 16 0.950 mW: the DAC's 0.54 mW and the ring's bias mirror run through the sleep, so power falls less with N than on the DAC before (1.52 and 0.49 mW). The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
+At N = 4 the total, 1.304 mW, is within the specification's 1.5 mW, 324 uW over the budget's 980 uW and 74 % over the goal of 0.75 mW; the DAC and the ring are the levers. N = 2 reads 1.759 mW, above the 1.5 mW that the specification sets at N = 4 alone, and N = 16 0.950 mW: the DAC's 0.54 mW and the ring's bias mirror run through the sleep, so power falls less with N than on the DAC before (1.52 and 0.49 mW, hand runs of the same bench on e64ba49 and 0c11b3d). The routed netlist's clock-tree and hold buffers are not in the synthesised one, so the logic's share leaves out the clock tree. The bench runs at tt alone, where the specification states power: it costs about 7 minutes of ngspice analysis for the analog bursts and 24 for the logic at N = 4 in the CI run (1.5 GB), against the plan's expectation of about one loop bench, because the logic is four times the plan's size in MOSFETs (doc/design_failures.rst, Power bench).
 
 ### Other runs
 
@@ -180,8 +180,11 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | e64ba49 (the bias's half-size LDO output, the ripple bench's held latches), with two hand power runs on the same machine | 8 | 153.8 | 35.2 |
 | this landing (the current-ladder DAC), `signoff run signoff/kapwake.toml` alone, without the build, tests and ring configuration, with niced hand runs beside it | 8 | 201.1 | 39.1 |
 | 1b8304c (the current-ladder DAC), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 206.4 | 38.3 |
+| 52ed18f (comments and documents only), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 259.2 | 46.8 |
+| 52ed18f again, with the power bench at N = 2 and 16 by hand beside it | 8 | 299.0 | 61.2 |
+| 8800427 (the datasheet made again, documents only), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 238.3 | 44.7 |
 
-This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. No two-core run was made on this landing; at the ratio of 0c11b3d's two runs (89.0 minutes for 172.0 CPU-minutes) it would take about 105 minutes, an estimate and not a run, within CI's 120 but with little room (signoff/pending, cpu-budget). The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. No two-core run was made on this landing. Its user time is below that of 0c11b3d on the same machine, which took 89.0 minutes under `taskset -c 0,1`, within CI's 120. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
+This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. No two-core run was made on this landing; at the ratio of 0c11b3d's two runs (89.0 minutes for 172.0 CPU-minutes) it would take about 105 minutes, an estimate and not a run, within CI's 120 but with little room (signoff/pending, cpu-budget). The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. The three idle runs of 1b8304c, 52ed18f and 8800427 simulate the same netlists and gave the same spec/values.csv, yet took 206.4 to 259.2 CPU-minutes, so this machine's own spread from day to day is about a quarter; the run of 52ed18f beside the power runs is not a clean measure. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
 | bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
 |---|---|---|---|---|---|---|
