@@ -183,8 +183,9 @@ CPU is counted as the user time of .ci/run on a clean clone (`/usr/bin/time -v`,
 | 52ed18f (comments and documents only), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 259.2 | 46.8 |
 | 52ed18f again, with the power bench at N = 2 and 16 by hand beside it | 8 | 299.0 | 61.2 |
 | 8800427 (the datasheet made again, documents only), whole `.ci/run` on a clean clone, machine otherwise idle | 8 | 238.3 | 44.7 |
+| ccf6223 (documents only after 8800427), whole `.ci/run` on a clean clone, machine otherwise idle | 2 (`taskset -c 0,1`) | 190.8 | 109.1 |
 
-This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. No two-core run was made on this landing; at the ratio of 0c11b3d's two runs (89.0 minutes for 172.0 CPU-minutes) it would take about 105 minutes, an estimate and not a run, within CI's 120 but with little room (signoff/pending, cpu-budget). The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. The three idle runs of 1b8304c, 52ed18f and 8800427 simulate the same netlists and gave the same spec/values.csv, yet took 206.4 to 259.2 CPU-minutes, so this machine's own spread from day to day is about a quarter; the run of 52ed18f beside the power runs is not a clean measure. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
+This landing's DAC adds about a fifth to the sign-off's CPU time: its leg opamp, cascodes and ladders add devices to every burst of the whole top. The whole .ci/run of ccf6223 on a clean clone under `taskset -c 0,1`, the same netlists as 1b8304c, took 109.1 minutes, within CI's 120 with 11 minutes of room on this machine (signoff/pending, cpu-budget), and gave the 8-core run's spec/values.csv byte for byte. The run of e64ba49 shared the machine with two hand runs of the power bench, so its time is not a clean measure. The three idle runs of 1b8304c, 52ed18f and 8800427 simulate the same netlists and gave the same spec/values.csv, yet took 206.4 to 259.2 CPU-minutes, so this machine's own spread from day to day is about a quarter; the run of 52ed18f beside the power runs is not a clean measure. This landing was not meant to cut CI's work, so no ratio against the landed main is claimed here; that is the leaner counter's measure. It ended kapwake SIGNOFF PASS and ring SIGNOFF PASS, because every row of signoff/kapwake.toml is met, stretch rows apart, and every item left in signoff/pending is the project's own. The two runs of 0c11b3d are the baseline of the leaner counter, which must bring the work to 70 % of them. They ended as the landing before did, with the power row now met: kapwake SIGNOFF OPEN (36 of 37 spec items, settling_model open on the pending list), ring SIGNOFF PASS. The two-core run started 16 minutes before the 8-core run ended, so for those minutes both shared the machine, and the hand runs of the power bench at N = 2 and 16 ran beside the two-core run on the other six cores (`taskset -c 2-7`). This landing adds the power bench at tt alone: 32.7 minutes of ngspice time in the 8-core run, 7.0 of analysis in the analog bursts and 24.5 in the logic. The user time came out the same as the landing before's final tree because every other bench ran faster on the day: the per-bench figures below are the sums of each ngspice log's elapsed time in each run, including set-up, operating points and gmin stepping, and the transistor work of every bench but power is unchanged.
 
 | bench | runs | ed07126, 8 cores | 1d270b1, 8 cores | 1d270b1, 2 cores | 0c11b3d, 8 cores | 0c11b3d, 2 cores |
 |---|---|---|---|---|---|---|
